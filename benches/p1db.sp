@@ -23,12 +23,14 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 
-* available power in dbm, so the source amplitude is twice the matched port voltage
+* available power in dbm, so the source amplitude is twice the matched port voltage.
+* 6 ns lets the tank and the gate bias settle before the 20 cycles that are analysed;
+* 24 ns a level moved the result by 0.05 db.
 let index = 0
-foreach pin_dbm -36 -33 -30 -28 -26 -24 -23 -22 -21 -20 -19 -18 -17 -16 -15 -14 -13 -12 -11 -10 -9 -8 -7 -6 -5 -4 -3 -2
+foreach pin_dbm -36 -20 -14 -12 -11 -10 -9 -8 -7 -6 -5 -4 -3 -2
   let amplitude = 2 * sqrt(2 * 50 * 1e-3 * 10^($pin_dbm / 10))
   alter @vsource[sin] = [ 0 $&amplitude 2.5g ]
-  tran 4p 24n
+  tran 8p 14n
   wrdata p1db_{$&index}.txt v(rfout)
   echo $pin_dbm >> p1db_powers.txt
   let index = index + 1

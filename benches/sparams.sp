@@ -26,13 +26,16 @@ option numdgt=7
 
 sp lin 41 2.3g 2.7g
 wrs2p hg_band.s2p
-sp dec 400 0.1g 20g
+
+* the start puts the last point of the 400-a-decade grid exactly on 20 ghz;
+* from 0.1 ghz the grid stops at 19.95 ghz
+sp dec 400 99.662091meg 20g
 wrs2p hg_wide.s2p
 
 alter vmode dc=0
 sp lin 41 2.3g 2.7g
 wrs2p lg_band.s2p
-sp dec 400 0.1g 20g
+sp dec 400 99.662091meg 20g
 wrs2p lg_wide.s2p
 .endc
 

@@ -1,7 +1,7 @@
 Crossings
 =========
 
-The five corners of the locked limits hold the process, supply and temperature extremes that the specification binds. Before the corners are closed, the short benches (sparams, noise, p1db and power) were run once more, outside CI, at the crossings of the ranges that those corners leave out. The crossings are defined in benches/crossings.toml and run with ``make crossings``. Every figure below comes from the schematic, in the run of 2026-12-24 on the first cut with the damped tuned-load decap. The sparams figures are the worst over the ten supply-wiring cases of the project's own rows (0.1 to 1 nH, 0.05 and 0.2 ohm).
+The five corners of the locked limits hold the process, supply and temperature extremes that the specification binds. Before the corners are closed, the short benches (sparams, noise, p1db and power) are run once more, outside CI, at the crossings of the ranges that those corners leave out. The crossings are defined in benches/crossings.toml and run with ``make crossings``. Every figure below comes from the extracted core (the merged extraction that the sign-off uses, with Magic's capacitance) with the coils and the tuned load as schematics, in the run of 2026-12-24 after the input was re-centred (Lg of 9.1 nH). The sparams figures are the worst over the ten supply-wiring cases of the project's own rows (0.1 to 1 nH, 0.05 and 0.2 ohm).
 
 .. list-table::
    :header-rows: 1
@@ -15,44 +15,121 @@ The five corners of the locked limits hold the process, supply and temperature e
      - Input P1dB, low gain (dBm)
      - Power (mW)
    * - sf, 1.32 V, -40 C
-     - 15.85
-     - 10.01 to 10.04
-     - -12.5 / -9.8
-     - 6.2 / 100
-     - 1.32
-     - -3.7
-     - 9.13
+     - 15.79
+     - 9.37 to 9.42
+     - -11.8 / -11.1
+     - 3.7 / 34
+     - 1.30
+     - -4.7
+     - 9.07
+   * - sf, 1.32 V, -40 C, passives bcs
+     - 16.40
+     - 9.45 to 9.52
+     - -11.7 / -8.9
+     - 3.7 / 33
+     - 1.29
+     - -5.9
+     - 9.07
    * - ff, 1.08 V, 125 C
-     - 14.14
-     - 10.22 to 10.25
-     - -11.3 / -10.3
-     - 5.9 / 84
-     - 2.22
-     - -7.6
-     - 7.60
+     - 14.12
+     - 9.53 to 9.59
+     - -10.8 / -11.4
+     - 4.5 / 34
+     - 2.19
+     - -7.1
+     - 7.54
    * - ss, 1.32 V, -40 C, passives wcs
-     - 15.10
-     - 9.07 to 9.09
-     - -10.6 / -12.5
-     - 7.0 / 85
-     - 1.34
-     - -3.5
-     - 9.12
-   * - ss, 1.08 V, 125 C, passives bcs
-     - 13.06
-     - 8.25 to 8.28
-     - -10.0 / -8.0
-     - 6.0 / 50
-     - 2.29
-     - -10.1
-     - 7.56
-   * - ff, 1.32 V, -40 C, passives wcs
-     - 15.29
-     - 10.38 to 10.40
-     - -10.3 / -12.5
-     - 6.2 / 111
+     - 14.95
+     - 8.31 to 8.34
+     - -10.1 / -12.5
+     - 3.6 / 24
      - 1.33
-     - -3.0
-     - 9.20
+     - -4.1
+     - 9.06
+   * - ss, 1.08 V, 125 C, passives bcs
+     - 14.60
+     - 7.80 to 7.86
+     - -11.6 / -9.0
+     - 4.6 / 19
+     - 2.23
+     - -8.7
+     - 7.46
+   * - ff, 1.32 V, -40 C, passives wcs
+     - 15.12
+     - 9.68 to 9.71
+     - -9.9 / -12.6
+     - 4.1 / 41
+     - 1.31
+     - -4.0
+     - 9.19
 
-Every row of the specification holds at every crossing. The closest figure is the low-gain S11 with slow transistors and fast passives (-8.0 dB against -7 dB), where the smaller MIM capacitances move the input resonance up. The settle bench was not run at the crossings, because its schematic runs settle in under 10 ns at every corner, against a limit of 1000 ns.
+Every row of the specification holds at every crossing. The closest figure is the low-gain S11 of sf at 1.32 V and -40 C with bcs passives (-8.9 dB against -7 dB), where the smaller MIM capacitances and the low-gain Miller shift move the input resonance up. The settle bench was not run at the crossings, because it settles in under 8 ns at every corner of the whole run, against a limit of 1000 ns.
+
+Headroom
+--------
+
+``make headroom`` reads the drain-source voltage and the PSP saturation voltage (vdss) of M1 and M2 at the end of a 200 ns transient in high gain, from the schematic's device probes. The same drain voltages, read from node voltages on the extracted core (drain_voltages bench), agree with the schematic to the fifth digit at every corner and crossing, since the extraction adds only capacitance. The plan asks for vdss + 0.1 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner or crossing
+     - M1 Vds / vdss (V)
+     - M1 margin (V)
+     - M2 Vds / vdss (V)
+     - M2 margin (V)
+   * - tt
+     - 0.541 / 0.259
+     - 0.282
+     - 0.582 / 0.201
+     - 0.381
+   * - ss_hot
+     - 0.412 / 0.287
+     - 0.125
+     - 0.590 / 0.245
+     - 0.345
+   * - ss_cold
+     - 0.373 / 0.247
+     - 0.126
+     - 0.628 / 0.173
+     - 0.455
+   * - ff_cold
+     - 0.674 / 0.246
+     - 0.428
+     - 0.570 / 0.178
+     - 0.392
+   * - fs_hot
+     - 0.483 / 0.293
+     - 0.190
+     - 0.518 / 0.249
+     - 0.269
+   * - sf, 1.32 V, -40 C
+     - 0.604 / 0.243
+     - 0.361
+     - 0.639 / 0.175
+     - 0.464
+   * - sf, 1.32 V, -40 C, passives bcs
+     - 0.604 / 0.243
+     - 0.361
+     - 0.640 / 0.174
+     - 0.466
+   * - ff, 1.08 V, 125 C
+     - 0.506 / 0.293
+     - 0.213
+     - 0.496 / 0.250
+     - 0.247
+   * - ss, 1.32 V, -40 C, passives wcs
+     - 0.581 / 0.240
+     - 0.341
+     - 0.660 / 0.173
+     - 0.487
+   * - ss, 1.08 V, 125 C, passives bcs
+     - 0.412 / 0.287
+     - 0.125
+     - 0.593 / 0.245
+     - 0.348
+   * - ff, 1.32 V, -40 C, passives wcs
+     - 0.674 / 0.246
+     - 0.428
+     - 0.566 / 0.178
+     - 0.389

@@ -41,7 +41,7 @@ With a 160 um switch the step was 6.6 dB at ss_cold and 9.4 dB at ff_cold (whole
 Cascode intrinsic gain under its budget
 ---------------------------------------
 
-The plan asked for gm2 ro2 of 40 or more. The operating point gives 21 for M2 at 0.25 um and 23 at 0.4 um (with the width raised to 240 um to keep gm2), because DIBL dominates these lengths at 47 uA/um. The longer device adds about 0.3 pF at d1, so M2 stays at 0.25 um. The switch is sized against the impedance into the cascode source measured with the load attached (zd1 bench at tt: 25.6 - j2.6 ohm in high gain, 7.5 - j2.8 ohm in low gain), and the step stays inside 6 to 12 dB at every corner and crossing.
+The plan asked for gm2 ro2 of 40 or more. The operating point gives 21 for M2 at 0.25 um and 23 at 0.4 um (with the width raised to 240 um to keep gm2), because DIBL dominates these lengths at 47 uA/um. The longer device adds about 0.3 pF at d1, so M2 stays at 0.25 um. (M2 was later widened to 300 um for the headroom of M1, see below.) The switch is sized against the impedance into the cascode source measured with the load attached (zd1 bench at tt: 25.6 - j2.6 ohm in high gain, 7.5 - j2.8 ohm in low gain), and the step stays inside 6 to 12 dB at every corner and crossing.
 
 Checks of the tools
 -------------------
@@ -52,3 +52,28 @@ Short supply wiring put the decap resonance in the band
 -------------------------------------------------------
 
 With Csupply connected straight to vdd, 0.14 nH of supply wiring resonated with it inside the band, in series with Lload, and the high-gain S21 minimum at tt fell from 15.5 to 13.0 dB (sparams with ``--at wiring_l=0.14n``). Lload now returns through Csupply on its own rail vload, which is fed from vdd through rdamp (about 4 ohm of rppd). The minimum holds at 15.38 to 15.52 dB from 0.1 to 1 nH, and the project's own supply-wiring rows keep the sweep at every corner.
+
+M1 at the edge of triode at the slow corners
+--------------------------------------------
+
+An operating-point run of the first cut, taken at the end of a 200 ns transient with the schematic's device probes, showed M1 at 0.311 V of drain-source voltage against the PSP saturation voltage (vdss) of 0.294 V at ss_hot, and at 0.300 V against 0.252 V at ss_cold. d1 sits at vcas - Vgs2, and M2 at 150 um ran at 46 uA/um, well into strong inversion, while it kept 0.38 V more than it needed. M2 was widened to 300 um at the same length, and the replica cascode in the mirror to 4.28 um, so that the mirror still sees the drain voltage of M1. d1 rose by 90 mV. M1 now keeps 0.12 V above vdss at ss_hot and ss_cold and M2 at least 0.25 V at every corner and crossing (``make headroom``, schematic). High-gain S21 at ss_hot went from 12.8 to 13.6 dB at its worst band edge, and the step at ss_cold from 7.6 to 7.0 dB (sparams, schematic).
+
+Extraction pulled the input resonance down
+------------------------------------------
+
+The first extracted core added 45 fF at g1 in high gain at tt (core_input bench of the core's configuration: 490 fF against 445 fF on the schematic). About half is the poly of M1's gate bar and finger ends and half the metal of the g1 strap, the gate contacts and the Cex via stack. High-gain S11 at ss_hot fell from -10.4 to -8.5 dB, while low-gain S11 at ff_cold improved from -7.9 to -9.6 dB (sparams, extracted core). A first drawing put 60 fF on g1; the gate bar and strap were thinned, every other drain column got a gate contact, and src was moved away from the strap. The input was then re-centred once with the gate coil outside the core: Lg went from 9.3 to 9.1 nH, which puts the worst high-gain and low-gain S11 at -9.2 and -8.9 dB (ss_hot, and sf at 1.32 V and -40 C with bcs passives).
+
+Magic's extraction is finger by finger
+--------------------------------------
+
+Magic writes one transistor instance per finger, 347 in all against 6 on the schematic. On that netlist the p1db bench took 76 to 108 s for each 14 ns power level at tt, about 20 minutes a corner, and a settle run had not finished after 10 minutes. The core is therefore signed off on a merged extraction (layout/merge_fingers.py), which keeps Magic's capacitors and resistors and writes one instance per transistor.
+
+Merged fingers lost their fringe capacitance
+--------------------------------------------
+
+The first merged netlist wrote each transistor as one device with ng fingers. Its capacitance at g1 was 426 fF against 490 fF finger by finger, and low-gain S11 at tt read -8.5 dB against -12.2 dB, because the kit's model divides the outer fringe capacitance by ng, so a many-finger device carries almost none, while a one-finger instance carries it in full. The merger now writes m copies of one finger, with the junction areas and perimeters of each net shared out. The S-parameters at tt then agree with the finger-by-finger netlist to five digits, p1db takes 39 s and the settle pair 125 s at tt.
+
+Input coupling onto d1 in the first placement
+---------------------------------------------
+
+The first placement put rfin beside the top plates of Ccouple, and Magic's extraction gave 2.4 fF from rfin to d1, a path around M1. Cin now sits beside Creturn and the vcas decap beside Ccouple, so rfin faces AC grounds.

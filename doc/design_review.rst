@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan of peggain was worked through by hand calculation against the requirements before any design work. Later, two more sets of cases were worked through it: a second reading of the plan, and a reading of the changed plan (the switch on its own rail vsw, the supply decap of the tuned load and the supply wiring in the benches) that started from the requirements and the changed plan alone. Each finding is listed with its failing case, its severity, the fix or the reason for none, and the run or test that covers it.
+The plan of peggain was worked through by hand calculation against the requirements before any design work. Later, more sets of cases were worked through it: a second reading of the plan, a reading of the changed plan (the switch on its own rail vsw, the supply decap of the tuned load and the supply wiring in the benches) that started from the requirements and the changed plan alone, and a reading of the first cut together with the drawing and model plan. Each finding is listed with its failing case, its severity, the fix or the reason for none, and the run or test that covers it.
 
-Unless a row says otherwise, figures come from the schematic (transistor netlists with junction areas and estimated wire loads) in ``signoff sim signoff/peggain.toml BENCH --corner CORNER --samples 0`` runs of the final first cut, and a corner named alone is one of the five corners of the locked limits.
+In the first three tables, unless a row says otherwise, figures come from the schematic (transistor netlists with junction areas and estimated wire loads) in ``signoff sim signoff/peggain.toml BENCH --corner CORNER --samples 0`` runs of the final first cut. A corner named alone is one of the five corners of the locked limits.
 
 Review of the plan
 ------------------
@@ -41,7 +41,7 @@ Review of the plan
      - The drawn core's configuration of kind analog has no locked limits file.
      - none
      - No change, since the lock check accepts a configuration of kind analog whose limits are its own.
-     - Comes with the drawn core, which is on the pending list.
+     - signoff/peggain_core.toml (kind analog, corners tt, ss_hot and ff_cold) ends SIGNOFF PASS with the lock check passed.
    * - R6
      - An rb of 10 kohm adds 0.3 to 0.6 dB of noise figure.
      - minor
@@ -56,7 +56,7 @@ Review of the plan
      - The extracted settle run could take 11 to 19 minutes a corner.
      - minor
      - One toggle a run, the direction set by hg_start, so the two directions run side by side. The toggle is at 100 ns and the record ends 1.05 us after it.
-     - The schematic settle run takes 27 s for both directions at one corner. The extracted run is timed once the core is drawn, which is on the pending list.
+     - The schematic settle run takes 27 s for both directions at one corner. On the extracted core see E5.
    * - R9
      - A coupling capacitor at a third of Ron needs about 28,000 um² of MIM.
      - minor
@@ -122,9 +122,64 @@ Review of the changed plan
      - After extraction, ten settle runs of 1.4 us take about 24 minutes of CI on 8 cores.
      - minor
      - The toggle is at 100 ns and the record ends at 1.15 us.
-     - Timed again once the core is drawn.
+     - Timed on the extracted core, see E5.
    * - C5
      - The layout list omits Creturn, rfeed, rhold, rgate and the vcas decap. Csupply stays in a schematic leaf and is not counted in the area.
      - minor
-     - The core's layout will contain every device of the four core blocks. The capacitors of the tuned load (Cout, Csupply) and rdamp stay beside the coils, outside the core, and the datasheet will give their area apart. rhold is 10 kohm.
-     - Comes with the drawn core, which is on the pending list.
+     - The core's layout contains every device of the four core blocks. The capacitors of the tuned load (Cout, Csupply) and rdamp stay beside the coils, outside the core, and the datasheet will give their area apart. rhold is 10 kohm.
+     - LVS of the drawn core against netlist/peggain_core.sp in the core's configuration.
+
+Review of the first cut and of the drawing plan
+-----------------------------------------------
+
+Figures in this table come from the extracted core (the merged extraction that the sign-off simulates, with Magic's capacitance) with the coils and the tuned load as schematics, in the whole ``signoff run`` of both configurations on 2026-12-24, unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Label
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Run or test
+   * - D1
+     - At ss_hot M1 sits at 0.311 V against a vdss of 0.294 V, with gm1/gds1 of 6.2 against 13.2 at tt. At ss_cold, 0.300 V against 0.252 V.
+     - serious
+     - Held. M2 went from 150 to 300 um at 0.25 um, which lowers Vgs2 and raises d1 by 90 mV, and the replica cascode in the mirror from 2.14 to 4.28 um.
+     - ``make headroom`` (schematic device probes at the end of a 200 ns transient): M1 keeps 0.125 V above vdss at ss_hot, 0.126 V at ss_cold and at least 0.125 V at every crossing. M2 keeps at least 0.247 V. The extracted core gives the same drain voltages. Page Crossings.
+   * - D2
+     - With 30 fF more at g1 and src and 50 fF more at d1, high-gain S11 at ss_hot reaches -7.9 dB. At sf, 1.32 V, -40 C with bcs passives, low-gain S11 is -7.9 dB on the schematic.
+     - serious
+     - Held. The first extraction added 45 fF at g1, and high-gain S11 at ss_hot fell to -8.5 dB. The input was re-centred once with the gate coil outside the core (Lg from 9.3 to 9.1 nH). The window was not widened, because a lower input Q costs gain in proportion, and the worst high-gain S21 has 2.1 dB of margin at ss_hot. The sf crossing with bcs passives was added to the crossings.
+     - Rows s11_hg and s11_lg: -9.18 dB (fs_hot) and -9.04 dB (ff_cold). ``make crossings``: low-gain S11 -8.9 dB at the sf, 1.32 V, -40 C, bcs crossing. Rows c_g1_hg and c_g1_lg of the core.
+   * - D3
+     - The wide sweep stops at 19.95 GHz, and the post script accepts 19.9 GHz as its end.
+     - minor
+     - Held. The wide sweep starts at 99.66 MHz, so that its 400-a-decade grid ends exactly at 20 GHz, and the post script requires a first point at or below 0.1 GHz and a last point at 20 GHz.
+     - test: a wide sweep one point short of 20 GHz fails.
+   * - E1
+     - A model placed inside Ls returns only the output share of the drain current through Ls, and reads low-gain S21 2.1 to 2.5 dB high.
+     - serious
+     - The model stands for the core with Ls, and its gnd is vss.
+     - Comes with the model, which is on the pending list (rows model_hg and model_lg).
+   * - E2
+     - A short-circuit split with rout fitted in high gain only leaves low-gain S21 about 1.3 dB high.
+     - serious
+     - rout and cout are fitted in each mode.
+     - Comes with the model, which is on the pending list.
+   * - E3
+     - A fault that patches a core netlist alone reaches no simulated figure once every run simulates the extracted core.
+     - serious
+     - The circuit fault planted so far sits in a part that stays a schematic and patches its netlist alone: the L-match capacitor sized at 12 by 12 um in place of 22 by 22 um. The fault that moves a figure of the model acts through the core and patches the block netlist and the layout script together. It comes with the model.
+     - Fault lmatch_capacitor_too_small is caught by row gain_hg (3.5 dB at ff_cold). The model's fault is on the pending list.
+   * - E4
+     - High-gain S11 moves 0.5 to 0.6 dB per 10 fF at g1, and a finger-by-finger extraction can add about 40 fF of gate capacitance.
+     - serious
+     - Held. The first extraction gave 39.2 fF of wiring on g1 (about 19.6 fF of poly in M1's gate bar and finger ends, 19.6 fF of metal), 57.1 fF on src, 118.0 fF on d1 and 60.2 fF on out. The metal meets the budget of 25 fF, the total does not, since the poly is part of the device. The input was re-centred once (D2).
+     - Rows c_g1_hg and c_g1_lg of the core's configuration: 463 to 527 fF in high gain, 413 to 492 fF in low gain, within windows of 360 to 570 fF and 375 to 575 fF.
+   * - E5
+     - Finger by finger, about 290 PSP instances against 6 could make p1db and settle take most of the 30-minute aim.
+     - serious
+     - Held. On Magic's netlist (347 transistor instances) p1db took 76 to 108 s for each power level at tt, and a settle run had not finished after 10 minutes. p1db now runs 14 levels of 14 ns at 8 ps (the result moved 0.05 dB from 24 ns levels on the schematic). The core is signed off on a merged extraction with m copies of one finger per transistor and Magic's capacitance, which signoff accepts and which gives the same S-parameters at tt to five digits.
+     - Merged extraction at tt: p1db 39 s, the settle pair 125 s. The whole sign-off of both configurations took 6 minutes 19 seconds on 8 cores.

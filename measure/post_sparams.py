@@ -5,14 +5,13 @@ from measure.errors import MeasureError
 from measure.report import attributed_to, figure, ghz, note
 from measure.touchstone import read_network, require_reference
 from measure.twoport import delta_magnitude, rollett_k, s11_db, s21_db
-from measure.worst import require_point, value_at, worst_max, worst_min
+from measure.worst import SLACK_HZ, require_point, value_at, worst_max, worst_min
 
 BAND_START = 2.3e9
 BAND_STOP = 2.7e9
 STEP_FREQUENCY = 2.5e9
 WIDE_START = 0.1e9
-# a log sweep at 400 points a decade stops at 19.95 GHz, one step short of 20 GHz
-WIDE_STOP_MIN = 19.9e9
+WIDE_STOP = 20e9
 
 
 def load(name):
@@ -32,9 +31,9 @@ def load_band(name):
 
 def load_wide(name):
     path, network = load(name)
-    with attributed_to(path):
-        require_point(network.f, WIDE_START)
-    if network.f[-1] < WIDE_STOP_MIN:
+    if network.f[0] > WIDE_START + SLACK_HZ:
+        raise MeasureError(f"sweep starts at {ghz(network.f[0])}, above 0.1 GHz", path)
+    if network.f[-1] < WIDE_STOP - SLACK_HZ:
         raise MeasureError(f"sweep ends at {ghz(network.f[-1])}, short of 20 GHz", path)
     return path, network
 

@@ -7,12 +7,10 @@ xmref_a dref vb vss vss sg13_lv_nmos w=0.86u l=0.13u ng=1
 xmref_b dref vb vss vss sg13_lv_nmos w=0.86u l=0.13u ng=1
 
 * replica cascode at the current density of m2, so that dref follows d1 over supply
-xmcas vb vcas dref vss sg13_lv_nmos w=2.14u l=0.25u ng=1
+xmcas vb vcas dref vss sg13_lv_nmos w=4.28u l=0.25u ng=1
 
 xcvb vb vss cap_cmim w=30u l=30u
 
 * 31 kohm keeps its own noise and that of the mirror under 0.2 db
 xrb vb g1 vss rppd w=0.5u l=60u
-
-xcw_vb vb vss cparasitic c=10f
 .ends bias_mirror

@@ -11,10 +11,4 @@ xm1 d1 g1 src vss sg13_lv_nmos w=120.4u l=0.13u ng=140
 
 * 0.28 pf dilutes the miller part of cgd1 and sets the input loop q near 1.5
 xcex g1 src cap_cmim w=13.7u l=13.7u
-
-* wire loads and the cin bottom plate, estimated until the core is drawn
-xcw_g1 g1 vss cparasitic c=15f
-xcw_d1 d1 vss cparasitic c=20f
-xcw_src src vss cparasitic c=20f
-xcb_cin gate_feed vss cparasitic c=75f
 .ends input_stage

@@ -1,10 +1,6 @@
 * peggain top: core, coils off the core, tuned load
 
 .include coil.sp
-.include input_stage.sp
-.include cascode_switch.sp
-.include bias_mirror.sp
-.include cascode_divider.sp
 .include tuned_load.sp
 .include peggain_core.sp
 
@@ -20,8 +16,10 @@ xload out rfout vdd vload vss tuned_load
 .subckt peggain rfin rfout hg iref vdd vss
 xcore rfin gate_feed g1 src out hg iref vdd vss peggain_core
 
-* input loop: series gate coil and source degeneration, real part near 55 ohm
-xlg gate_feed g1 coil l=9.3n
+* input loop: series gate coil and source degeneration, real part near 55 ohm.
+* 9.1 nh centres the extracted core between high-gain s11 at ss_hot and low-gain s11
+* at the sf, 1.32 v, -40 c crossing with bcs passives
+xlg gate_feed g1 coil l=9.1n
 xls src vss coil l=0.5n
 
 xoutput out rfout vdd vss output_network

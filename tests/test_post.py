@@ -118,3 +118,14 @@ def test_settle_record_too_short_fails(tmp_path):
 
     assert result.returncode != 0
     assert "settle.txt: envelope is still" in result.stderr
+
+
+def test_wide_sweep_short_of_20_ghz_fails(tmp_path):
+    run_ngspice("sparams_series_50.sp", tmp_path)
+    run_ngspice("sparams_shunt_25.sp", tmp_path)
+    lines = (tmp_path / "lg_wide.s2p").read_text().splitlines()
+    (tmp_path / "lg_wide.s2p").write_text("\n".join(lines[:-1]) + "\n")
+    result = run_post("post_sparams", tmp_path)
+
+    assert result.returncode != 0
+    assert f"{tmp_path / 'lg_wide.s2p'}: sweep ends at 19.8852 GHz, short of 20 GHz" in result.stderr

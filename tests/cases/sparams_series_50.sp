@@ -7,7 +7,7 @@ set num_threads=1
 sp lin 41 2.3g 2.7g
 let Rbase = 50
 wrs2p hg_band.s2p
-sp dec 400 0.1g 20g
+sp dec 400 99.662091meg 20g
 let Rbase = 50
 wrs2p hg_wide.s2p
 .endc

@@ -1,0 +1,493 @@
+#!/usr/bin/env python3
+import math
+import os
+import sys
+from contextlib import contextmanager
+from pathlib import Path
+
+KIT_PYTHON = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/python"
+sys.path[:0] = [str(KIT_PYTHON), str(KIT_PYTHON / "pycell4klayout-api/source/python")]
+
+import klayout.db as db  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev pcells
+
+LAYERS = {
+    "Activ": (1, 0),
+    "GatPoly": (5, 0),
+    "Cont": (6, 0),
+    "Metal1": (8, 0),
+    "Metal2": (10, 0),
+    "Via1": (19, 0),
+    "Via2": (29, 0),
+    "Metal3": (30, 0),
+    "NWell": (31, 0),
+    "Via3": (49, 0),
+    "Metal4": (50, 0),
+    "Via4": (66, 0),
+    "Metal5": (67, 0),
+    "TopVia1": (125, 0),
+    "TopMetal1": (126, 0),
+    "TopVia2": (133, 0),
+    "TopMetal2": (134, 0),
+}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+
+# cut to the next metal up: name, size, space, enclosure
+CUTS = {
+    "Metal1": ("Via1", 0.19, 0.29, 0.05),
+    "Metal2": ("Via2", 0.19, 0.29, 0.05),
+    "Metal3": ("Via3", 0.19, 0.29, 0.05),
+    "Metal4": ("Via4", 0.19, 0.29, 0.05),
+    "Metal5": ("TopVia1", 0.42, 0.42, 0.42),
+    "TopMetal1": ("TopVia2", 0.9, 1.06, 0.5),
+}
+PAD_SIZE = {"Metal1": 0.4, "Metal2": 0.4, "Metal3": 0.4, "Metal4": 0.4, "Metal5": 0.62,
+            "TopMetal1": 1.64, "TopMetal2": 2.0}
+GRID = 0.005
+
+# creturn row at the bottom, ccouple row on top, the active band between them, drawn
+# around the centre of m1. cin, cvb and cdecap stack up on the right, cin beside creturn
+# and cdecap beside ccouple, so that rfin faces ac grounds rather than d1.
+ROW_PITCH = 66.0
+ROW_HEIGHT = 66.2
+COUPLE_ROW_Y = 88.4
+SIDE_X = 265.8
+STACK = (152.5, 77.7)
+
+layout = db.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+top = layout.create_cell("peggain_core")
+origin = db.DVector(0, 0)
+
+
+# drawing primitives
+
+@contextmanager
+def frame(x, y):
+    global origin
+    saved = origin
+    origin = saved + db.DVector(x, y)
+    yield
+    origin = saved
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def rect(layer, x1, y1, x2, y2):
+    x1, x2 = sorted((x1 + origin.x, x2 + origin.x))
+    y1, y2 = sorted((y1 + origin.y, y2 + origin.y))
+    top.shapes(layout.layer(*LAYERS[layer])).insert(db.DBox(snap(x1), snap(y1), snap(x2), snap(y2)))
+
+
+def place(device, x, y, rotation=0, mirror=False, **params):
+    cell = layout.create_cell(device, "SG13_dev", {key: str(value) for key, value in params.items()})
+    trans = db.DTrans(rotation, mirror, db.DVector(snap(x + origin.x), snap(y + origin.y)))
+    top.insert(db.DCellInstArray(cell.cell_index(), trans))
+
+
+def cut_array(cut, x1, y1, x2, y2, size, space):
+    columns = max(1, math.floor((x2 - x1 + space) / (size + space) + 1e-6))
+    rows = max(1, math.floor((y2 - y1 + space) / (size + space) + 1e-6))
+    left = snap((x1 + x2 - columns * size - (columns - 1) * space) / 2)
+    bottom = snap((y1 + y2 - rows * size - (rows - 1) * space) / 2)
+    for column in range(columns):
+        for row in range(rows):
+            x = left + column * (size + space)
+            y = bottom + row * (size + space)
+            rect(cut, x, y, x + size, y + size)
+
+
+def levels(low, high):
+    return METALS[METALS.index(low):METALS.index(high) + 1]
+
+
+def vias(x1, y1, x2, y2, low, high):
+    for metal in levels(low, high)[:-1]:
+        cut, size, space, margin = CUTS[metal]
+        cut_array(cut, x1 + margin, y1 + margin, x2 - margin, y2 - margin, size, space)
+
+
+def via_stack(x1, y1, x2, y2, low, high):
+    for metal in levels(low, high):
+        rect(metal, x1, y1, x2, y2)
+    vias(x1, y1, x2, y2, low, high)
+
+
+def single_via_stack(x, y, low, high):
+    # one cut per level on the smallest legal pads
+    for metal in levels(low, high):
+        half = PAD_SIZE[metal] / 2
+        rect(metal, x - half, y - half, x + half, y + half)
+    for metal in levels(low, high)[:-1]:
+        half = CUTS[metal][1] / 2
+        rect(CUTS[metal][0], x - half, y - half, x + half, y + half)
+
+
+def label(net, metal, x, y):
+    x, y = snap(x + origin.x), snap(y + origin.y)
+    pin = layout.layer(LAYERS[metal][0], 2)
+    top.shapes(pin).insert(db.DBox(x - 0.1, y - 0.1, x + 0.1, y + 0.1))
+    top.shapes(pin).insert(db.DText(net, db.DTrans(db.DVector(x, y))))
+
+
+def tie(x1, y1, x2, y2):
+    place("ptap1", x1, y1, w=f"{x2 - x1:.2f}u", l=f"{y2 - y1:.2f}u")
+    rect("Metal1", x1, y1, x2, y2)
+
+
+def tie_ring(x1, y1, x2, y2, width=0.8):
+    tie(x1, y1, x2, y1 + width)
+    tie(x1, y2 - width, x2, y2)
+    tie(x1, y1 + width, x1 + width, y2 - width)
+    tie(x2 - width, y1 + width, x2, y2 - width)
+
+
+# transistor rows
+
+# gate zone, measured from the active edge on the gate side
+GATE_BAR = (-0.495, -0.18)
+GATE_PAD = (-0.5, -0.19)
+GATE_CONTACT = (-0.425, -0.265)
+GATE_VIA = (-0.44, -0.25)
+GATE_STRAP = (-0.49, -0.2)
+FAR_BUS = -1.0
+
+
+class Row:
+    # a multi-finger pcell in its own frame, active from v = 0 to v = finger and the gate
+    # bar at negative v. a flipped row has its gate bar above the active in the layout.
+
+    def __init__(self, device, x, y, finger, length, fingers, flip=False):
+        self.x, self.y, self.finger, self.flip = x, y, finger, flip
+        self.length, self.fingers = length, fingers
+        self.pitch = 0.38 + length
+        params = {"w": f"{finger * fingers:.2f}u", "l": f"{length}u", "ng": fingers}
+        if flip:
+            place(device, x, y + finger, mirror=True, **params)
+        else:
+            place(device, x, y, **params)
+
+    def box(self, u1, v1, u2, v2):
+        if self.flip:
+            v1, v2 = self.finger - v1, self.finger - v2
+        return self.x + u1, self.y + min(v1, v2), self.x + u2, self.y + max(v1, v2)
+
+    def rect(self, layer, u1, v1, u2, v2):
+        rect(layer, *self.box(u1, v1, u2, v2))
+
+    def column(self, index):
+        return 0.15 + index * self.pitch
+
+    def gate_bar(self, pads):
+        # the pcell leaves its fingers uncontacted
+        first = 0.34
+        last = 0.34 + (self.fingers - 1) * self.pitch + self.length
+        for index in pads:
+            first = min(first, self.column(index) - 0.15)
+            last = max(last, self.column(index) + 0.15)
+        self.rect("GatPoly", first, GATE_BAR[0], last, GATE_BAR[1])
+        for index in pads:
+            center = self.column(index)
+            self.rect("Metal1", center - 0.15, GATE_PAD[0], center + 0.15, GATE_PAD[1])
+            self.rect("Cont", center - 0.08, GATE_CONTACT[0], center + 0.08, GATE_CONTACT[1])
+            self.rect("Via1", center - 0.095, GATE_VIA[0], center + 0.095, GATE_VIA[1])
+
+    def gate_strap(self, u1, u2):
+        self.rect("Metal2", u1, GATE_STRAP[0], u2, GATE_STRAP[1])
+
+    def extend(self, columns, v1, v2):
+        for index in columns:
+            center = self.column(index)
+            self.rect("Metal1", center - 0.08, v1, center + 0.08, v2)
+
+    def far_bus(self, columns, high="Metal3", height=1.74):
+        # bus beyond the gate strap for the columns that pass the gate bar
+        left = self.column(columns[0]) - 0.08
+        right = self.column(columns[-1]) + 0.08
+        self.extend(columns, FAR_BUS, 0)
+        self.rect("Metal1", left, FAR_BUS - height, right, FAR_BUS)
+        via_stack(*self.box(left, FAR_BUS - height, right, FAR_BUS - 0.2), "Metal1", high)
+
+
+# input device, mirror and cascode, with d1 between them
+
+M1_FINGER = 0.86
+M1_HALF = 70
+M1_HALVES_X = (-38.2, 2.2)
+MREF_X = -0.66
+DUMMY_X = (-39.92, 38.6)
+CASCODE_X = -31.65
+CASCODE_Y = 2.76
+D1_BUS = (-37.8, 1.25, 37.8, 2.56)
+SRC_BUS = (-2.74, -1.2)
+RING = (-41.2, -4.05, 41.2, 9.7)
+MCAS_X = 18.5
+RB_X = 16.9
+CEX_X = 45.7
+G1_STACK_X = 43.12
+SPINE_X = 61.0
+BIAS_STACK_X = 111.85
+VCAS_RISER_X = 106.6
+
+
+def draw_input_pair():
+    # one row, two halves of 70 fingers with the two mirror fingers between them. the mirror
+    # sits at the centroid, and d1 stays a single straight bus under the cascode.
+    drains = range(1, M1_HALF, 2)
+    sources = range(0, M1_HALF + 1, 2)
+    for x in M1_HALVES_X:
+        half = Row("nmos", x, 0, M1_FINGER, 0.13, M1_HALF)
+        # a gate contact on every other drain keeps the g1 metal small
+        half.gate_bar(range(1, M1_HALF, 4))
+        half.extend(drains, M1_FINGER, 1.4)
+        # src metal1 stays split where the mirror leads pass between the halves
+        half.far_bus(sources)
+
+    # src joined over the mirror, and on to cex
+    rect("Metal2", -38.13, SRC_BUS[0] + 0.3, 38.13, SRC_BUS[1])
+    rect("Metal3", -38.13, SRC_BUS[0] + 0.3, 46.2, SRC_BUS[1])
+
+    # g1 strap from the rb end to the cex stack
+    rect("Metal2", -43.53, GATE_STRAP[0], G1_STACK_X, GATE_STRAP[1])
+
+    # d1 bus, and up to the ccouple top plates at both ends
+    x1, y1, x2, y2 = D1_BUS
+    for metal in levels("Metal1", "Metal3"):
+        rect(metal, x1, y1, x2, y2)
+    vias(-33.0, y1, 33.0, y2, "Metal1", "Metal3")
+    for x in (x1, x2 - 4.6):
+        via_stack(x, y1, x + 4.6, 5.2, "Metal1", "TopMetal1")
+        rect("TopMetal1", x, y1, x + 4.6, COUPLE_ROW_Y - STACK[1] + 3.3)
+
+    for x in DUMMY_X:
+        draw_dummy(x)
+    draw_mirror_pair()
+
+
+def draw_dummy(x):
+    # gate, drain and source on the tie ring
+    place("nmos", x, 0, w="1.72u", l="0.13u", ng=2)
+    rect("GatPoly", x + 0.34, GATE_BAR[0], x + 0.98, GATE_BAR[1])
+    rect("Cont", x + 0.58, GATE_CONTACT[0], x + 0.74, GATE_CONTACT[1])
+    rect("Metal1", x + 0.07, RING[1] + 0.4, x + 1.25, M1_FINGER)
+
+
+def draw_mirror_pair():
+    # mref_a and mref_b as one two-finger device on a shared dref drain. its sources go
+    # straight down to the ring, and its gate contact sits left of the active.
+    place("nmos", MREF_X, 0, w="1.72u", l="0.13u", ng=2)
+    rect("GatPoly", -1.37, GATE_BAR[0], 0.32, GATE_BAR[1])
+    rect("Cont", -1.235, GATE_CONTACT[0], -1.075, GATE_CONTACT[1])
+    for x in (-0.51, 0.51):
+        rect("Metal1", x - 0.08, RING[1] + 0.8, x + 0.08, 0)
+    rect("Metal1", -1.3, -3.05, -1.0, GATE_PAD[1])
+    rect("Metal1", -0.08, -3.05, 0.08, 0)
+
+    # vb and dref leave on metal2 over the ring
+    for x in (-1.15, 0):
+        rect("Metal1", x - 0.2, -3.05, x + 0.2, -2.65)
+        rect("Via1", x - 0.095, -2.945, x + 0.095, -2.755)
+        rect("Metal2", x - 0.2, -3.05, x + 0.2, -2.65)
+
+
+def draw_cascode():
+    cascode = Row("nmos", CASCODE_X, CASCODE_Y, 3.0, 0.25, 100, flip=True)
+    sources = range(0, 101, 2)
+    drains = range(1, 100, 2)
+    cascode.gate_bar(sources)
+    cascode.gate_strap(0, SPINE_X + 0.8 - CASCODE_X)
+    cascode.extend(sources, 3.0, 3.3)
+    cascode.far_bus(drains)
+
+
+def draw_bias():
+    rect("Metal2", -0.15, -4.7, 0.15, -2.65)
+    rect("Metal2", -0.15, -4.7, MCAS_X + 0.35, -4.4)
+    rect("Metal2", -1.3, -5.3, -1.0, -2.65)
+    rect("Metal2", -1.3, -5.3, BIAS_STACK_X, -5.0)
+
+    # mcas, gate contact to its right
+    place("nmos", MCAS_X, -8.93, w="4.28u", l="0.25u", ng=1)
+    rect("Metal1", MCAS_X, -4.95, MCAS_X + 0.3, -4.4)
+    rect("Via1", MCAS_X + 0.055, -4.645, MCAS_X + 0.245, -4.455)
+    rect("Metal1", MCAS_X + 0.63, -5.45, MCAS_X + 0.93, -4.85)
+    rect("Via1", MCAS_X + 0.685, -5.245, MCAS_X + 0.875, -5.055)
+    rect("GatPoly", MCAS_X + 0.34, -9.49, MCAS_X + 1.6, -9.11)
+    rect("Cont", MCAS_X + 1.35, -9.38, MCAS_X + 1.51, -9.22)
+    rect("Metal1", MCAS_X + 1.28, -9.46, MCAS_X + 1.58, -9.14)
+    rect("Via1", MCAS_X + 1.335, -9.395, MCAS_X + 1.525, -9.205)
+    rect("Metal2", MCAS_X + 1.28, -9.45, VCAS_RISER_X + 0.6, -9.15)
+
+    # rb straight from vb to the end of the g1 strap
+    place("rppd", RB_X, -6.5, rotation=1, w="0.5u", l="60u")
+    rect("Metal2", RB_X + 0.13, -6.48, RB_X + 0.43, -5.0)
+    rect("Via1", RB_X + 0.185, -6.345, RB_X + 0.375, -6.155)
+    rect("Metal2", RB_X - 60.43, -6.48, RB_X - 60.13, GATE_STRAP[1])
+    rect("Via1", RB_X - 60.375, -6.345, RB_X - 60.185, -6.155)
+
+    # vcas from the cascode gate strap down to the mcas gate line
+    strap_y = CASCODE_Y + 3.0 - sum(GATE_STRAP) / 2
+    rect("Metal3", SPINE_X, -9.45, SPINE_X + 0.8, strap_y + 0.3)
+    for y in (strap_y, -9.3):
+        cut_array("Via2", SPINE_X + 0.05, y - 0.095, SPINE_X + 0.75, y + 0.095, 0.19, 0.29)
+
+    tie(RING[0], -10.6, RING[2], -9.8)
+    tie(RING[2] - 0.8, -9.8, RING[2], RING[1])
+    # vss down to the creturn bottom plates
+    via_stack(-30.0, -10.6, -10.0, -9.8, "Metal1", "Metal5")
+    rect("Metal5", -30.0, -12.0, -10.0, -9.8)
+
+
+def draw_input_capacitor():
+    # cex
+    place("cmim", CEX_X, -4.4, w="13.7u", l="13.7u")
+    single_via_stack(G1_STACK_X, -0.345, "Metal2", "TopMetal1")
+    rect("TopMetal1", G1_STACK_X - 0.82, -1.165, 47.0, 0.475)
+    via_stack(44.9, -2.44, 46.2, -1.2, "Metal3", "Metal5")
+
+
+def draw_stack():
+    draw_input_pair()
+    draw_cascode()
+    tie_ring(*RING)
+    draw_bias()
+    draw_input_capacitor()
+
+
+# low-gain switch with its hold and gate resistors
+
+SWITCH_X = -98.5
+SWITCH_Y = 2.76
+
+
+def draw_switch():
+    switch = Row("pmos", SWITCH_X, SWITCH_Y, 2.0, 0.13, 100)
+    drains = range(1, 100, 2)
+    switch.gate_bar(drains)
+    switch.gate_strap(-3.0, 51.3)
+    switch.extend(drains, 2.0, 2.3)
+    switch.far_bus(range(0, 101, 2), high="Metal1")
+    with frame(SWITCH_X, SWITCH_Y):
+        # the well tie lies under the vsw bus, so source and bulk meet on metal
+        place("ntap1", 0.3, -2.6, w="50.7u", l="1u")
+        rect("NWell", -0.31, -2.84, 51.61, 2.31)
+        via_stack(20.0, -2.74, 30.0, -0.98, "Metal1", "TopMetal1")
+        rect("TopMetal1", 20.0, -16.0, 30.0, -0.98)
+
+        # nsw bus up to the ccouple bottom plates
+        rect("Metal1", 0.4, 2.2, 52.7, 3.4)
+        via_stack(10.0, 2.2, 40.0, 3.4, "Metal1", "Metal5")
+        rect("Metal5", 15.0, 2.2, 35.0, 9.0)
+
+        # rhold from the vsw bus to nsw
+        hold_x = 52.17
+        place("rppd", hold_x, -5.26, rotation=1, w="1u", l="40u")
+        rect("Metal1", hold_x - 40.43, -5.24, hold_x - 40.13, -2.0)
+        rect("Metal1", hold_x + 0.13, -5.24, hold_x + 0.43, -4.28)
+        rect("Metal2", hold_x + 0.13, -5.24, hold_x + 0.43, 3.4)
+        rect("Via1", hold_x + 0.185, -4.855, hold_x + 0.375, -4.665)
+        rect("Via1", hold_x + 0.185, 2.705, hold_x + 0.375, 2.895)
+
+        # rgate from hg to gsw
+        place("rppd", 37.43, -7.76, rotation=1, w="1u", l="40u")
+        rect("Metal2", -3.0, -7.74, -2.7, GATE_STRAP[1])
+        rect("Via1", -2.945, -7.355, -2.755, -7.165)
+
+
+# cascode gate divider, rfeed and the bias lines to cvb and cdecap
+
+DIVIDER_X = 63.5
+DIVIDER_Y = -2.5
+UNITS = 20
+
+
+def draw_divider():
+    # unit 0 (rtop) at the right end next to cdecap, unit 19 ending on vss at the left
+    for unit in range(UNITS):
+        x = DIVIDER_X + 2.0 * (UNITS - 1 - unit)
+        place("rppd", x, DIVIDER_Y, w="1u", l="10u")
+        if unit < UNITS - 1:
+            y = DIVIDER_Y - 0.43 if unit % 2 == 0 else DIVIDER_Y + 10.13
+            rect("Metal1", x - 1.98, y, x + 0.98, y + 0.3)
+    right = DIVIDER_X + 2.0 * (UNITS - 1)
+
+    # vcas tap down to the mcas gate line
+    rect("Metal1", right - 0.5, DIVIDER_Y - 1.5, right + 0.5, DIVIDER_Y - 0.13)
+    via_stack(right - 0.5, DIVIDER_Y - 1.5, right + 0.5, DIVIDER_Y - 0.5, "Metal1", "Metal3")
+    rect("Metal3", right - 0.5, -9.45, right + 0.5, DIVIDER_Y - 0.5)
+    cut_array("Via2", right - 0.45, -9.4, right + 0.45, -9.2, 0.19, 0.29)
+
+    # vss end to the tie ring
+    rect("Metal1", RING[2] - 0.8, DIVIDER_Y + 10.13, DIVIDER_X + 0.98, DIVIDER_Y + 10.43)
+
+    # rfeed, with vsw coming up from the creturn top plates
+    feed_x = right + 3.0
+    place("rppd", feed_x, 2.0, w="1u", l="4u")
+    rect("Metal1", right + 0.02, DIVIDER_Y + 10.13, feed_x + 0.98, DIVIDER_Y + 10.43)
+    rect("Metal1", feed_x + 0.02, 6.13, feed_x + 0.98, DIVIDER_Y + 10.43)
+    via_stack(feed_x - 0.6, -0.8, feed_x + 1.6, 1.87, "Metal1", "TopMetal1")
+    rect("TopMetal1", feed_x - 0.6, -13.3, feed_x + 1.6, 1.87)
+
+    # vb across to cvb, vcas up past rfeed to cdecap
+    via_stack(BIAS_STACK_X - 4.1, -5.8, BIAS_STACK_X, -3.6, "Metal2", "TopMetal1")
+    rect("TopMetal1", BIAS_STACK_X - 4.1, -5.8, BIAS_STACK_X + 2.4, -3.6)
+    rect("Metal3", VCAS_RISER_X, -9.45, VCAS_RISER_X + 0.6, 6.0)
+    cut_array("Via2", VCAS_RISER_X + 0.05, -9.395, VCAS_RISER_X + 0.55, -9.205, 0.19, 0.29)
+    via_stack(VCAS_RISER_X, 6.0, BIAS_STACK_X - 1.15, 8.2, "Metal3", "TopMetal1")
+    rect("TopMetal1", VCAS_RISER_X, 6.0, BIAS_STACK_X + 2.4, 8.2)
+
+
+# capacitors
+
+def capacitor_row(y):
+    # four units on one bottom plate, top plates bridged on topmetal1
+    for unit in range(4):
+        place("cmim", 0.6 + unit * ROW_PITCH, y + 0.6, w="65u", l="65u")
+    rect("Metal5", 0, y, 3 * ROW_PITCH + ROW_HEIGHT, y + ROW_HEIGHT)
+    for unit in range(3):
+        x = 0.6 + unit * ROW_PITCH + 60.0
+        rect("TopMetal1", x, y + 20.6, x + 12.0, y + 45.6)
+
+
+def draw_capacitors():
+    capacitor_row(0)
+    capacitor_row(COUPLE_ROW_Y)
+    # the cmim top plate sits further in on a smaller unit, and these gaps keep
+    # topmetal1 1.64 apart between cin, cvb and cdecap
+    place("cmim", SIDE_X, 0.6, w="50u", l="50u")
+    place("cmim", SIDE_X, 52.4, w="30u", l="30u")
+    place("cmim", SIDE_X, 83.2, w="70u", l="70u")
+    # creturn, cvb and cdecap share vss on metal5
+    rect("Metal5", 3 * ROW_PITCH + 66.0, 52.5, SIDE_X, 66.0)
+
+
+def draw_labels():
+    label("rfin", "TopMetal1", SIDE_X + 25.0, 25.6)
+    label("gate_feed", "Metal5", SIDE_X - 0.3, 25.6)
+    with frame(*STACK):
+        label("g1", "TopMetal1", G1_STACK_X, -0.345)
+        label("src", "Metal3", -20.0, -1.7)
+        label("out", "Metal3", 0.0, 7.47)
+        label("iref", "Metal2", 90.0, -5.15)
+        label("vdd", "Metal1", DIVIDER_X + 41.5, 7.78)
+        label("vss", "Metal1", 0.0, -3.65)
+        label("hg", "Metal1", SWITCH_X + 37.71, SWITCH_Y - 7.26)
+
+
+def main():
+    output = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds/peggain_core.gds")
+    with frame(*STACK):
+        draw_stack()
+        draw_switch()
+        draw_divider()
+    draw_capacitors()
+    draw_labels()
+    output.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(output))
+
+
+if __name__ == "__main__":
+    main()

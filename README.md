@@ -17,25 +17,32 @@ The switch returns its signal current to vss through Creturn on a local rail (vs
 
 ## Results
 
-Every figure below comes from the schematic (transistor netlists with junction areas and estimated wire loads, no layout yet), in the whole sign-off run of `.ci/run` on 2026-12-24, over the five corners of the locked limits and 20 mismatch samples at tt. The worst corner is named. Only a SIGNOFF PASS from `signoff` is a sign-off, and this run ends SIGNOFF OPEN, because the model rows, the drawn core and the planted faults are still on the pending list (signoff/pending).
+Every figure below comes from the whole sign-off run of `.ci/run` on 2026-12-24, over the five corners of the locked limits and 20 mismatch samples at tt. The core is simulated as extracted from its layout (one instance per transistor with Magic's capacitance), and the coils and the tuned load as schematics. signoff's table labels these rows "met on the schematic", although its netlists folder holds the core as the project's extracted netlist. The worst corner is named. Only a SIGNOFF PASS from `signoff` is a sign-off. The core's configuration ends SIGNOFF PASS, and the whole circuit's ends SIGNOFF OPEN, because the model rows and the model's planted fault are still on the pending list (signoff/pending).
 
 | figure | limit | tt | worst | worst corner |
 |---|---|---|---|---|
-| high-gain S21, 2.3 to 2.7 GHz | 11 dB min | 15.5 dB | 12.8 dB | ss_hot |
-| high-gain S21, 20 mismatch samples at tt | 11 dB min | | 15.2 dB | sample 13 |
-| high-gain S21, 0.1 to 1 nH of supply wiring | 11 dB min (own row) | 15.4 dB | 12.7 dB | ss_hot, 0.14 nH |
-| gain step at 2.5 GHz | 6 to 12 dB | 9.3 dB | 7.6 / 10.2 dB | ss_cold / ff_cold |
-| high-gain noise figure at 2.5 GHz | 4.5 dB max | 1.67 dB | 2.38 dB | ss_hot |
-| high-gain S11 | -7 dB max | -12.2 dB | -9.4 dB | ss_hot |
-| low-gain S11 | -7 dB max | -10.1 dB | -8.0 dB | ff_cold |
-| low-gain input P1dB at 2.5 GHz | -20 dBm min | -5.8 dBm | -9.2 dBm | ss_hot |
-| high-gain S21 spread over supply and temperature | 3 dB max | 1.91 dB | 2.27 dB | ss_hot |
-| supply power, high gain (reference included) | 13 mW max at tt | 8.33 mW | 9.17 mW | mismatch sample 14 |
-| Rollett K, 0.1 to 20 GHz, high / low gain | above 1 | 6.1 / 75 | 5.3 / 50 | ff_cold / ss_cold |
-| \|Δ\|, 0.1 to 20 GHz, high / low gain | below 1 | 0.91 / 0.89 | 0.92 / 0.91 | ss_cold |
-| settling after a toggle to low / high gain | 1000 ns max | 7.8 / 3.6 ns | 9.2 / 4.0 ns | ss_cold / ff_cold |
+| high-gain S21, 2.3 to 2.7 GHz | 11 dB min | 15.4 dB | 13.1 dB | ss_hot |
+| high-gain S21, 20 mismatch samples at tt | 11 dB min | | 15.0 dB | sample 20 |
+| high-gain S21, 0.1 to 1 nH of supply wiring | 11 dB min (own row) | | 13.0 dB | ss_hot, 0.1 nH and 0.05 ohm |
+| gain step at 2.5 GHz | 6 to 12 dB | 8.7 dB | 7.0 / 9.9 dB | ss_cold / ff_cold |
+| high-gain noise figure at 2.5 GHz | 4.5 dB max | 1.65 dB | 2.31 dB | ss_hot |
+| high-gain S11 | -7 dB max | -11.4 dB | -9.2 dB | fs_hot |
+| low-gain S11 | -7 dB max | -11.4 dB | -9.0 dB | ff_cold |
+| low-gain input P1dB at 2.5 GHz | -20 dBm min | -6.2 dBm | -7.0 dBm | ss_cold |
+| high-gain S21 spread over supply and temperature | 3 dB max | 1.70 dB | 1.86 dB | ss_hot |
+| supply power, high gain (reference included) | 13 mW max at tt | 8.27 mW | 9.04 mW | mismatch sample 17 |
+| Rollett K, 0.1 to 20 GHz, high / low gain | above 1 | 4.4 / 25.7 | 3.5 / 16.7 | ss_cold |
+| \|Δ\|, 0.1 to 20 GHz, high / low gain | below 1 | 0.97 / 0.94 | 0.98 / 0.95 | ss_cold |
+| settling after a toggle to low / high gain | 1000 ns max | 6.5 / 3.0 ns | 7.7 / 3.3 ns | ss_cold / ff_cold |
+| capacitance into g1 at 2.5 GHz, high / low gain | own rows of the core | 490 / 454 fF | 463 to 527 / 413 to 492 fF | within 360 to 570 / 375 to 575 fF |
 
-The crossings of the supply, temperature and process ranges are recorded on the Crossings page under doc/. The behavioural model and its agreement rows (model S21 within 0.5 dB in each mode, low-gain IIP3 on the model) are not built yet.
+The crossings of the supply, temperature and process ranges and the headroom of M1 and M2 are recorded on the Crossings page under doc/. The behavioural model and its agreement rows (model S21 within 0.5 dB in each mode, low-gain IIP3 on the model) are not built yet.
+
+## Layout
+
+![peggain core layout](doc/images/peggain_core_layout.png)
+
+The core measures 336.4 by 154.6 um, and the lvs check gives an area of 52,007 um², of which the MIM capacitors take 81%. Ccouple and Creturn form the two rows of four 65 by 65 um units, with the active band between them: the switch Msw in its own NWell on the left, then the input stack (M1 in two halves of 70 fingers with the two mirror fingers at its centroid and dummies at both ends, M2 above it on a straight d1 bus, a substrate-tie ring around them), Cex, and the divider. Cin, Cvb and the vcas decap stand on the right. layout/peggain_core.py draws it with the PDK's PCells, and `make plots` renders the picture above from the GDS with layout/plot_layout.py. The core passes the PDK's DRC decks with no error and matches netlist/peggain_core.sp in LVS, and layout/rules.py measures LU.b and the wide-metal spacing rules on it.
 
 ## Ports
 
@@ -52,23 +59,29 @@ The crossings of the supply, temperature and process ranges are recorded on the 
 
 | command | what it does |
 |---|---|
+| `make gds` | draws the core into build/gds/peggain_core.gds |
+| `make extracted` | extracts the core with `signoff extract` and writes the merged netlist that the benches simulate |
+| `make rules` | measures LU.b and the wide-metal spacing rules on the GDS |
 | `make typical` | runs every bench at the typical corner without mismatch and prints the table of results |
-| `make test` | the test command that CI calls: the pytest suite of the measurement code, then `signoff run` on every configuration in signoff/, then the pending list |
+| `make test` | the test command that CI calls: the pytest suite, the rule script, then `signoff run` on every configuration in signoff/, then the pending list |
 | `make crossings` | runs the short benches at the crossings of the supply, temperature and process ranges, outside CI |
+| `make headroom` | the operating point of M1 and M2 at every corner and crossing, outside CI |
+| `make plots` | renders the layout picture of this page |
 
 The last whole CI run (`.ci/run` in a fresh clone with an empty HOME) took 1 minute 15 seconds on 8 cores.
 
 ## Tools
 
-The project needs ngspice (45), the IHP SG13G2 PDK under PDK_ROOT, Python 3.11 with numpy, scipy, scikit-rf, matplotlib and pytest (installed by `.ci/run` from requirements.txt), GNU make, and the sign-off command `signoff`, which judges every row of the locked limits. The project writes no check of its own for what `signoff` checks.
+The project needs ngspice (45), the IHP SG13G2 PDK under PDK_ROOT, Python 3.11 with numpy, scipy, scikit-rf, matplotlib, pytest and the klayout module (installed by `.ci/run` from requirements.txt), KLayout for the PDK's DRC decks, Magic and Netgen for extraction and LVS (run by `signoff`), GNU make, and the sign-off command `signoff`, which judges every row of the locked limits. The project writes no check of its own for what `signoff` checks.
 
 ## Layout of the project
 
 | folder | contents |
 |---|---|
 | netlist/ | one hand-written SPICE subcircuit per block, the core (peggain_core.sp) and the top (peggain.sp) |
+| layout/ | the script that draws the core, the rule script, the finger merger for the extracted netlist and the layout picture script |
 | benches/ | plain ngspice testbenches |
 | measure/ | the measurement package that the post scripts of the benches use |
-| tests/ | pytest suite of the measurement code; tests/cases/ holds inputs the project writes |
-| signoff/ | the sign-off configuration, an unchanged copy of the locked limits, and the pending list |
+| tests/ | pytest suite of the measurement code and the layout scripts; tests/cases/ holds inputs the project writes, tests/faults/ the planted faults |
+| signoff/ | the sign-off configurations of the whole circuit and of the drawn core, an unchanged copy of the locked limits, and the pending list |
 | doc/ | design notes, the design review table and the crossing runs |

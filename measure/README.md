@@ -21,7 +21,7 @@ The measure package turns the output files of the peggain testbenches into sign-
 | File | Written by | Content |
 | --- | --- | --- |
 | hg_band.s2p, lg_band.s2p | `wrs2p` after `sp lin 41 2.3g 2.7g` | Touchstone 1.1, `# Hz S RI R 50`, port 1 at rfin and port 2 at rfout |
-| hg_wide.s2p, lg_wide.s2p | `wrs2p` after `sp dec 400 0.1g 20g` | as above, first point at 0.1 GHz, last point at 19.9 GHz or above |
+| hg_wide.s2p, lg_wide.s2p | `wrs2p` after `sp dec 400 99.662091meg 20g` | as above, first point at 0.1 GHz or below, last point at 20 GHz |
 | noise_hg.txt | `wrdata noise_hg.txt inoise_spectrum` from the noise1 plot | header `frequency inoise_spectrum`, one line at 2.5 GHz |
 | p1db_powers.txt | `echo` in the sweep loop | one available input power in dBm a line, rising |
 | p1db_0.txt, p1db_1.txt, ... | `wrdata p1db_N.txt v(rfout)` | header `time v(rfout)`, one file for each line of p1db_powers.txt |
