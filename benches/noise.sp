@@ -24,7 +24,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 
-noise v(rfout) vsource lin 1 2.5g 2.5g
+noise v(rfout) vsource lin 41 2.3g 2.7g
 setplot noise1
 wrdata noise_hg.txt inoise_spectrum
 .endc

@@ -77,3 +77,23 @@ Input coupling onto d1 in the first placement
 ---------------------------------------------
 
 The first placement put rfin beside the top plates of Ccouple, and Magic's extraction gave 2.4 fF from rfin to d1, a path around M1. Cin now sits beside Creturn and the vcas decap beside Ccouple, so rfin faces AC grounds.
+
+Model output admittance measured with the source attached
+---------------------------------------------------------
+
+The first fit measured the core's output admittance with the input loop terminated as in the amplifier (Lg, Cin and 50 ohm at rfin). The model's high-gain S21 then read 0.26 to 0.32 dB below the transistors' at the five corners (model bench). The model is unilateral, and its input impedance was already measured with the tuned load attached, so the feedback through Cgd was counted twice. The output admittance is now measured with g1 held at AC ground, which makes the chain from the voltage at g1 to out exact at 2.5 GHz. The error fell to 0.024 dB or less in high gain and 0.13 dB or less in low gain.
+
+Model intercept from the short-circuit current
+----------------------------------------------
+
+With the output shorted, the fundamental of the core's low-gain output current rose by 0.05 dB from 40 to 240 mV at g1, because M1 runs in velocity saturation, and the fitted cubic gave the model a low-gain IIP3 of +11.5 dBm at tt. A two-tone run of the transistors (``signoff sim benches/crossings.toml two_tone --corner tt``) gave +3.7 dBm, since the distortion comes from the output swing, which a linear rout cannot hold. The cubic is now fitted from the output voltage with the tuned load and L-match on out, so the output swing is lumped into gm3. The model then gives +3.3 dBm at tt.
+
+Output short in the cubic transient
+-----------------------------------
+
+The first cubic fixture held out at AC ground through a 1 F capacitor and fed it through a 1 H choke. The transient stopped at 50 fs with a time step too small. The short-circuit fixture of the AC fit now holds out at vdd with a plain voltage source, whose current carries the signal, and the cubic fixture drives the tuned load instead (see above).
+
+Mode of the model set per instance
+----------------------------------
+
+OpenVAF makes every parameter a model parameter unless it is marked otherwise, and ngspice refused ``mode=1`` on an instance line. The mode is declared as an instance parameter, so one model card serves both gain modes.

@@ -161,18 +161,18 @@ Figures in this table come from the extracted core (the merged extraction that t
    * - E1
      - A model placed inside Ls returns only the output share of the drain current through Ls, and reads low-gain S21 2.1 to 2.5 dB high.
      - serious
-     - The model stands for the core with Ls, and its gnd is vss.
-     - Comes with the model, which is on the pending list (rows model_hg and model_lg).
+     - The model stands for the core with Ls, and its gnd is vss. Its input, split and output are fitted on the extracted core with Ls attached.
+     - Rows model_hg and model_lg (model bench): the model's S21 at 2.5 GHz lies within 0.024 dB of the transistors' in high gain and within 0.13 dB in low gain at every corner.
    * - E2
      - A short-circuit split with rout fitted in high gain only leaves low-gain S21 about 1.3 dB high.
      - serious
-     - rout and cout are fitted in each mode.
-     - Comes with the model, which is on the pending list.
+     - rout and cout are fitted in each mode. A first fit measured the output admittance with the input loop terminated and left high-gain S21 0.26 to 0.32 dB low, since the unilateral model then counted the feedback through Cgd twice. It is now measured with g1 at AC ground (design notes).
+     - Rows model_hg and model_lg, as for E1.
    * - E3
      - A fault that patches a core netlist alone reaches no simulated figure once every run simulates the extracted core.
      - serious
-     - The circuit fault planted so far sits in a part that stays a schematic and patches its netlist alone: the L-match capacitor sized at 12 by 12 um in place of 22 by 22 um. The fault that moves a figure of the model acts through the core and patches the block netlist and the layout script together. It comes with the model.
-     - Fault lmatch_capacitor_too_small is caught by row gain_hg (3.5 dB at ff_cold). The model's fault is on the pending list.
+     - Two circuit faults. One sits in a part that stays a schematic and patches its netlist alone: the L-match capacitor sized at 12 by 12 um in place of 22 by 22 um. The other acts through the core: the mirror's two units netlisted and drawn with two fingers each, which halves the mirror ratio. It patches the block netlist and the layout script together, and its build redraws and re-extracts the core.
+     - Fault lmatch_capacitor_too_small is caught by row gain_hg (3.5 dB at ff_cold). Fault mirror_units_two_fingers is caught by row gain_hg (10.86 dB at ss_hot, a margin of only 0.14 dB, and 10.96 dB at fs_hot). With that fault the refitted model's own S21 at 2.5 GHz moves from 16.30 to 13.93 dB in high gain and from 7.73 to 3.77 dB in low gain at tt, and from 14.31 to 12.09 dB and 6.95 to 3.26 dB at ss_hot, while model_hg and model_lg still agree within 0.03 dB (model bench on a patched copy).
    * - E4
      - High-gain S11 moves 0.5 to 0.6 dB per 10 fF at g1, and a finger-by-finger extraction can add about 40 fF of gate capacitance.
      - serious

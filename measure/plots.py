@@ -1,0 +1,275 @@
+import argparse
+import shutil
+import sys
+import tempfile
+import tomllib
+from pathlib import Path
+
+import numpy as np
+from matplotlib.figure import Figure
+from matplotlib.ticker import FuncFormatter
+
+from measure.compression import fundamental_amplitude, power_dbm
+from measure.errors import MeasureError
+from measure.noise import noise_figure_db
+from measure.post_p1db import CYCLES, LOAD_OHMS
+from measure.post_sparams import BAND_START, BAND_STOP, WIDE_START, WIDE_STOP
+from measure.report import attributed_to, ghz
+from measure.settling import envelope, final_envelope, toggle_time
+from measure.touchstone import read_network, require_reference
+from measure.twoport import s11_db, s21_db
+from measure.worst import SLACK_HZ
+from measure.wrdata import read_columns, read_values
+
+LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "peggain.limits.toml"
+CARRIER = 2.5e9
+BAND_CORNERS = ("tt", "ss_hot", "ff_cold")
+COMPRESSION_CORNERS = ("tt", "ss_cold")
+MODES = {"hg": "High-gain", "lg": "Low-gain"}
+MODE_WORDS = {"hg": "high gain", "lg": "low gain"}
+MODEL_COLUMNS = (
+    "frequency",
+    "s21_transistor_hg_db",
+    "s21_model_hg_db",
+    "s21_transistor_lg_db",
+    "s21_model_lg_db",
+)
+
+WIDTH_IN = 6.4
+HEIGHT_IN = 4.0
+DPI = 100
+COLOURS = {"tt": "tab:blue", "ss_hot": "tab:red", "ss_cold": "tab:purple", "ff_cold": "tab:green"}
+MODE_COLOURS = {"hg": "tab:blue", "lg": "tab:orange"}
+LIMIT_STYLE = {"color": "0.25", "linestyle": ":", "linewidth": 1.2}
+
+
+def spec_limit(name, bound):
+    try:
+        with LIMITS.open("rb") as file:
+            rows = tomllib.load(file).get("spec", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise MeasureError(f"cannot read limits ({error})", LIMITS) from error
+    for row in rows:
+        if row.get("name") == name and bound in row:
+            return float(row[bound])
+    raise MeasureError(f"no spec row '{name}' with a {bound} limit", LIMITS)
+
+
+def load_network(path, start, stop):
+    network = read_network(path)
+    require_reference(network, path)
+    if network.f[0] > start + SLACK_HZ or network.f[-1] < stop - SLACK_HZ:
+        raise MeasureError(
+            f"sweep runs from {ghz(network.f[0])} to {ghz(network.f[-1])}, "
+            f"short of {ghz(start)} to {ghz(stop)}",
+            path,
+        )
+    return network
+
+
+def read_model_table(path):
+    return read_columns(path, MODEL_COLUMNS)
+
+
+def new_figure(title, footer, columns=1):
+    figure = Figure(figsize=(WIDTH_IN, HEIGHT_IN), dpi=DPI)
+    axes = figure.subplots(1, columns, squeeze=False)[0]
+    for panel in axes:
+        panel.grid(True, color="0.88", linewidth=0.6)
+        panel.tick_params(labelsize=8)
+    figure.suptitle(title, fontsize=11)
+    figure.text(0.99, 0.01, footer, ha="right", va="bottom", fontsize=7, color="0.4")
+    return figure, axes
+
+
+def finish(figure):
+    # fixed margins, because tight_layout measures every text on the figure, which triples the
+    # drawing time, and the figure size never changes
+    figure.subplots_adjust(left=0.1, right=0.97, bottom=0.15, top=0.89, wspace=0.32)
+    return figure
+
+
+def set_labels(panel, xlabel, ylabel):
+    panel.set_xlabel(xlabel, fontsize=9)
+    panel.set_ylabel(ylabel, fontsize=9)
+
+
+def log_axis(panel):
+    panel.set_xscale("log")
+    panel.xaxis.set_major_formatter(FuncFormatter(lambda value, position: f"{value:g}"))
+
+
+def footer_text(source, corners):
+    return ", ".join([source, *corners])
+
+
+# band plots, one panel a mode
+
+def band_figure(run, source, title, quantity, name, limits):
+    figure, axes = new_figure(title, footer_text(source, BAND_CORNERS), columns=2)
+    for panel, (mode, words) in zip(axes, MODES.items()):
+        for corner in BAND_CORNERS:
+            network = load_network(run / "sparams" / corner / f"{mode}_band.s2p", BAND_START, BAND_STOP)
+            panel.plot(network.f / 1e9, quantity(network), color=COLOURS[corner], label=corner)
+        if limits.get(mode) is not None:
+            panel.axhline(limits[mode], **LIMIT_STYLE, label=f"limit, {limits[mode]:g} dB")
+        panel.set_xlim(BAND_START / 1e9, BAND_STOP / 1e9)
+        set_labels(panel, "Frequency, GHz", f"{words} {name}, dB")
+        panel.legend(fontsize=7)
+    return finish(figure)
+
+
+def s21_band(run, source):
+    limits = {"hg": spec_limit("gain_hg", "min")}
+    return band_figure(run, source, "Forward gain, 2.3 to 2.7 GHz", s21_db, "S21", limits)
+
+
+def s11_band(run, source):
+    limits = {"hg": spec_limit("s11_hg", "max"), "lg": spec_limit("s11_lg", "max")}
+    return band_figure(run, source, "Input match, 2.3 to 2.7 GHz", s11_db, "S11", limits)
+
+
+def s21_wide(run, source):
+    figure, (panel,) = new_figure("Forward gain, 0.1 to 20 GHz", footer_text(source, ["tt"]))
+    for mode in MODES:
+        network = load_network(run / "sparams" / "tt" / f"{mode}_wide.s2p", WIDE_START, WIDE_STOP)
+        panel.plot(network.f / 1e9, s21_db(network), color=MODE_COLOURS[mode], label=MODE_WORDS[mode])
+    panel.axvspan(BAND_START / 1e9, BAND_STOP / 1e9, color="0.9", label="2.3 to 2.7 GHz")
+    log_axis(panel)
+    panel.set_xlim(WIDE_START / 1e9, WIDE_STOP / 1e9)
+    set_labels(panel, "Frequency, GHz", "S21, dB")
+    panel.legend(title="tt", fontsize=8, title_fontsize=8)
+    return finish(figure)
+
+
+def noise_figure(run, source):
+    figure, (panel,) = new_figure("High-gain noise figure", footer_text(source, BAND_CORNERS))
+    for corner in BAND_CORNERS:
+        path = run / "noise" / corner / "noise_hg.txt"
+        frequency, density = read_columns(path, ["frequency", "inoise_spectrum"])
+        with attributed_to(path):
+            nf_db = noise_figure_db(density)
+        panel.plot(frequency / 1e9, nf_db, color=COLOURS[corner], marker="o", markersize=3, label=corner)
+    panel.set_xlim(BAND_START / 1e9, BAND_STOP / 1e9)
+    set_labels(panel, "Frequency, GHz", "Noise figure, dB")
+    panel.legend(fontsize=8)
+    return finish(figure)
+
+
+def output_power_dbm(path):
+    time, voltage = read_columns(path, ["time", "v(rfout)"])
+    with attributed_to(path):
+        return float(power_dbm(fundamental_amplitude(time, voltage, CARRIER, CYCLES), LOAD_OHMS))
+
+
+def compression(run, source):
+    title = f"Low-gain compression at {CARRIER / 1e9:g} GHz"
+    figure, (power_panel, gain_panel) = new_figure(title, footer_text(source, COMPRESSION_CORNERS), columns=2)
+    for corner in COMPRESSION_CORNERS:
+        folder = run / "p1db" / corner
+        pin_dbm = read_values(folder / "p1db_powers.txt")
+        pout_dbm = np.array([output_power_dbm(folder / f"p1db_{index}.txt") for index in range(pin_dbm.size)])
+        style = {"color": COLOURS[corner], "marker": "o", "markersize": 3, "label": corner}
+        power_panel.plot(pin_dbm, pout_dbm, **style)
+        gain_panel.plot(pin_dbm, pout_dbm - pin_dbm, **style)
+    set_labels(power_panel, "Input power, dBm", "Output power, dBm")
+    set_labels(gain_panel, "Input power, dBm", "Gain, dB")
+    power_panel.legend(fontsize=8)
+    return finish(figure)
+
+
+def envelope_after_toggle(folder):
+    path = folder / "settle.txt"
+    time, rfout, hg = read_columns(path, ["time", "v(rfout)", "v(hg)"])
+    final_path = folder / "settle_final.txt"
+    final_time, final_rfout = read_columns(final_path, ["time", "v(rfout)"])
+
+    with attributed_to(final_path):
+        final = final_envelope(final_time, final_rfout, CARRIER)
+    if final <= 0:
+        raise MeasureError("final envelope is zero", final_path)
+    with attributed_to(path):
+        toggle = toggle_time(time, hg)
+        centres, amplitudes = envelope(time, rfout, CARRIER)
+
+    after = centres > toggle
+    if not after.any():
+        raise MeasureError("no carrier cycle after the toggle", path)
+    destination = "lg" if hg[0] > hg[-1] else "hg"
+    return destination, (centres[after] - toggle) * 1e9, 20 * np.log10(amplitudes[after] / final)
+
+
+def settling(run, source):
+    figure, (panel,) = new_figure("Output envelope after a mode toggle", footer_text(source, ["tt"]))
+    panel.axhspan(-0.5, 0.5, color="0.85", label="within 0.5 dB")
+    for start in ("1", "0"):
+        mode, delay_ns, error_db = envelope_after_toggle(run / "settle" / f"tt_hg_start_{start}")
+        panel.plot(delay_ns, error_db, color=MODE_COLOURS[mode], label=f"to {MODE_WORDS[mode]}")
+    log_axis(panel)
+    set_labels(panel, "Time after the toggle, ns", "Envelope relative to final value, dB")
+    panel.legend(title="tt", fontsize=8, title_fontsize=8)
+    return finish(figure)
+
+
+def model(run, source):
+    path = run / "model" / "tt" / "model_s21.txt"
+    frequency, hg_transistor, hg_model, lg_transistor, lg_model = read_model_table(path)
+    figure, (panel,) = new_figure("Model and transistor-level S21", footer_text(source, ["tt"]))
+    for mode, transistor, fitted in (("hg", hg_transistor, hg_model), ("lg", lg_transistor, lg_model)):
+        words = MODE_WORDS[mode]
+        panel.plot(frequency / 1e9, transistor, color=MODE_COLOURS[mode], label=f"{words}, transistor level")
+        panel.plot(frequency / 1e9, fitted, color=MODE_COLOURS[mode], linestyle="--", label=f"{words}, model")
+    set_labels(panel, "Frequency, GHz", "S21, dB")
+    panel.legend(title="tt", fontsize=8, title_fontsize=8)
+    return finish(figure)
+
+
+PLOTS = {
+    "s21.png": s21_band,
+    "s21_wide.png": s21_wide,
+    "s11.png": s11_band,
+    "noise_figure.png": noise_figure,
+    "compression.png": compression,
+    "settling.png": settling,
+    "model.png": model,
+}
+
+
+def draw(plots, run, out, source):
+    # draw into a scratch folder and move the images only when all are done, so a failure
+    # leaves the previous set in place rather than a mix of old and new
+    with tempfile.TemporaryDirectory() as scratch:
+        for name, plot in plots.items():
+            plot(run, source).savefig(Path(scratch) / name, dpi=DPI)
+        out.mkdir(parents=True, exist_ok=True)
+        for name in plots:
+            shutil.move(Path(scratch) / name, out / name)
+    return [out / name for name in plots]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="plots")
+    parser.add_argument("run", type=Path, help="folder of the sign-off run, such as build/signoff/peggain/spec")
+    parser.add_argument("out", type=Path, help="folder for the images")
+    parser.add_argument("--source", default="signoff run", help="footer naming where the data came from")
+    parser.add_argument("--without-model", action="store_true", help="leave out model.png")
+    args = parser.parse_args(argv)
+
+    plots = dict(PLOTS)
+    if args.without_model:
+        del plots["model.png"]
+    try:
+        written = draw(plots, args.run, args.out, args.source)
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    for path in written:
+        print(f"wrote {path}")
+    if args.without_model:
+        print("model.png not drawn (--without-model)")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

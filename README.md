@@ -17,13 +17,13 @@ The switch returns its signal current to vss through Creturn on a local rail (vs
 
 ## Results
 
-Every figure below comes from the whole sign-off run of `.ci/run` on 2026-12-24, over the five corners of the locked limits and 20 mismatch samples at tt. The core is simulated as extracted from its layout (one instance per transistor with Magic's capacitance), and the coils and the tuned load as schematics. signoff's table labels these rows "met on the schematic", although its netlists folder holds the core as the project's extracted netlist. The worst corner is named. Only a SIGNOFF PASS from `signoff` is a sign-off. The core's configuration ends SIGNOFF PASS, and the whole circuit's ends SIGNOFF OPEN, because the model rows and the model's planted fault are still on the pending list (signoff/pending).
+Every figure below comes from the whole sign-off run of `.ci/run` on 2026-12-24, over the five corners of the locked limits and 20 mismatch samples at tt. The core is simulated as extracted from its layout (one instance per transistor with Magic's capacitance), and the coils and the tuned load as schematics. signoff's table labels these rows "met on the schematic", although its netlists folder holds the core as the project's extracted netlist. The model rows compare the behavioural model with the same extracted core. The worst corner is named. Only a SIGNOFF PASS from `signoff` is a sign-off, and both configurations, the whole circuit's and the drawn core's, end SIGNOFF PASS with an empty pending list (signoff/pending). The datasheet is doc/datasheet.rst.
 
 | figure | limit | tt | worst | worst corner |
 |---|---|---|---|---|
 | high-gain S21, 2.3 to 2.7 GHz | 11 dB min | 15.4 dB | 13.1 dB | ss_hot |
 | high-gain S21, 20 mismatch samples at tt | 11 dB min | | 15.0 dB | sample 20 |
-| high-gain S21, 0.1 to 1 nH of supply wiring | 11 dB min (own row) | | 13.0 dB | ss_hot, 0.1 nH and 0.05 ohm |
+| high-gain S21, 0.1 to 1 nH of supply wiring | 11 dB min (own row) | | 12.99 dB | ss_hot, 0.1 nH and 0.05 ohm |
 | gain step at 2.5 GHz | 6 to 12 dB | 8.7 dB | 7.0 / 9.9 dB | ss_cold / ff_cold |
 | high-gain noise figure at 2.5 GHz | 4.5 dB max | 1.65 dB | 2.31 dB | ss_hot |
 | high-gain S11 | -7 dB max | -11.4 dB | -9.2 dB | fs_hot |
@@ -35,8 +35,10 @@ Every figure below comes from the whole sign-off run of `.ci/run` on 2026-12-24,
 | \|Δ\|, 0.1 to 20 GHz, high / low gain | below 1 | 0.97 / 0.94 | 0.98 / 0.95 | ss_cold |
 | settling after a toggle to low / high gain | 1000 ns max | 6.5 / 3.0 ns | 7.7 / 3.3 ns | ss_cold / ff_cold |
 | capacitance into g1 at 2.5 GHz, high / low gain | own rows of the core | 490 / 454 fF | 463 to 527 / 413 to 492 fF | within 360 to 570 / 375 to 575 fF |
+| model S21 less transistor S21 at 2.5 GHz, high / low gain | 0.5 dB max | 0.010 / 0.10 dB | 0.024 / 0.13 dB | fs_hot / ff_cold |
+| low-gain IIP3 of the model, two tones 10 MHz apart | -10 dBm min (stretch, tt) | +3.3 dBm | | |
 
-The crossings of the supply, temperature and process ranges and the headroom of M1 and M2 are recorded on the Crossings page under doc/. The behavioural model and its agreement rows (model S21 within 0.5 dB in each mode, low-gain IIP3 on the model) are not built yet.
+Every figure of the model rows comes from the model, refitted at each corner. A two-tone run of the transistors at tt, outside CI (`signoff sim benches/crossings.toml two_tone --corner tt`), gives a low-gain IIP3 of +3.7 dBm. The crossings of the supply, temperature and process ranges and the headroom of M1 and M2 are recorded on the Crossings page under doc/.
 
 ## Layout
 
@@ -61,27 +63,29 @@ The core measures 336.4 by 154.6 um, and the lvs check gives an area of 52,007 u
 |---|---|
 | `make gds` | draws the core into build/gds/peggain_core.gds |
 | `make extracted` | extracts the core with `signoff extract` and writes the merged netlist that the benches simulate |
+| `make model` | compiles the behavioural model with OpenVAF |
 | `make rules` | measures LU.b and the wide-metal spacing rules on the GDS |
 | `make typical` | runs every bench at the typical corner without mismatch and prints the table of results |
-| `make test` | the test command that CI calls: the pytest suite, the rule script, then `signoff run` on every configuration in signoff/, then the pending list |
+| `make test` | the test command that CI calls: the pytest suite, the rule script, then `signoff run` on every configuration in signoff/ (which builds the GDS, the extraction and the model first), then the pending list |
 | `make crossings` | runs the short benches at the crossings of the supply, temperature and process ranges, outside CI |
 | `make headroom` | the operating point of M1 and M2 at every corner and crossing, outside CI |
-| `make plots` | renders the layout picture of this page |
+| `make plots` | renders the layout picture and the datasheet's plots from the last whole sign-off run |
 
 The last whole CI run (`.ci/run` in a fresh clone with an empty HOME) took 6 minutes 56 seconds on 8 cores.
 
 ## Tools
 
-The project needs ngspice (45), the IHP SG13G2 PDK under PDK_ROOT, Python 3.11 with numpy, scipy, scikit-rf, matplotlib, pytest and the klayout module (installed by `.ci/run` from requirements.txt), KLayout for the PDK's DRC decks, Magic and Netgen for extraction and LVS (run by `signoff`), GNU make, and the sign-off command `signoff`, which judges every row of the locked limits. The project writes no check of its own for what `signoff` checks.
+The project needs ngspice (45), the IHP SG13G2 PDK under PDK_ROOT, Python 3.11 with numpy, scipy, scikit-rf, matplotlib, pytest and the klayout module (installed by `.ci/run` from requirements.txt), KLayout for the PDK's DRC decks, Magic and Netgen for extraction and LVS (run by `signoff`), OpenVAF for the behavioural model, GNU make, and the sign-off command `signoff`, which judges every row of the locked limits. The project writes no check of its own for what `signoff` checks.
 
 ## Layout of the project
 
 | folder | contents |
 |---|---|
-| netlist/ | one hand-written SPICE subcircuit per block, the core (peggain_core.sp) and the top (peggain.sp) |
+| netlist/ | one hand-written SPICE subcircuit per block, the coils of the input loop, the output network, the core (peggain_core.sp) and the top (peggain.sp) |
 | layout/ | the script that draws the core, the rule script, the finger merger for the extracted netlist and the layout picture script |
-| benches/ | plain ngspice testbenches |
-| measure/ | the measurement package that the post scripts of the benches use |
+| benches/ | plain ngspice testbenches; benches/model/ holds the decks of the model bench |
+| measure/ | the measurement package: the post scripts of the benches, the model fit and model bench, and the datasheet plots |
 | tests/ | pytest suite of the measurement code and the layout scripts; tests/cases/ holds inputs the project writes, tests/faults/ the planted faults |
 | signoff/ | the sign-off configurations of the whole circuit and of the drawn core, an unchanged copy of the locked limits, and the pending list |
-| doc/ | design notes, the design review table and the crossing runs |
+| model/ | the Verilog-A behavioural model |
+| doc/ | the datasheet, design notes, the design review table and the crossing runs; doc/images/ holds the PNG plots that `make plots` writes |

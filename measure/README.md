@@ -15,6 +15,9 @@ The measure package turns the output files of the peggain testbenches into sign-
 | post_p1db | ip1db_lg_dbm | available input power at which the gain is 1 dB below the gain at the lowest power |
 | post_spread | s21_hg_spread_db | highest less lowest high-gain S21 at 2.5 GHz over the nine supply and temperature points |
 | post_settle | to_lg_ns or to_hg_ns | time from the mode toggle until the output envelope stays within 0.5 dB of its final value |
+| model_bench | s21_error_hg_db, s21_error_lg_db | magnitude of the model's S21 less the transistors' S21 at 2.5 GHz, same coils and match |
+| model_bench | s21_model_hg_db, s21_model_lg_db, s21_transistor_hg_db, s21_transistor_lg_db | the two S21 at 2.5 GHz that are compared |
+| model_bench | iip3_lg_dbm | low-gain IIP3 of the model from two tones of -30 dBm at 2.495 and 2.505 GHz, at tt only; with `--two-tone` as a post script, the same from a transistor run |
 
 ## Input files
 
@@ -22,7 +25,7 @@ The measure package turns the output files of the peggain testbenches into sign-
 | --- | --- | --- |
 | hg_band.s2p, lg_band.s2p | `wrs2p` after `sp lin 41 2.3g 2.7g` | Touchstone 1.1, `# Hz S RI R 50`, port 1 at rfin and port 2 at rfout |
 | hg_wide.s2p, lg_wide.s2p | `wrs2p` after `sp dec 400 99.662091meg 20g` | as above, first point at 0.1 GHz or below, last point at 20 GHz |
-| noise_hg.txt | `wrdata noise_hg.txt inoise_spectrum` from the noise1 plot | header `frequency inoise_spectrum`, one line at 2.5 GHz |
+| noise_hg.txt | `wrdata noise_hg.txt inoise_spectrum` from the noise1 plot | header `frequency inoise_spectrum`, 41 lines from 2.3 to 2.7 GHz, one of them at 2.5 GHz |
 | p1db_powers.txt | `echo` in the sweep loop | one available input power in dBm a line, rising |
 | p1db_0.txt, p1db_1.txt, ... | `wrdata p1db_N.txt v(rfout)` | header `time v(rfout)`, one file for each line of p1db_powers.txt |
 | spread.txt | `echo` in the supply and temperature loop | header `supply_volts celsius s21_db`, nine lines |
@@ -40,6 +43,8 @@ The noise figure is F = 1 + vn²/(4 k T0 Rs) with T0 = 290 K and Rs = 50 ohm, wh
 The fundamental of a transient is found by a single-bin DFT over whole carrier periods after the record has been resampled onto a uniform grid with a cubic spline, because the ngspice time step is not uniform. For compression, the last 20 periods of each record are used and the output power is A²/(2 · 50 ohm). The 1 dB point is interpolated linearly between the two sweep points that bracket it.
 
 For settling, the envelope is the fundamental of every whole carrier period from the start of the record, placed at the period centre. The toggle is the first time v(hg) crosses half of its swing between the first and the last sample, and a falling v(hg) gives to_lg_ns. The final envelope is the mean over the last 50 periods of settle_final.txt. The settling time is taken where the envelope last enters the ±0.5 dB band, interpolated between period centres. Note that a one-period DFT reads a changing amplitude up to a period/(4π) late, which is 32 ps at 2.5 GHz.
+
+The model bench is a command rather than a post script. It copies the sign-off header and the extracted core into its run folder, runs the decks of benches/model/ with ngspice, fits the model's parameters with model_fit and writes them to model_card.spice, then runs the comparison. The input branch comes from the impedance at g1, gm1 from the current through Ls less the current into g1, each mode's share from the output short-circuit current, rout and cout from the output admittance with g1 at AC ground, and the noise from the input-referred density. gm3 comes from a straight-line fit of the output fundamental against the gate amplitude and its cube, gm3 = gm1 · c3 / (0.75 · c1), so that only the bend of the curve counts. Two-tone amplitudes are found by a least-squares fit of a cosine and a sine at each tone and product over the last 200 ns, which holds whole cycles of all four.
 
 The carrier of post_p1db and post_settle is 2.5 GHz and can be changed with `--frequency` (in Hz).
 
