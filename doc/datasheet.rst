@@ -297,4 +297,4 @@ The core measures 336.4 by 154.6 um, and the lvs check gives an area of 52,007 u
 Open items
 ----------
 
-Every row of the specification is met on the extracted core at every corner, and both sign-off configurations end SIGNOFF PASS. The pending list of the sign-off is empty. The plan's budget of gm2 ro2 of 40 was not reached (about 20 at 0.25 um), and the g1 wiring is 39.2 fF against a budget of 25 fF, of which about half is the poly of M1's gate. Neither moves a row of the specification out of its limits.
+Every row of the specification is met on the extracted core at every corner, and both sign-off configurations end SIGNOFF PASS. The pending list of the sign-off is empty. The plan's budget of gm2 ro2 of 40 was not reached (19 at tt and 16 to 21 at ss_hot and ff_cold, from the schematic's device probes at the operating point), and the g1 wiring is 39.2 fF against a budget of 25 fF, of which about half is the poly of M1's gate. Neither moves a row of the specification out of its limits.

@@ -41,7 +41,7 @@ With a 160 um switch the step was 6.6 dB at ss_cold and 9.4 dB at ff_cold (whole
 Cascode intrinsic gain under its budget
 ---------------------------------------
 
-The plan asked for gm2 ro2 of 40 or more. The operating point gives 21 for M2 at 0.25 um and 23 at 0.4 um (with the width raised to 240 um to keep gm2), because DIBL dominates these lengths at 47 uA/um. The longer device adds about 0.3 pF at d1, so M2 stays at 0.25 um. (M2 was later widened to 300 um for the headroom of M1, see below.) The switch is sized against the impedance into the cascode source measured with the load attached (zd1 bench at tt: 25.6 - j2.6 ohm in high gain, 7.5 - j2.8 ohm in low gain), and the step stays inside 6 to 12 dB at every corner and crossing.
+The plan asked for gm2 ro2 of 40 or more. The operating point gives 21 for M2 at 0.25 um and 23 at 0.4 um (with the width raised to 240 um to keep gm2), because DIBL dominates these lengths at 47 uA/um. The longer device adds about 0.3 pF at d1, so M2 stays at 0.25 um. (M2 was later widened to 300 um for the headroom of M1, see below. At 300 um gm2 ro2 is 19 at tt, 16 at ss_hot and 21 at ff_cold, from the schematic's device probes at the operating point.) The switch is sized against the impedance into the cascode source measured with the load attached (zd1 bench at tt: 25.6 - j2.6 ohm in high gain, 7.5 - j2.8 ohm in low gain), and the step stays inside 6 to 12 dB at every corner and crossing.
 
 Checks of the tools
 -------------------
@@ -56,7 +56,7 @@ With Csupply connected straight to vdd, 0.14 nH of supply wiring resonated with 
 M1 at the edge of triode at the slow corners
 --------------------------------------------
 
-An operating-point run of the first cut, taken at the end of a 200 ns transient with the schematic's device probes, showed M1 at 0.311 V of drain-source voltage against the PSP saturation voltage (vdss) of 0.294 V at ss_hot, and at 0.300 V against 0.252 V at ss_cold. d1 sits at vcas - Vgs2, and M2 at 150 um ran at 46 uA/um, well into strong inversion, while it kept 0.38 V more than it needed. M2 was widened to 300 um at the same length, and the replica cascode in the mirror to 4.28 um, so that the mirror still sees the drain voltage of M1. d1 rose by 90 mV. M1 now keeps 0.12 V above vdss at ss_hot and ss_cold and M2 at least 0.25 V at every corner and crossing (``make headroom``, schematic). High-gain S21 at ss_hot went from 12.8 to 13.6 dB at its worst band edge, and the step at ss_cold from 7.6 to 7.0 dB (sparams, schematic).
+An operating-point run of the first cut, taken at the end of a 200 ns transient with the schematic's device probes, showed M1 at 0.311 V of drain-source voltage against the PSP saturation voltage (vdss) of 0.294 V at ss_hot, and at 0.300 V against 0.252 V at ss_cold. d1 sits at vcas - Vgs2, and M2 at 150 um ran at 46 uA/um, well into strong inversion, while it kept 0.38 V more than it needed. M2 was widened to 300 um at the same length, and the replica cascode in the mirror to 4.28 um, so that the mirror still sees the drain voltage of M1. d1 rose by 90 mV. M1 now keeps 0.12 V above vdss at ss_hot and ss_cold, where its gm/gds rose from 6.2 to 9.8 at ss_hot, and M2 at least 0.25 V at every corner and crossing (``make headroom``, schematic). High-gain S21 at ss_hot went from 12.8 to 13.6 dB at its worst band edge, and the step at ss_cold from 7.6 to 7.0 dB (sparams, schematic).
 
 Extraction pulled the input resonance down
 ------------------------------------------

@@ -8,9 +8,8 @@ from pathlib import Path
 import numpy as np
 
 from measure import report
-from measure.compression import fundamental_amplitude, power_dbm
+from measure.compression import fundamental_amplitude
 from measure.errors import MeasureError
-from measure.intermod import iip3_dbm, tone_amplitudes
 from measure.model_fit import (
     cubic_term,
     gate_voltage,
@@ -21,20 +20,16 @@ from measure.model_fit import (
     transconductance,
     write_parameters,
 )
+from measure.post_two_tone import intercept
 from measure.report import attributed_to, figure, note
 from measure.worst import value_at
-from measure.wrdata import read_columns, read_values
+from measure.wrdata import read_columns
 
 DECKS = Path(__file__).resolve().parents[1] / "benches" / "model"
 FREQUENCY = 2.5e9
 MODES = ("hg", "lg")
 CUBIC_DRIVES = 6
 CUBIC_CYCLES = 10
-TONES = (2.495e9, 2.505e9)
-PRODUCTS = (2.485e9, 2.515e9)
-# whole cycles of every tone and product, since all are multiples of 5 mhz
-TONE_WINDOW = 200e-9
-LOAD_OHMS = 50.0
 SIMULATION_MINUTES = 10
 
 
@@ -139,21 +134,6 @@ def comparison(folder):
         return {name: float(value_at(frequency, column, FREQUENCY)) for name, column in zip(names, columns)}
 
 
-def intercept(folder):
-    path = folder / "iip3.txt"
-    time, voltage = read_columns(path, ["time", "v(rfout)"])
-    power_path = folder / "iip3_tone_dbm.txt"
-    tone_dbm = read_values(power_path)
-    if tone_dbm.size != 1:
-        raise MeasureError(f"holds {tone_dbm.size} powers, one is expected", power_path)
-
-    with attributed_to(path):
-        amplitudes = tone_amplitudes(time, voltage, [*PRODUCTS, *TONES], TONE_WINDOW)
-        products_dbm = power_dbm(amplitudes[:2], LOAD_OHMS)
-        tones_dbm = power_dbm(amplitudes[2:], LOAD_OHMS)
-        return iip3_dbm(float(tone_dbm[0]), float(np.mean(tones_dbm)), float(np.max(products_dbm)))
-
-
 def build(corner):
     folder = report.signoff_dir()
     prepare(folder)
@@ -186,8 +166,6 @@ def build(corner):
 
 
 def main():
-    if sys.argv[1:] == ["--two-tone"]:
-        return report.run(lambda: [figure("iip3_lg_dbm", intercept(report.signoff_dir()))])
     corner = os.environ.get("SIGNOFF_CORNER")
     if not corner:
         print("error: SIGNOFF_CORNER is not set", file=sys.stderr)

@@ -14,6 +14,7 @@ CARRIER = 2.5e9
         ("post_noise", "noise_hg.txt"),
         ("post_p1db", "p1db_powers.txt"),
         ("post_settle", "settle.txt"),
+        ("post_two_tone", "iip3.txt"),
     ],
 )
 def test_missing_input_fails(module, missing, tmp_path):

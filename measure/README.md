@@ -17,7 +17,8 @@ The measure package turns the output files of the peggain testbenches into sign-
 | post_settle | to_lg_ns or to_hg_ns | time from the mode toggle until the output envelope stays within 0.5 dB of its final value |
 | model_bench | s21_error_hg_db, s21_error_lg_db | magnitude of the model's S21 less the transistors' S21 at 2.5 GHz, same coils and match |
 | model_bench | s21_model_hg_db, s21_model_lg_db, s21_transistor_hg_db, s21_transistor_lg_db | the two S21 at 2.5 GHz that are compared |
-| model_bench | iip3_lg_dbm | low-gain IIP3 of the model from two tones of -30 dBm at 2.495 and 2.505 GHz, at tt only; with `--two-tone` as a post script, the same from a transistor run |
+| model_bench | iip3_lg_dbm | low-gain IIP3 of the model from two tones of -30 dBm at 2.495 and 2.505 GHz, at tt only |
+| post_two_tone | iip3_lg_dbm | the same from the two-tone transistor run of benches/two_tone.sp, outside CI |
 
 ## Input files
 
