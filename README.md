@@ -71,7 +71,7 @@ The core measures 336.4 by 154.6 um, and the lvs check gives an area of 52,007 u
 | `make headroom` | the operating point of M1 and M2 at every corner and crossing, outside CI |
 | `make plots` | renders the layout picture and the datasheet's plots from the last whole sign-off run |
 
-The last whole CI run (`.ci/run` in a fresh clone with an empty HOME) took 6 minutes 32 seconds on 8 cores.
+The last whole CI run (`.ci/run` in a fresh clone with an empty HOME) took 6 minutes 43 seconds on 8 cores.
 
 ## Tools
 
