@@ -1,5 +1,5 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := sparams noise p1db spread power settle zd1 model
+BENCHES := sparams noise p1db spread power settle zd1 stress blocker model
 PYTHON ?= python3
 
 GDS := build/gds/peggain_core.gds

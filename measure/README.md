@@ -19,6 +19,12 @@ The measure package turns the output files of the peggain testbenches into sign-
 | model_bench | s21_model_hg_db, s21_model_lg_db, s21_transistor_hg_db, s21_transistor_lg_db | the two S21 at 2.5 GHz that are compared |
 | model_bench | iip3_lg_dbm | low-gain IIP3 of the model from two tones of -30 dBm at 2.495 and 2.505 GHz, at tt only |
 | post_two_tone | iip3_lg_dbm | the same from the two-tone transistor run of benches/two_tone.sp, outside CI |
+| post_stress | vmax_hg_v, vmax_lg_v | largest peak of \|VGS\|, \|VGD\|, \|VGB\| or \|VDS\| of any transistor of the core over the last 20 carrier periods, at the mode's rated input |
+| post_stress | vdb_hg_v, vdb_lg_v | largest peak of \|VDB\| or \|VSB\| over the same periods, printed and not judged |
+| post_stress | idd_hg_ma, idd_lg_ma | mean supply current over the same periods, reference included |
+| post_blocker | b1db_1g9_dbm, b1db_3g5_dbm | available blocker power at 1.9 or 3.5 GHz at which the high-gain gain of a -40 dBm wanted tone at 2.5 GHz is 1 dB below its gain without blocker |
+| post_reference | v_iref_v | voltage of the iref pin with the 100 uA reference and a 1.08 V supply, outside CI |
+| post_reference | recovery_ns | time from the middle of the reference's 10 ns return edge until the output envelope stays within 0.5 dB of its final value, outside CI |
 
 ## Input files
 
@@ -32,6 +38,13 @@ The measure package turns the output files of the peggain testbenches into sign-
 | spread.txt | `echo` in the supply and temperature loop | header `supply_volts celsius s21_db`, nine lines |
 | settle.txt | `wrdata settle.txt v(rfout) v(hg)` | header `time v(rfout) v(hg)`, a single mode toggle |
 | settle_final.txt | `wrdata settle_final.txt v(rfout)` | header `time v(rfout)`, a run held in the destination mode |
+| stress_pin.txt | `echo` of the deck's parameters | header `pin_hg_dbm pin_lg_dbm`, one line with the rated inputs in dBm |
+| stress_hg.txt, stress_lg.txt | `wrdata` after each mode's run | header `time d1 g1 src out vcas nsw gsw vsw vb dref isupply`, node voltages of the core and the current drawn from the supply, 20 carrier periods or more |
+| blocker_none.txt | `wrdata blocker_none.txt v(rfout)` | header `time v(rfout)`, the wanted tone alone |
+| blocker_1g9_levels.txt, blocker_3g5_levels.txt | `echo` in the level loop | one available blocker power in dBm a line, rising |
+| blocker_1g9_0.txt, blocker_3g5_0.txt, ... | `wrdata blocker_1g9_N.txt v(rfout)` | header `time v(rfout)`, one file for each line of the matching levels file |
+| reference.txt | `wrdata reference.txt v(rfout) v(step)` | header `time v(rfout) v(step)`, where v(step) rises from 0 to 1 as the reference returns |
+| reference_final.txt | `wrdata reference_final.txt v(rfout) v(iref) v(supply)` | header `time v(rfout) v(iref) v(supply)`, a run with the reference on throughout |
 
 Every `wrdata` file must be written with `set wr_singlescale` and `set wr_vecnames`, and the header must name exactly the columns listed. The `wrs2p` command writes nothing unless the reference vector exists, so the deck must set it with `.csparam Rbase=50` or with `let Rbase = 50` after each `sp`. In the written file the forward gain sits in the S21 columns.
 
@@ -47,7 +60,13 @@ For settling, the envelope is the fundamental of every whole carrier period from
 
 The model bench is a command rather than a post script. It copies the sign-off header and the extracted core into its run folder, runs the decks of benches/model/ with ngspice, fits the model's parameters with model_fit and writes them to model_card.spice, then runs the comparison. The input branch comes from the impedance at g1, gm1 from the current through Ls less the current into g1, each mode's share from the output short-circuit current, rout and cout from the output admittance with g1 at AC ground, and the noise from the input-referred density. gm3 comes from a straight-line fit of the output fundamental against the gate amplitude and its cube, gm3 = gm1 · c3 / (0.75 · c1), so that only the bend of the curve counts. Two-tone amplitudes are found by a least-squares fit of a cosine and a sine at each tone and product over the last 200 ns, which holds whole cycles of all four.
 
-The carrier of post_p1db and post_settle is 2.5 GHz and can be changed with `--frequency` (in Hz).
+For the terminal voltages, the node voltages of the last 20 carrier periods are read as sampled, since the stress deck holds the time step to 2 ps (200 points a period). Each transistor's peaks are taken from its drain, gate, source and bulk nets as drawn in the schematic, with vss at 0 V, and the magnitude is used, so an NMOS and a PMOS are judged alike. The two mirror units share every net and are read as one device (mref), and the dummy fingers, which sit wholly on vss, are left out. The mean supply current is the mean of the resampled current over the same whole periods.
+
+The blocker figures use the same single-bin DFT at 2.5 GHz over the last 25 periods (10 ns). These hold 19 periods of the 1.9 GHz blocker and 35 of the 3.5 GHz one, so neither blocker nor any of their products leaks into the wanted bin. The gain drop is the wanted output power of the run without blocker less that at each level, and the 1 dB point is interpolated linearly between the two levels that bracket it. The lowest level of each sweep is far below compression, and its note shows how far the wanted gain moves from the reference run, which checks that the tank and the bias have settled.
+
+For the reference recovery, the step is where v(step) crosses half its swing, which is the middle of the 10 ns edge, and the settling time is found as for the mode toggle against the mean envelope of the last 50 periods of reference_final.txt. v_iref_v is the mean of v(iref) over the same 50 periods.
+
+The carrier of post_p1db, post_settle, post_stress and post_reference, and the wanted tone of post_blocker, is 2.5 GHz and can be changed with `--frequency` (in Hz).
 
 ## Failures
 
@@ -60,8 +79,11 @@ A script exits with status 1 and prints nothing to stdout when an input file is 
 | header reads ..., expected ... | the deck wrote other vectors or omitted `wr_vecnames` |
 | no frequency point at 2.5 GHz | the band sweep does not hit 2.5 GHz exactly |
 | gain falls only ... dB below small signal | the power sweep stops before 1 dB of compression |
+| wanted gain drops only ... dB up to a blocker of ... | the blocker sweep stops before 1 dB of gain drop |
+| blocker level does not rise through the sweep | the levels file is out of order |
+| record holds ... whole cycles, ... are needed | the deck saved too short a record |
 | envelope is still ... dB from its final value | the toggle run is too short to settle |
 
 ## Tests
 
-The tests run with `python3 -m pytest -q tests` from the project root and need ngspice on the path. Their decks use ideal resistors and controlled sources only. The known answers are a 50 ohm Π pad with S21 = 0.5 (K = 2.125, |Δ| = 0.25, noise figure 7.09 dB at 125 °C), series and shunt resistors for every post_sparams figure, a published transistor stability example, a cubic amplifier for the 1 dB point, and exponential envelope steps for settling.
+The tests run with `python3 -m pytest -q tests` from the project root and need ngspice on the path. Their decks use ideal resistors and controlled sources only. The known answers are a 50 ohm Π pad with S21 = 0.5 (K = 2.125, |Δ| = 0.25, noise figure 7.09 dB at 125 °C), series and shunt resistors for every post_sparams figure, a published transistor stability example, a cubic amplifier for the 1 dB point, exponential envelope steps for settling and for the reference recovery, synthetic node voltages with known peaks and a known mean current for the stress figures, and a synthetic table of gain drops under a strong blocker for the blocker figures.
