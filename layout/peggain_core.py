@@ -41,8 +41,6 @@ CUTS = {
     "Metal5": ("TopVia1", 0.42, 0.42, 0.42),
     "TopMetal1": ("TopVia2", 0.9, 1.06, 0.5),
 }
-PAD_SIZE = {"Metal1": 0.4, "Metal2": 0.4, "Metal3": 0.4, "Metal4": 0.4, "Metal5": 0.62,
-            "TopMetal1": 1.64, "TopMetal2": 2.0}
 GRID = 0.005
 
 # creturn row at the bottom, ccouple row on top, the active band between them, drawn
@@ -52,6 +50,7 @@ ROW_PITCH = 66.0
 ROW_HEIGHT = 66.2
 COUPLE_ROW_Y = 88.4
 SIDE_X = 265.8
+GATE_FEED_LANDING = (318.0, 18.0, 330.0, 33.0)
 STACK = (152.5, 77.7)
 
 layout = db.Layout()
@@ -116,14 +115,9 @@ def via_stack(x1, y1, x2, y2, low, high):
     vias(x1, y1, x2, y2, low, high)
 
 
-def single_via_stack(x, y, low, high):
-    # one cut per level on the smallest legal pads
-    for metal in levels(low, high):
-        half = PAD_SIZE[metal] / 2
-        rect(metal, x - half, y - half, x + half, y + half)
-    for metal in levels(low, high)[:-1]:
-        half = CUTS[metal][1] / 2
-        rect(CUTS[metal][0], x - half, y - half, x + half, y + half)
+def centre(box):
+    x1, y1, x2, y2 = box
+    return (x1 + x2) / 2, (y1 + y2) / 2
 
 
 def label(net, metal, x, y):
@@ -223,11 +217,11 @@ CASCODE_X = -31.65
 CASCODE_Y = 2.76
 D1_BUS = (-37.8, 1.25, 37.8, 2.56)
 SRC_BUS = (-2.74, -1.2)
+G1_STRAP = (-0.6, GATE_STRAP[1])
 RING = (-41.2, -4.05, 41.2, 9.7)
 MCAS_X = 18.5
 RB_X = 16.9
 CEX_X = 45.7
-G1_STACK_X = 43.12
 SPINE_X = 61.0
 BIAS_STACK_X = 111.85
 VCAS_RISER_X = 106.6
@@ -240,18 +234,19 @@ def draw_input_pair():
     sources = range(0, M1_HALF + 1, 2)
     for x in M1_HALVES_X:
         half = Row("nmos", x, 0, M1_FINGER, 0.13, M1_HALF)
-        # a gate contact on every other drain keeps the g1 metal small
-        half.gate_bar(range(1, M1_HALF, 4))
+        half.gate_bar(drains)
         half.extend(drains, M1_FINGER, 1.4)
         # src metal1 stays split where the mirror leads pass between the halves
         half.far_bus(sources)
 
     # src joined over the mirror, and on to cex
     rect("Metal2", -38.13, SRC_BUS[0] + 0.3, 38.13, SRC_BUS[1])
-    rect("Metal3", -38.13, SRC_BUS[0] + 0.3, 46.2, SRC_BUS[1])
+    rect("Metal3", -38.13, SRC_BUS[0], 46.2, SRC_BUS[1])
 
-    # g1 strap from the rb end to the cex stack
-    rect("Metal2", -43.53, GATE_STRAP[0], G1_STACK_X, GATE_STRAP[1])
+    # g1 strap over the gate contacts, from the rb end. it stays on metal2 alone, since metal3
+    # and metal4 above it added 12 fF at g1, most of it beside the src bus.
+    rect("Metal2", -43.53, GATE_STRAP[0], -38.13, GATE_STRAP[1])
+    rect("Metal2", -38.13, G1_STRAP[0], 38.13, G1_STRAP[1])
 
     # d1 bus, and up to the ccouple top plates at both ends
     x1, y1, x2, y2 = D1_BUS
@@ -291,6 +286,11 @@ def draw_mirror_pair():
         rect("Metal1", x - 0.2, -3.05, x + 0.2, -2.65)
         rect("Via1", x - 0.095, -2.945, x + 0.095, -2.755)
         rect("Metal2", x - 0.2, -3.05, x + 0.2, -2.65)
+
+    # floating dummy poly beside the outer fingers, at 0.54 um rather than m1's 0.51 um
+    # pitch because poly must keep 0.07 um from the active; it starts above the gate bar
+    for x in (MREF_X - 0.2, -MREF_X + 0.07):
+        rect("GatPoly", x, 0.0, x + 0.13, 1.04)
 
 
 def draw_cascode():
@@ -342,11 +342,51 @@ def draw_bias():
 
 
 def draw_input_capacitor():
-    # cex
+    # cex, top plate on g1 and bottom plate on src
     place("cmim", CEX_X, -4.4, w="13.7u", l="13.7u")
-    single_via_stack(G1_STACK_X, -0.345, "Metal2", "TopMetal1")
-    rect("TopMetal1", G1_STACK_X - 0.82, -1.165, 47.0, 0.475)
     via_stack(44.9, -2.44, 46.2, -1.2, "Metal3", "Metal5")
+
+
+# landings of the off-core coils on topmetal2, side by side below the input pair
+
+SRC_LANDING = (-16.0, -9.5, -1.2, -3.3)
+G1_LANDING = (1.2, -10.5, 9.7, -4.5)
+G1_FEED = (-0.9, GATE_STRAP[1], 16.0)
+CEX_TOP_FEED = (-9.0, -5.5, 58.0, -3.5)
+CEX_BOTTOM_FEED = (-2.86, 40.6, -0.39)
+
+
+def draw_landings():
+    # metal4 comes down from the g1 strap over the src bus, so g1 is fed near the middle of m1.
+    # the strap is widened under it, and the feed runs on past the landing, for more cuts.
+    x1, y1, x2, y2 = G1_LANDING
+    via_stack(x1, G1_FEED[0], G1_FEED[2], G1_FEED[1], "Metal2", "Metal4")
+    rect("Metal4", x1, y2, G1_FEED[2], G1_FEED[1])
+    rect("Metal4", x1, y1, x2, y2)
+    via_stack(x1, y1, x2, y2, "Metal4", "TopMetal2")
+
+    # cex carries a share of the input current like the gate, so each plate has its own
+    # topmetal1 bar from its landing rather than a path along the end of a strap
+    bottom, bar_top, right, top = CEX_TOP_FEED
+    rect("TopMetal1", x2, bottom, right, bar_top)
+    rect("TopMetal1", CEX_X - 3.4, bar_top, right, top)
+
+    # src on metal3 and metal4 under the whole landing and along the bus beside it
+    x1, y1, x2, y2 = SRC_LANDING
+    rect("Metal3", x1, y1, x2, SRC_BUS[1])
+    rect("Metal4", x1, y1, x2, SRC_BUS[1])
+    vias(x1, y1, x2, SRC_BUS[1], "Metal3", "Metal4")
+    via_stack(x1, y1, x2, y2, "Metal4", "TopMetal2")
+    for left, right in ((-38.13, x1 - 0.6), (G1_FEED[2] + 0.6, 38.13)):
+        via_stack(left, SRC_BUS[0], right, SRC_BUS[1], "Metal3", "Metal4")
+
+    # the bottom plate's bar passes over the g1 landing and drops to metal5 short of cex,
+    # clear of the top plate
+    bottom, right, top = CEX_BOTTOM_FEED
+    rect("TopMetal1", x1, y2, x2, top)
+    rect("TopMetal1", x2, bottom, right, top)
+    via_stack(right - 3.6, bottom, right, top, "Metal5", "TopMetal1")
+    rect("Metal5", right - 3.6, bottom, CEX_X, top)
 
 
 def draw_stack():
@@ -355,6 +395,7 @@ def draw_stack():
     tie_ring(*RING)
     draw_bias()
     draw_input_capacitor()
+    draw_landings()
 
 
 # low-gain switch with its hold and gate resistors
@@ -463,13 +504,18 @@ def draw_capacitors():
     # creturn, cvb and cdecap share vss on metal5
     rect("Metal5", 3 * ROW_PITCH + 66.0, 52.5, SIDE_X, 66.0)
 
+    # lg's far end lands on the cin bottom plate, beside rfin on the core's right edge
+    x1, y1, x2, y2 = GATE_FEED_LANDING
+    rect("Metal5", SIDE_X + 50.0, y1, x2, y2)
+    via_stack(x1, y1, x2, y2, "Metal5", "TopMetal2")
+
 
 def draw_labels():
     label("rfin", "TopMetal1", SIDE_X + 25.0, 25.6)
-    label("gate_feed", "Metal5", SIDE_X - 0.3, 25.6)
+    label("gate_feed", "TopMetal2", *centre(GATE_FEED_LANDING))
     with frame(*STACK):
-        label("g1", "TopMetal1", G1_STACK_X, -0.345)
-        label("src", "Metal3", -20.0, -1.7)
+        label("g1", "TopMetal2", *centre(G1_LANDING))
+        label("src", "TopMetal2", *centre(SRC_LANDING))
         label("out", "Metal3", 0.0, 7.47)
         label("iref", "Metal2", 90.0, -5.15)
         label("vdd", "Metal1", DIVIDER_X + 41.5, 7.78)

@@ -2,7 +2,8 @@
 
 .subckt bias_mirror vb vcas g1 vss
 
-* two units of one m1 finger each, placed apart in common centroid
+* two units of one m1 finger each. they are drawn as one two-finger device on a shared drain at the
+* centroid of m1's finger array, with floating dummy poly beside the outer fingers.
 xmref_a dref vb vss vss sg13_lv_nmos w=0.86u l=0.13u ng=1
 xmref_b dref vb vss vss sg13_lv_nmos w=0.86u l=0.13u ng=1
 
