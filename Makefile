@@ -5,20 +5,27 @@ PYTHON ?= python3
 GDS := build/gds/peggain_core.gds
 MERGED := build/merged/peggain_core.spice
 MODEL := build/model/peggain_lna.osdi
+REQUIREMENTS := build/requirements.stamp
 
-.PHONY: all test unit gds extracted model rules signoff plots typical crossings headroom clean
+.PHONY: all test unit gds extracted model rules signoff plots typical crossings headroom residue clean
 
 all: test
 
 # every configuration, whole, as ci runs it
 test: unit rules signoff
 
-unit:
+# the python packages, installed again only when the list changes
+$(REQUIREMENTS): requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
+	mkdir -p $(dir $@)
+	touch $@
+
+unit: $(REQUIREMENTS)
 	$(PYTHON) -m pytest -q tests
 
 gds: $(GDS)
 
-$(GDS): layout/peggain_core.py
+$(GDS): layout/peggain_core.py $(REQUIREMENTS)
 	$(PYTHON) layout/peggain_core.py $@
 
 # magic's extraction, finger by finger, then one instance per transistor for the benches
@@ -34,15 +41,23 @@ $(MODEL): model/peggain_lna.va
 	mkdir -p $(dir $@)
 	openvaf model/peggain_lna.va -o $@
 
+# lu.b and wide-metal spacing, then the resistance of the g1 and src paths
 rules: $(GDS)
 	$(PYTHON) layout/rules.py $(GDS)
+	$(PYTHON) layout/paths.py $(GDS)
 
+# each configuration's table of results follows its verdict; a missing table fails
 signoff: $(MERGED) $(MODEL)
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
-	echo "pending rows:"; cat signoff/pending; exit $$status
+	for config in $(CONFIGS); do \
+	    table=build/signoff/$$(basename $$config .toml)/spec/table.md; \
+	    echo; echo "results of $$config:"; cat $$table || status=1; \
+	done; \
+	echo; echo "pending rows:"; if [ -s signoff/pending ]; then cat signoff/pending; else echo "none"; fi; \
+	exit $$status
 
 # pictures for the documents, from the gds and the last whole sign-off run
-plots: $(GDS)
+plots: $(GDS) $(REQUIREMENTS)
 	$(PYTHON) layout/plot_layout.py $(GDS) doc/images/peggain_core_layout.png --width 1000 --height 470
 	$(PYTHON) -m measure.plots build/signoff/peggain/spec doc/images --source "extracted core, signoff run"
 
@@ -56,7 +71,7 @@ headroom: $(MERGED) $(MODEL)
 	done
 
 # typical corner only, no mismatch; prints the table of results
-typical: $(MERGED) $(MODEL)
+typical: $(MERGED) $(MODEL) $(REQUIREMENTS)
 	signoff sim signoff/peggain.toml $(BENCHES) --corner tt --samples 0 --out build/typical
 	@cat build/typical/spec/table.md
 
@@ -68,4 +83,15 @@ CROSSINGS := sf_cold_high sf_cold_bcs ff_hot_low ss_cold_high ss_hot_bcs ff_cold
 crossings: $(MERGED) $(MODEL)
 	@for corner in $(CROSSINGS); do \
 	    signoff sim benches/crossings.toml sparams noise p1db power --corner $$corner --samples 0 --out build/crossings/$$corner | grep -v '^row'; \
+	done
+
+# noise figure and high-gain s21 at tt and ss_hot with the measured resistance of the g1 and
+# src paths in series with m1, against the merged netlist without it, outside ci
+RESIDUE_CORNERS := tt,ss_hot
+residue: $(MERGED) $(MODEL)
+	$(PYTHON) layout/residue_netlist.py $(GDS) $(MERGED) build/residue/peggain_core.spice
+	@for folder in merged residue; do \
+	    signoff sim signoff/peggain.toml sparams noise --corner $(RESIDUE_CORNERS) --samples 0 \
+	        --at wiring_l=1n,wiring_r=0.2 -D core_netlists=build/$$folder --out build/residue/run_$$folder \
+	        | grep -E '^(sparams [a-z_]+ wiring_l=1n wiring_r=0.2|noise [a-z_]+ wiring_l=1n):' | sed "s/^/$$folder: /"; \
 	done

@@ -97,3 +97,28 @@ Mode of the model set per instance
 ----------------------------------
 
 OpenVAF makes every parameter a model parameter unless it is marked otherwise, and ngspice refused ``mode=1`` on an instance line. The mode is declared as an instance parameter, so one model card serves both gain modes.
+
+Wide g1 strap beside the d1 and src buses
+-----------------------------------------
+
+The first repair of the g1 path widened the gate strap to 1.9 um on Metal2 and Metal3 over M1's active and stood the landing of Lg over the d1 bus. The capacitance into g1 rose from 490 to 590 fF in high gain at tt, and the core's row c_g1_hg (at most 570 fF) failed (core_input bench of the core's configuration). Magic's extraction gave 36.5 fF from g1 to d1 and 51.2 fF from g1 to src, against 7.5 and 15.4 fF before, almost all of it beside the d1 and src buses, 0.3 um away. The strap went back to the gate zone between the active and the src bus, the landings moved below the input pair, and the landing of Lg now comes down on Metal4 over the src bus.
+
+Metal3 and Metal4 over the gate strap
+-------------------------------------
+
+With the strap in the gate zone, doubling it on Metal3 and Metal4 (stitched with cut arrays) added 12 fF at g1, mostly to src, for 0.3 ohm less resistance. The strap stays on Metal2 alone, 0.4 um wide, fed near its middle, and it is widened to 0.7 um under the feed for two rows of cuts, which give the path 2.1 ohm against its budget of 3 ohm (layout/paths.py).
+
+Cex fed through the end of the strap
+------------------------------------
+
+With the landing of Lg at the middle, Cex still reached g1 through the far end of the gate strap and src through the far end of the src bus. In a copy of the merged netlist at tt, 2.06 ohm in series with M1 and Cex together cost 0.14 dB of noise figure, while the same resistor in front of M1 alone cost 0.05 dB, and 1.5 ohm in front of the bottom plate of Cex cost another 0.04 dB (sparams and noise at tt on hand-edited copies of the merged netlist). Cex carries a share of the input current like the gate, so each of its plates now has its own TopMetal1 bar from its landing, about 0.15 ohm each.
+
+Slips while drawing the landings
+--------------------------------
+
+Three slips were caught by the kit's decks and LVS (``signoff run signoff/peggain_core.toml --only drc,lvs``) before any simulation. A second Via2 array over the src bus landed on the far bus's own array (V2.a, V2.b and M3.c1 errors). The g1 and src labels were both placed at the middle of the stack, on one landing, and left the other port open. The first Metal4 riser of g1 ran over the src bus where a Metal4 strip of src lay, and shorted g1 to src.
+
+The landings moved the input resonance
+--------------------------------------
+
+The repaired paths added 23 fF at g1 in high gain at tt (from 490 to 518 fF, core_input bench), about 17 fF of it to src. High-gain S11 at ss_hot fell from -9.2 to -8.4 dB and high-gain S21 at ss_hot from 13.1 to 12.8 dB, while low-gain S11 at ff_cold improved (sparams, extracted core, Lg of 9.1 nH). The input was re-centred once with the gate coil outside the core. Lg of 8.8 nH left the worst high-gain S11 at -9.07 dB at ss_hot, and 8.7 nH balances the two modes: -9.31 dB in high gain at ss_hot, -9.43 dB in low gain at ff_cold and -9.31 dB in low gain at the sf, 1.32 V, -40 C crossing with bcs passives.

@@ -1,0 +1,289 @@
+#!/usr/bin/env python3
+import argparse
+import math
+import sys
+from collections import namedtuple
+from pathlib import Path
+
+import klayout.db as db
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from rules import LayoutError, flat, read_layout  # noqa: E402
+
+# layer numbers as in the kit's drc layer definitions, the poly resistor marker as in its lvs ones
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+POLYRES = (128, 0)
+PIN_DATATYPE = 2
+
+# conductors from the bottom up, cuts between the metals
+STACK = {
+    "Cont": (6, 0),
+    "Metal1": (8, 0),
+    "Via1": (19, 0),
+    "Metal2": (10, 0),
+    "Via2": (29, 0),
+    "Metal3": (30, 0),
+    "Via3": (49, 0),
+    "Metal4": (50, 0),
+    "Via4": (66, 0),
+    "Metal5": (67, 0),
+    "TopVia1": (125, 0),
+    "TopMetal1": (126, 0),
+    "TopVia2": (133, 0),
+    "TopMetal2": (134, 0),
+}
+METALS = [name for name in STACK if "Metal" in name]
+
+# typical values of the kit's parasitics, in ohm a cut and ohm/sq
+CUT_OHMS = {"Via1": 9.0, "Via2": 9.0, "Via3": 9.0, "Via4": 9.0, "TopVia1": 2.2, "TopVia2": 1.1}
+GATE_CONTACT_OHMS = 15.0
+ACTIVE_CONTACT_OHMS = 17.0
+SHEET_OHMS = {
+    "Metal1": 0.110,
+    "Metal2": 0.088,
+    "Metal3": 0.088,
+    "Metal4": 0.088,
+    "Metal5": 0.088,
+    "TopMetal1": 0.018,
+    "TopMetal2": 0.011,
+}
+
+Strap = namedtuple("Strap", "layers budget")
+
+STRAPS = {
+    "g1": Strap(("Metal2", "Metal3", "Metal4"), 3.0),
+    "src": Strap(("Metal2", "Metal3", "Metal4"), 0.5),
+}
+
+# step of the strap integral, in um
+GRID = 0.1
+
+Level = namedtuple("Level", "name cuts ohms")
+Route = namedtuple("Route", "net levels strap_layers strap budget")
+
+
+def flat_texts(layout, cell, layer):
+    index = layout.find_layer(*layer)
+    if index is None:
+        return db.Texts()
+    return db.Texts(cell.begin_shapes_rec(index))
+
+
+# connectivity
+
+class Extraction:
+    # source and drain are the active less the gate, and a poly resistor body is cut out of
+    # gatpoly so that it does not join its two heads. mim and vmim are left out, as a capacitor is open.
+
+    def __init__(self, layout, cell):
+        self.dbu = layout.dbu
+        activ = flat(layout, cell, ACTIV)
+        gatpoly = flat(layout, cell, GATPOLY)
+        self.source_drain = activ - gatpoly
+        self.poly = gatpoly - flat(layout, cell, POLYRES)
+        self.gate_poly = self.poly.merged().interacting(activ)
+        self.layers = {name: flat(layout, cell, layer) for name, layer in STACK.items()}
+        self.labels = {metal: flat_texts(layout, cell, (STACK[metal][0], PIN_DATATYPE)) for metal in METALS}
+
+        self.netlist = db.LayoutToNetlist(cell.name, layout.dbu)
+        self.netlist.register(self.source_drain, "source_drain")
+        self.netlist.register(self.poly, "poly")
+        for name, region in self.layers.items():
+            self.netlist.register(region, name)
+        for metal, texts in self.labels.items():
+            self.netlist.register(texts, metal + "_label")
+
+        conductors = [self.source_drain, self.poly, *(self.layers[name] for name in STACK)]
+        for region in conductors:
+            self.netlist.connect(region)
+        self.netlist.connect(self.source_drain, self.layers["Cont"])
+        self.netlist.connect(self.poly, self.layers["Cont"])
+        names = list(STACK)
+        for lower, upper in zip(names, names[1:]):
+            self.netlist.connect(self.layers[lower], self.layers[upper])
+        for metal, texts in self.labels.items():
+            self.netlist.connect(self.layers[metal], texts)
+        self.netlist.extract_netlist()
+
+    def shapes(self, net, name):
+        return self.netlist.shapes_of_net(net, self.layers[name], True).merged()
+
+
+def find_label(extraction, net_name):
+    found = [
+        (metal, text.position())
+        for metal, texts in extraction.labels.items()
+        for text in texts.each()
+        if text.string == net_name
+    ]
+    if not found:
+        raise LayoutError(f"{net_name}: no label on any metal")
+    if len(found) > 1:
+        where = ", ".join(metal for metal, _ in found)
+        raise LayoutError(f"{net_name}: {len(found)} labels ({where}), expected one")
+    return found[0]
+
+
+def landing(extraction, net_name):
+    metal, point = find_label(extraction, net_name)
+    net = extraction.netlist.probe_net(extraction.layers[metal], point)
+    if net is None:
+        raise LayoutError(f"{net_name}: label on {metal} lies on no {metal} shape")
+    spot = db.Region(db.Box(point, point).enlarged(1, 1))
+    pad = extraction.shapes(net, metal).interacting(spot)
+    return net, metal, pad
+
+
+# path levels
+
+def levels_below(metal):
+    names = list(STACK)
+    return [name for name in reversed(names[:names.index(metal)]) if name not in METALS]
+
+
+def device_contacts(extraction, net):
+    contacts = extraction.shapes(net, "Cont")
+    gate = contacts.interacting(extraction.gate_poly)
+    active = (contacts - gate).interacting(extraction.source_drain)
+    return gate, active
+
+
+def cut_levels(extraction, net_name, net, metal, gate, active):
+    levels = []
+    for name in levels_below(metal):
+        if name == "Cont":
+            cuts = gate.count() + active.count()
+            conductance = gate.count() / GATE_CONTACT_OHMS + active.count() / ACTIVE_CONTACT_OHMS
+        else:
+            cuts = extraction.shapes(net, name).count()
+            conductance = cuts / CUT_OHMS[name]
+        if cuts == 0:
+            raise LayoutError(f"{net_name}: broken path, no {name} cut of the net")
+        levels.append(Level(name, cuts, 1 / conductance))
+    return levels
+
+
+# strap
+
+def along_x(region, vertical):
+    # a vertical strap is mirrored onto the x axis so the integral runs along x only
+    return region.transformed(db.Trans(db.Trans.M45)) if vertical else region
+
+
+def cross_sections(region, edges, dbu):
+    # cross-section in um, averaged over each step of the grid
+    box = region.bbox()
+    widths = np.zeros(len(edges) - 1)
+    for index, (low, high) in enumerate(zip(edges, edges[1:])):
+        left, right = round(min(low, high) / dbu), round(max(low, high) / dbu)
+        if right <= left:
+            continue
+        slab = db.Region(db.Box(left, box.bottom, right, box.top))
+        widths[index] = (region & slab).area() / (right - left) * dbu
+    return widths
+
+
+def side_resistance(positions, start, stop, conductance):
+    # the share is taken of every contact, so the two sides add without weights
+    if stop == start:
+        return 0.0
+    count = max(1, math.ceil(abs(stop - start) / GRID))
+    edges = np.linspace(start, stop, count + 1)
+    middles = (edges[:-1] + edges[1:]) / 2
+    beyond = positions[None, :] < middles[:, None] if stop < start else positions[None, :] > middles[:, None]
+    share = beyond.sum(axis=1) / len(positions)
+    g = np.asarray(conductance(edges), dtype=float)
+
+    loaded = share > 0
+    empty = loaded & (g <= 0)
+    if empty.any():
+        raise LayoutError(f"no strap metal at {middles[empty][0]:.2f} um along the strap")
+    steps = np.abs(np.diff(edges))
+    return float(np.sum(share[loaded] ** 2 / g[loaded] * steps[loaded]))
+
+
+def strap_resistance(positions, feed, conductance):
+    positions = np.asarray(positions, dtype=float)
+    low, high = feed
+    left = side_resistance(positions, low, min(low, positions.min()), conductance)
+    right = side_resistance(positions, high, max(high, positions.max()), conductance)
+    return left + right
+
+
+def strap(extraction, net_name, net, pad, contacts, layers):
+    extent = contacts.bbox()
+    vertical = extent.height() > extent.width()
+    metals = {}
+    for name in layers:
+        shapes = extraction.shapes(net, name)
+        if shapes.is_empty():
+            raise LayoutError(f"{net_name}: no {name} shape of the net for the strap")
+        metals[name] = along_x(shapes, vertical)
+
+    dbu = extraction.dbu
+    positions = [polygon.bbox().center().x * dbu for polygon in along_x(contacts, vertical).each()]
+    feed_box = along_x(pad, vertical).bbox()
+    feed = (feed_box.left * dbu, feed_box.right * dbu)
+
+    def conductance(edges):
+        return sum(cross_sections(region, edges, dbu) / SHEET_OHMS[name] for name, region in metals.items())
+
+    try:
+        return strap_resistance(positions, feed, conductance)
+    except LayoutError as error:
+        raise LayoutError(f"{net_name}: {error}") from None
+
+
+# measure
+
+# the cut levels from the landing down to the device contacts are in series, each with its cuts
+# in parallel, and the strap adds the power-equivalent resistance of the contacts' load along it
+def measure(extraction, net_name, spec):
+    net, metal, pad = landing(extraction, net_name)
+    gate, active = device_contacts(extraction, net)
+    levels = cut_levels(extraction, net_name, net, metal, gate, active)
+    ohms = strap(extraction, net_name, net, pad, gate + active, spec.layers)
+    return Route(net_name, levels, spec.layers, ohms, spec.budget)
+
+
+def total(route):
+    return sum(level.ohms for level in route.levels) + route.strap
+
+
+def over(route):
+    return total(route) > route.budget
+
+
+# reporting
+
+def report_lines(route):
+    lines = [f"{route.net} {level.name}: {level.cuts} cuts, {level.ohms:.3f} ohm" for level in route.levels]
+    lines.append(f"{route.net} strap {'+'.join(route.strap_layers)}: {route.strap:.3f} ohm")
+    verdict = "over budget" if over(route) else "within"
+    lines.append(f"{route.net}: {total(route):.2f} ohm, budget {route.budget} ohm, {verdict}")
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Measure the series resistance of the RF paths on a GDS.")
+    parser.add_argument("gds")
+    parser.add_argument("--top", help="cell to measure, flattened (default: the single top cell)")
+    arguments = parser.parse_args(argv)
+
+    try:
+        layout, cell = read_layout(arguments.gds, arguments.top)
+        extraction = Extraction(layout, cell)
+        routes = [measure(extraction, net_name, spec) for net_name, spec in STRAPS.items()]
+    except LayoutError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+
+    for route in routes:
+        print("\n".join(report_lines(route)))
+    return 1 if any(over(route) for route in routes) else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -15,6 +15,15 @@ peggain is a dual-gain-mode low-noise amplifier for the 2.3 to 2.7 GHz receive p
 
 The switch returns its signal current to vss through Creturn on a local rail (vsw) that is fed from vdd through rfeed, and Lload returns through Csupply on a second local rail (vload) fed through rdamp. So neither the gain step nor the tank depends on the supply wiring of the chip. Coils are lumped models (netlist/coil.sp) with a Q of 10 at 2.5 GHz and sit outside the drawn core.
 
+## Getting started
+
+On a machine that has the tools listed under Tools, two commands cover the work, in this order. Each sets itself up: it installs the Python packages of requirements.txt, draws the core, extracts it and compiles the model before it simulates.
+
+1. `make typical` runs every bench of the sign-off at the typical corner, without mismatch, in a minute or two, and ends by printing the table of results (build/typical/spec/table.md).
+2. `make test` runs what CI runs: the pytest suite, the rule and path scripts on the GDS, and `signoff run` on both configurations at every corner and mismatch sample. It ends by printing each configuration's table of results and the pending list, which reads "none" when it is empty. Only a SIGNOFF PASS line from `signoff` is a sign-off.
+
+A clone that stands alone shows signoff's lock check as not applicable, with the words "there is no ../shared/lock". That check compares signoff/peggain.limits.toml with the locked copy of the limits kept beside the project, which CI has and a plain clone does not.
+
 ## Results
 
 Every figure below comes from the whole sign-off run of `.ci/run` on 2026-12-24, over the five corners of the locked limits and 20 mismatch samples at tt. The core is simulated as extracted from its layout (one instance per transistor with Magic's capacitance), and the coils and the tuned load as schematics. signoff's table labels these rows "met on the schematic", although its netlists folder holds the core as the project's extracted netlist. The model rows compare the behavioural model with the same extracted core. The worst corner is named. Only a SIGNOFF PASS from `signoff` is a sign-off, and both configurations, the whole circuit's and the drawn core's, end SIGNOFF PASS with an empty pending list (signoff/pending). The datasheet is doc/datasheet.rst.
@@ -64,11 +73,12 @@ The core measures 336.4 by 154.6 um, and the lvs check gives an area of 52,007 u
 | `make gds` | draws the core into build/gds/peggain_core.gds |
 | `make extracted` | extracts the core with `signoff extract` and writes the merged netlist that the benches simulate |
 | `make model` | compiles the behavioural model with OpenVAF |
-| `make rules` | measures LU.b and the wide-metal spacing rules on the GDS |
+| `make rules` | measures LU.b and the wide-metal spacing rules on the GDS, then the series resistance of the g1 and src paths against their budgets of 3 and 0.5 ohm |
 | `make typical` | runs every bench at the typical corner without mismatch and prints the table of results |
-| `make test` | the test command that CI calls: the pytest suite, the rule script, then `signoff run` on every configuration in signoff/ (which builds the GDS, the extraction and the model first), then the pending list |
+| `make test` | the test command that CI calls: the pytest suite, the rule and path scripts, then `signoff run` on every configuration in signoff/ (which builds the GDS, the extraction and the model first), then the tables of results and the pending list |
 | `make crossings` | runs the short benches at the crossings of the supply, temperature and process ranges, outside CI |
 | `make headroom` | the operating point of M1 and M2 at every corner and crossing, outside CI |
+| `make residue` | runs sparams and noise at tt and ss_hot with the measured resistance of the g1 and src paths in series with M1, beside the same runs without it, outside CI |
 | `make plots` | renders the layout picture and the datasheet's plots from the last whole sign-off run |
 
 The last whole CI run (`.ci/run` in a fresh clone with an empty HOME) took 6 minutes 43 seconds on 8 cores.
@@ -82,7 +92,7 @@ The project needs ngspice (45), the IHP SG13G2 PDK under PDK_ROOT, Python 3.11 w
 | folder | contents |
 |---|---|
 | netlist/ | one hand-written SPICE subcircuit per block, the coils of the input loop, the output network, the core (peggain_core.sp) and the top (peggain.sp) |
-| layout/ | the script that draws the core, the rule script, the finger merger for the extracted netlist and the layout picture script |
+| layout/ | the script that draws the core, the rule script, the path resistance script, the finger merger for the extracted netlist, the script that copies it with the path resistance, and the layout picture script |
 | benches/ | plain ngspice testbenches; benches/model/ holds the decks of the model bench |
 | measure/ | the measurement package: the post scripts of the benches, the model fit and model bench, and the datasheet plots |
 | tests/ | pytest suite of the measurement code and the layout scripts; tests/cases/ holds inputs the project writes, tests/faults/ the planted faults |
