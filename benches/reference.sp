@@ -2,8 +2,7 @@ peggain reference pin compliance and recovery after the reference returns
 
 .include ../netlist/peggain.sp
 
-* the lowest supply of the specification at every corner, where the reference source has the least room
-.param supply_volts=1.08
+* run at the lowest supply of the specification (--at vdd=1.08), where the reference source has the least room
 .param step_at=20n
 .param final_run=0
 
@@ -11,7 +10,7 @@ xdut rfin rfout hg iref vdd 0 peggain
 
 * supply wiring of the modem chip, at most 1 nh and 0.2 ohm
 .param wiring_l=1n wiring_r=0.2
-vsupply supply 0 {supply_volts}
+vsupply supply 0 {vdd}
 lsupply supply wiring {wiring_l}
 rsupply wiring vdd {wiring_r}
 
@@ -20,7 +19,7 @@ rsupply wiring vdd {wiring_r}
 vstep step 0 pwl(0 {final_run} {step_at} {final_run} {step_at+10n} 1)
 greference supply iref step 0 100u
 
-vmode mode 0 {supply_volts}
+vmode mode 0 {vdd}
 rmode mode hg 1k
 
 * small carrier, -30 dbm available

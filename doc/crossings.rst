@@ -1,7 +1,7 @@
 Crossings
 =========
 
-The five corners of the locked limits hold the process, supply and temperature extremes that the specification binds. Before the corners are closed, the short benches (sparams, noise, p1db and power) are run once more, outside CI, at the crossings of the ranges that those corners leave out. The crossings are defined in benches/crossings.toml and run with ``make crossings``. Every figure below comes from the extracted core (the merged extraction that the sign-off uses, with Magic's capacitance) with the coils and the tuned load as schematics, in the run of 2026-12-24 after the input was re-centred (Lg of 9.1 nH). The sparams figures are the worst over the ten supply-wiring cases of the project's own rows (0.1 to 1 nH, 0.05 and 0.2 ohm).
+The five corners of the locked limits hold the process, supply and temperature extremes that the specification binds. Before the corners are closed, the short benches (sparams, noise, p1db and power) are run once more, outside CI, at the crossings of the ranges that those corners leave out. The crossings are defined in benches/crossings.toml and run with ``make crossings``. Every figure below comes from the extracted core (the merged extraction that the sign-off uses, with Magic's capacitance) with the coils and the tuned load as schematics, in the run of 2026-12-24 after the coil landings were drawn and the input was re-centred (Lg of 8.7 nH). The sparams figures are the worst over the ten supply-wiring cases of the project's own rows (0.1 to 1 nH, 0.05 and 0.2 ohm).
 
 .. list-table::
    :header-rows: 1
@@ -15,55 +15,55 @@ The five corners of the locked limits hold the process, supply and temperature e
      - Input P1dB, low gain (dBm)
      - Power (mW)
    * - sf, 1.32 V, -40 C
-     - 15.79
+     - 15.61
      - 9.37 to 9.42
-     - -11.8 / -11.1
-     - 3.7 / 34
-     - 1.30
-     - -4.7
+     - -12.0 / -11.5
+     - 3.5 / 30
+     - 1.29
+     - -4.5
      - 9.07
    * - sf, 1.32 V, -40 C, passives bcs
-     - 16.40
-     - 9.45 to 9.52
-     - -11.7 / -8.9
-     - 3.7 / 33
-     - 1.29
-     - -5.9
+     - 16.22
+     - 9.44 to 9.51
+     - -12.0 / -9.3
+     - 3.5 / 30
+     - 1.27
+     - -5.7
      - 9.07
    * - ff, 1.08 V, 125 C
-     - 14.12
-     - 9.53 to 9.59
-     - -10.8 / -11.4
-     - 4.5 / 34
-     - 2.19
-     - -7.1
+     - 13.94
+     - 9.54 to 9.59
+     - -10.9 / -11.7
+     - 4.6 / 31
+     - 2.18
+     - -6.9
      - 7.54
    * - ss, 1.32 V, -40 C, passives wcs
-     - 14.95
+     - 14.79
      - 8.31 to 8.34
-     - -10.1 / -12.5
-     - 3.6 / 24
-     - 1.33
-     - -4.1
+     - -10.3 / -12.8
+     - 3.3 / 22
+     - 1.32
+     - -4.0
      - 9.06
    * - ss, 1.08 V, 125 C, passives bcs
-     - 14.60
-     - 7.80 to 7.86
-     - -11.6 / -9.0
-     - 4.6 / 19
-     - 2.23
-     - -8.7
+     - 14.39
+     - 7.79 to 7.86
+     - -11.7 / -9.3
+     - 4.7 / 18
+     - 2.22
+     - -8.5
      - 7.46
    * - ff, 1.32 V, -40 C, passives wcs
-     - 15.12
-     - 9.68 to 9.71
-     - -9.9 / -12.6
-     - 4.1 / 41
-     - 1.31
-     - -4.0
+     - 14.97
+     - 9.68 to 9.72
+     - -10.2 / -13.0
+     - 3.9 / 37
+     - 1.30
+     - -3.9
      - 9.19
 
-Every row of the specification holds at every crossing. The closest figure is the low-gain S11 of sf at 1.32 V and -40 C with bcs passives (-8.9 dB against -7 dB), where the smaller MIM capacitances and the low-gain Miller shift move the input resonance up. The settle bench was not run at the crossings, because it settles in under 8 ns at every corner of the whole run, against a limit of 1000 ns.
+Every row of the specification holds at every crossing. The closest figure is the low-gain S11 of sf at 1.32 V and -40 C with bcs passives and of ss at 1.08 V and 125 C with bcs passives (-9.3 dB against -7 dB), where the smaller MIM capacitances and the low-gain Miller shift move the input resonance up. The settle bench was not run at the crossings, because it settles in under 8 ns at every corner of the whole run, against a limit of 1000 ns.
 
 Headroom
 --------

@@ -122,3 +122,18 @@ The landings moved the input resonance
 --------------------------------------
 
 The repaired paths added 23 fF at g1 in high gain at tt (from 490 to 518 fF, core_input bench), about 17 fF of it to src. High-gain S11 at ss_hot fell from -9.2 to -8.4 dB and high-gain S21 at ss_hot from 13.1 to 12.8 dB, while low-gain S11 at ff_cold improved (sparams, extracted core, Lg of 9.1 nH). The input was re-centred once with the gate coil outside the core. Lg of 8.8 nH left the worst high-gain S11 at -9.07 dB at ss_hot, and 8.7 nH balances the two modes: -9.31 dB in high gain at ss_hot, -9.43 dB in low gain at ff_cold and -9.31 dB in low gain at the sf, 1.32 V, -40 C crossing with bcs passives.
+
+Blocker figures at the compression bench's time step
+----------------------------------------------------
+
+The first blocker runs used the 8 ps step of the p1db bench. At tt the wanted gain then read 0.07 dB low without a blocker, and the 1 dB point at 3.5 GHz came out at -6.95 dBm against -7.40 dBm at 2 ps, since the 3.5 GHz blocker and its products have few points a period at 8 ps. The blocker bench holds 2 ps, within about 0.015 dB of a converged step, and 6 or 26 ns of settling ahead of each record changed neither figure by more than 0.003 dB. The p1db bench keeps its 8 ps step. Its error at that step was not measured, and its row has about 13 dB of margin.
+
+Inner nets of the extracted core
+--------------------------------
+
+The first stress deck probed the switch nets as v(xdut.xcore.xcascode.nsw), and ngspice stopped with "no such vector" on the extracted core. signoff maps a schematic name of an inner net to its extracted name (xcascode_nsw) only where the deck itself instantiates peggain_core. The stress deck therefore builds the top from the core, the input coils and the output network, as peggain.sp does, and probes v(xcore.xcascode.nsw).
+
+Reference bench fed from its own supply parameter
+-------------------------------------------------
+
+The reference bench first set its supply with a parameter of its own at 1.08 V, and ``signoff sim`` refused it, because a deck of the sign-off must take its supply from {vdd}. It now uses {vdd} and runs with ``--at vdd=1.08``.

@@ -183,3 +183,88 @@ Figures in this table come from the extracted core (the merged extraction that t
      - serious
      - Held. On Magic's netlist (347 transistor instances) p1db took 76 to 108 s for each power level at tt, and a settle run had not finished after 10 minutes. p1db now runs 14 levels of 14 ns at 8 ps (the result moved 0.05 dB from 24 ns levels on the schematic). The core is signed off on a merged extraction with m copies of one finger per transistor and Magic's capacitance, which signoff accepts and which gives the same S-parameters at tt to five digits.
      - Merged extraction at tt: p1db 39 s, the settle pair 125 s. The last fresh-clone CI run, with both configurations, took 6 minutes 43 seconds on 8 cores.
+
+Review of the drawn core and the model, and of the plan beyond the specification
+--------------------------------------------------------------------------------
+
+The landed core and model were measured at the limits (overdrive, blockers, the mode pin's level, the reference), and the plan's section on work beyond the specification was worked through by hand calculation. F labels are findings on the landed work, N labels on the plan. Figures come from the extracted core with the coils and the tuned load as schematics, in the whole ``signoff run`` of both configurations by ``.ci/run`` on 2026-12-24, unless a row names another run. The rows for N1, N3, N4, F6 and F7 stay open here: they belong to the standby and mid-gain states and to the second model, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Label
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Run or test
+   * - F1
+     - g1 reached M1's gate through one cut on each of Via2 to TopVia1 and a 0.29 um Metal2 strap fed from one end, about 40 ohm that capacitance-only extraction never sees. Inserted in series in the merged netlist at tt, 39.5 ohm cost 0.55 dB of noise figure and 0.46 dB of high-gain S21.
+     - serious
+     - Held. The landing of Lg is a TopMetal2 pad below the input pair with cut arrays on every level, and it feeds the gate strap near its middle. The strap stays on Metal2 in the gate zone, 0.4 um wide, since a wider or stacked strap beside the d1 and src buses added 12 to 100 fF at g1 (design notes). Each plate of Cex has its own TopMetal1 bar from its landing. The project's own measure, layout/paths.py, counts the cuts of each net on every level and adds the strap as a distributed load, against budgets of 3 ohm on g1 and 0.5 ohm on src. The repair added 23 fF at g1, and the input was re-centred once (Lg from 9.1 to 8.7 nH).
+     - ``make rules``: g1 2.11 ohm, src 0.38 ohm. Fault g1_stack_one_cut (one cut a level on the g1 path) is caught by the measure at 31.7 ohm. ``make residue`` (outside CI, the measured 2.11 and 0.38 ohm in series with M1 in a copy of the merged netlist): noise figure 1.64 to 1.68 dB at tt and 2.30 to 2.36 dB at ss_hot, high-gain S21 15.23 to 15.07 dB at tt and 12.94 to 12.80 dB at ss_hot. tests/test_paths.py.
+   * - F2
+     - Ls had no defined landing on src: about 0.25 ohm from the Metal3 label and about 4 ohm from the Metal5 end.
+     - minor
+     - Held. Lg and Ls land on drawn TopMetal2 pads (gate_feed, g1 and src) with full cut arrays, which carry the port labels. The datasheet gives their positions, sizes and path resistances.
+     - ``make rules``: src 0.38 ohm from its pad to M1's source contacts. LVS of the core with the labels on the pads.
+   * - F3
+     - The mirror is one two-finger device with 2.2 um gaps and no poly beside it, so its edges differ from M1's inner fingers, while its netlist said "placed apart in common centroid".
+     - minor
+     - Held. Floating dummy poly stands 0.54 um beside each outer finger, as close to M1's 0.51 um pitch as the poly-to-active spacing allows. bias_mirror.sp and the layout script say what is drawn.
+     - DRC and LVS of the core's configuration. The mirror fault, redrawn on the new script, is still caught by row gain_hg (10.66 dB at ss_hot).
+   * - F4
+     - From about -9 dBm of input in high gain, M2's VDS passes the PDK's 1.6 V limit at ff_cold, and at +5 dBm M1's VGS reaches 2.4 to 2.7 V. No maximum input was stated.
+     - serious
+     - Held. A stress bench takes the peak of all six terminal voltages of every transistor of the core over settled cycles at each state's rated input, at every corner. The ratings are the highest whole dBm that every corner allows: -10 dBm in high gain (M2's VDS at ff_cold) and -2 dBm in low gain (M1's VGB at ss_cold). The datasheet gives them as absolute maximum ratings with their basis.
+     - Rows stress_hg and stress_lg: 1.545 V at ff_cold and 1.540 V at ss_cold. One dB more gives 1.605 V (ff_cold, high gain) and 1.636 V (ss_cold, low gain) (``signoff sim ... stress --at pin_hg_dbm=-9`` and ``pin_lg_dbm=-1``). tests/test_stress.py.
+   * - F5
+     - A 0 dBm blocker at 1.9 GHz took 13.8 dB of high-gain gain at tt, and nothing stated the blocker levels.
+     - minor
+     - Held. A blocker bench raises a blocker at 1.9 and at 3.5 GHz against a -40 dBm wanted tone in high gain and interpolates the level of 1 dB of gain drop. The bench holds a 2 ps step, because at 8 ps the wanted gain read 0.07 dB low and the 3.5 GHz point moved by 0.45 dB. The datasheet states the pre-selection that the levels call for.
+     - Rows blocker_1g9 and blocker_3g5 (at least -20 dBm): -16.3 dBm at fs_hot and -8.6 dBm at ff_cold. tests/test_blocker.py.
+   * - F6
+     - The gain moves over hg = 0 to 0.9 V, and 45 mV on the low level of hg costs 0.32 dB of step at ss_cold.
+     - serious
+     - Open. Static CMOS gates between the pins and the switch gates come with the standby and mid-gain states. Until then the datasheet asks for hg driven to the rails.
+     - None yet.
+   * - F7
+     - The model holds S21 magnitude at 2.5 GHz only: its noise figure, compression, phase and S12 are off, its input has no DC path, and mode = 2 crashes ngspice.
+     - serious
+     - Open. The second version of the model is not built. The datasheet states what the model holds.
+     - None yet.
+   * - F8
+     - A fresh clone had no ordered path: `make` did not install the Python packages, `make test` printed no figures and an empty pending list as a blank line, and the lock showed as not applicable with no word why.
+     - minor
+     - Held. The README opens with the two commands in order. Both install requirements.txt through a stamp file before they run, `make test` ends with each configuration's table of results and the pending list, printed as "none" when it is empty, and the README says why a plain clone shows the lock check as not applicable.
+     - ``.ci/run`` in a fresh clone with an empty HOME.
+   * - F9
+     - The reference pin's compliance, the recovery after the reference returns and the supply current under drive were not stated.
+     - minor
+     - Held. The stress bench prints the supply current at the rated inputs in each state, and a reference bench outside CI gives the iref pin's voltage at 1.08 V and the recovery time. The datasheet states all three.
+     - Stress bench: 7.87 and 14.69 mA at tt in high and low gain, 17.66 mA in low gain at ff_cold. Reference bench at 1.08 V, outside CI: the iref pin at 0.837 V at ss_cold, recovery in 533 ns at ss_cold, 461 ns at tt and 369 ns at ff_cold. tests/test_reference.py.
+   * - N1
+     - In standby, with M1 off, +5 dBm at rfin puts about 2.5 V on M1's gate.
+     - serious
+     - Open. The standby state and the shunt from gate_feed to vss are not built yet.
+     - None yet.
+   * - N2
+     - A 0 dBm low-gain rating overdrives M1 at ss_cold, where g1 sits at 0.88 V and VGS1 reaches 1.6 V near -3 dBm.
+     - serious
+     - Partly held. The low-gain rating comes from the stress run at every corner, and it is -2 dBm: M1's VGB binds at ss_cold, where g1 sits at 0.84 V, and reaches 1.636 V at -1 dBm.
+     - Row stress_lg: 1.540 V at ss_cold at -2 dBm.
+   * - N3
+     - A mid-gain segment of a third of the switch gives under 3 dB of high-to-mid step at ss_cold.
+     - serious
+     - Open. The mid-gain state is not built yet.
+     - None yet.
+   * - N4
+     - A cubic fitted on the short-circuit current cannot meet a row on the model's P1dB.
+     - serious
+     - Open. The second version of the model is not built yet.
+     - None yet.
+   * - N5
+     - Rows on VGS, VGD and VDS alone would pass while M2's VDB exceeds 1.6 V from about -20 dBm at ff_cold.
+     - serious
+     - Held. The stress bench measures all six quantities. The rows hold VGS, VGD, VGB and VDS at 1.6 V, and VDB and VSB are printed beside them. The datasheet states the basis: the PDK's 3.3 V devices carry the same 1.6 V VDB limit with a VDS limit of 3.0 V, and its junction breakdown parameters are 10 V.
+     - Stress bench: M2's VDB 2.42 V in high gain at ff_cold and 2.07 V at tt, at -10 dBm (printed, not judged).

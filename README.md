@@ -30,30 +30,33 @@ Every figure below comes from the whole sign-off run of `.ci/run` on 2026-12-24,
 
 | figure | limit | tt | worst | worst corner |
 |---|---|---|---|---|
-| high-gain S21, 2.3 to 2.7 GHz | 11 dB min | 15.4 dB | 13.1 dB | ss_hot |
-| high-gain S21, 20 mismatch samples at tt | 11 dB min | | 15.0 dB | sample 20 |
-| high-gain S21, 0.1 to 1 nH of supply wiring | 11 dB min (own row) | | 12.99 dB | ss_hot, 0.1 nH and 0.05 ohm |
+| high-gain S21, 2.3 to 2.7 GHz | 11 dB min | 15.2 dB | 12.9 dB | ss_hot |
+| high-gain S21, 20 mismatch samples at tt | 11 dB min | | 14.8 dB | sample 20 |
+| high-gain S21, 0.1 to 1 nH of supply wiring | 11 dB min (own row) | | 12.82 dB | ss_hot, 0.1 nH and 0.05 ohm |
 | gain step at 2.5 GHz | 6 to 12 dB | 8.7 dB | 7.0 / 9.9 dB | ss_cold / ff_cold |
-| high-gain noise figure at 2.5 GHz | 4.5 dB max | 1.65 dB | 2.31 dB | ss_hot |
-| high-gain S11 | -7 dB max | -11.4 dB | -9.2 dB | fs_hot |
-| low-gain S11 | -7 dB max | -11.4 dB | -9.0 dB | ff_cold |
-| low-gain input P1dB at 2.5 GHz | -20 dBm min | -6.2 dBm | -7.0 dBm | ss_cold |
-| high-gain S21 spread over supply and temperature | 3 dB max | 1.70 dB | 1.86 dB | ss_hot |
+| high-gain noise figure at 2.5 GHz | 4.5 dB max | 1.64 dB | 2.30 dB | ss_hot |
+| high-gain S11 | -7 dB max | -11.6 dB | -9.3 dB | ss_hot |
+| low-gain S11 | -7 dB max | -11.7 dB | -9.4 dB | ff_cold |
+| low-gain input P1dB at 2.5 GHz | -20 dBm min | -6.0 dBm | -6.9 dBm | ss_cold |
+| high-gain S21 spread over supply and temperature | 3 dB max | 1.72 dB | 1.87 dB | ss_hot |
 | supply power, high gain (reference included) | 13 mW max at tt | 8.27 mW | 9.04 mW | mismatch sample 17 |
-| Rollett K, 0.1 to 20 GHz, high / low gain | above 1 | 4.4 / 25.7 | 3.5 / 16.7 | ss_cold |
+| Rollett K, 0.1 to 20 GHz, high / low gain | above 1 | 4.4 / 23.6 | 3.3 / 15.4 | ss_cold |
 | \|Δ\|, 0.1 to 20 GHz, high / low gain | below 1 | 0.97 / 0.94 | 0.98 / 0.95 | ss_cold |
 | settling after a toggle to low / high gain | 1000 ns max | 6.5 / 3.0 ns | 7.7 / 3.3 ns | ss_cold / ff_cold |
-| capacitance into g1 at 2.5 GHz, high / low gain | own rows of the core | 490 / 454 fF | 463 to 527 / 413 to 492 fF | within 360 to 570 / 375 to 575 fF |
-| model S21 less transistor S21 at 2.5 GHz, high / low gain | 0.5 dB max | 0.010 / 0.10 dB | 0.024 / 0.13 dB | fs_hot / ff_cold |
-| low-gain IIP3 of the model, two tones 10 MHz apart | -10 dBm min (stretch, tt) | +3.3 dBm | | |
+| largest VGS, VGD, VGB or VDS at the rated input, high gain (-10 dBm) / low gain (-2 dBm) | 1.6 V max (own rows) | 1.33 / 1.46 V | 1.545 / 1.540 V | ff_cold / ss_cold |
+| blocker for 1 dB of high-gain desensitisation, 1.9 / 3.5 GHz | -20 dBm min (own rows) | -14.8 / -7.3 dBm | -16.3 / -8.6 dBm | fs_hot / ff_cold |
+| capacitance into g1 at 2.5 GHz, high / low gain | own rows of the core | 518 / 478 fF | 491 to 556 / 438 to 518 fF | within 360 to 570 / 375 to 575 fF |
+| series resistance from the coil landing to M1, g1 / src | 3 / 0.5 ohm max (own measure) | 2.11 / 0.38 ohm | | layout/paths.py |
+| model S21 less transistor S21 at 2.5 GHz, high / low gain | 0.5 dB max | 0.006 / 0.10 dB | 0.018 / 0.13 dB | fs_hot / ff_cold |
+| low-gain IIP3 of the model, two tones 10 MHz apart | -10 dBm min (stretch, tt) | +3.4 dBm | | |
 
-Every figure of the model rows comes from the model, refitted at each corner. A two-tone run of the transistors at tt, outside CI (`signoff sim benches/crossings.toml two_tone --corner tt`), gives a low-gain IIP3 of +3.7 dBm. The crossings of the supply, temperature and process ranges and the headroom of M1 and M2 are recorded on the Crossings page under doc/.
+Every figure of the model rows comes from the model, refitted at each corner. A two-tone run of the transistors at tt, outside CI (`signoff sim benches/crossings.toml two_tone --corner tt`), gives a low-gain IIP3 of +4.0 dBm. The rated inputs, blocker levels, supply current under drive and the reference pin are stated in the datasheet, and the path resistance inserted in series with M1 (`make residue`, outside CI) moves the noise figure by 0.05 dB and high-gain S21 by 0.16 dB at tt. The crossings of the supply, temperature and process ranges and the headroom of M1 and M2 are recorded on the Crossings page under doc/.
 
 ## Layout
 
 ![peggain core layout](doc/images/peggain_core_layout.png)
 
-The core measures 336.4 by 154.6 um, and the lvs check gives an area of 52,007 um², of which the MIM capacitors take 81%. Ccouple and Creturn form the two rows of four 65 by 65 um units, with the active band between them: the switch Msw in its own NWell on the left, then the input stack (M1 in two halves of 70 fingers with the two mirror fingers at its centroid and dummies at both ends, M2 above it on a straight d1 bus, a substrate-tie ring around them), Cex, and the divider. Cin, Cvb and the vcas decap stand on the right. layout/peggain_core.py draws it with the PDK's PCells, and `make plots` renders the picture above from the GDS with layout/plot_layout.py. The core passes the PDK's DRC decks with no error and matches netlist/peggain_core.sp in LVS, and layout/rules.py measures LU.b and the wide-metal spacing rules on it.
+The core measures 336.4 by 154.6 um, and the lvs check gives an area of 52,007 um², of which the MIM capacitors take 81%. Ccouple and Creturn form the two rows of four 65 by 65 um units, with the active band between them: the switch Msw in its own NWell on the left, then the input stack (M1 in two halves of 70 fingers with the two mirror fingers at its centroid, dummy poly beside them and dummies at both ends, M2 above it on a straight d1 bus, a substrate-tie ring around them), Cex, and the divider. Cin, Cvb and the vcas decap stand on the right. layout/peggain_core.py draws it with the PDK's PCells, and `make plots` renders the picture above from the GDS with layout/plot_layout.py. The coils Lg and Ls land on three TopMetal2 pads (gate_feed on the right edge, g1 and src below the input pair) with cut arrays on every level. The g1 pad feeds M1's gate strap near its middle, and each plate of Cex has its own TopMetal1 bar from its pad. The core passes the PDK's DRC decks with no error and matches netlist/peggain_core.sp in LVS. layout/rules.py measures LU.b and the wide-metal spacing rules on it, and layout/paths.py the series resistance of the g1 and src paths, which capacitance-only extraction does not see.
 
 ## Ports
 
