@@ -4,7 +4,7 @@ import sys
 import numpy as np
 
 from measure import report
-from measure.compression import fundamental_amplitude, power_dbm
+from measure.compression import fundamental_amplitude, level_at_drop, power_dbm
 from measure.errors import MeasureError
 from measure.report import attributed_to, figure, note
 from measure.wrdata import read_columns, read_values
@@ -22,30 +22,6 @@ def wanted_power_dbm(name, frequency):
         return float(power_dbm(fundamental_amplitude(time, voltage, frequency, CYCLES)))
 
 
-def blocker_level_at_drop(levels, drop_db, target_db=1.0):
-    levels = np.asarray(levels, dtype=float)
-    drop_db = np.asarray(drop_db, dtype=float)
-    if levels.ndim != 1 or levels.shape != drop_db.shape or levels.size < 2:
-        raise MeasureError("blocker sweep needs two or more matching levels and gains")
-    if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(drop_db))):
-        raise MeasureError("blocker sweep holds non-finite values")
-    if np.any(np.diff(levels) <= 0):
-        raise MeasureError("blocker level does not rise through the sweep")
-
-    reached = np.flatnonzero(drop_db >= target_db)
-    if reached.size == 0:
-        raise MeasureError(
-            f"wanted gain drops only {drop_db.max():.3f} dB up to a blocker of {levels[-1]:g} dBm"
-        )
-    index = reached[0]
-    if index == 0:
-        raise MeasureError(
-            f"wanted gain has dropped {drop_db[0]:.3f} dB already at the lowest blocker of {levels[0]:g} dBm"
-        )
-    fraction = (target_db - drop_db[index - 1]) / (drop_db[index] - drop_db[index - 1])
-    return float(levels[index - 1] + fraction * (levels[index] - levels[index - 1]))
-
-
 def blocker_lines(blocker, reference_dbm, frequency):
     levels_path = report.input_file(f"blocker_{blocker}_levels.txt")
     levels = read_values(levels_path)
@@ -56,7 +32,7 @@ def blocker_lines(blocker, reference_dbm, frequency):
     pout_dbm = np.array([wanted_power_dbm(f"blocker_{blocker}_{index}.txt", frequency) for index in range(levels.size)])
     drop_db = reference_dbm - pout_dbm
     with attributed_to(levels_path):
-        level = blocker_level_at_drop(levels, drop_db)
+        level = level_at_drop(levels, drop_db)
     return [
         figure(f"b1db_{blocker}_dbm", level),
         note(f"blocker at {BLOCKERS[blocker]}: wanted gain moves {-drop_db[0]:+.4f} dB at the lowest level of {levels[0]:g} dBm"),

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 from helpers import figures, jittered_time, run_post, write_wrdata
 
-from measure.post_blocker import blocker_level_at_drop
+from measure.compression import level_at_drop
 
 WANTED = 2.5e9
 REFERENCE_AMPLITUDE = 0.06
@@ -46,8 +46,8 @@ def test_known_crossings(tmp_path):
 
 
 def test_crossing_interpolates_between_levels():
-    assert blocker_level_at_drop([-20, -18, -16], [0.2, 0.6, 1.4]) == pytest.approx(-17.0)
-    assert blocker_level_at_drop([-20, -18, -16], [0.2, 1.0, 1.4]) == pytest.approx(-18.0)
+    assert level_at_drop([-20, -18, -16], [0.2, 0.6, 1.4]) == pytest.approx(-17.0)
+    assert level_at_drop([-20, -18, -16], [0.2, 1.0, 1.4]) == pytest.approx(-18.0)
 
 
 def test_drop_short_of_1db_fails(tmp_path):
@@ -56,7 +56,7 @@ def test_drop_short_of_1db_fails(tmp_path):
     result = run_post("post_blocker", tmp_path)
 
     assert result.returncode != 0
-    assert f"{tmp_path / 'blocker_3g5_levels.txt'}: wanted gain drops only 0.800 dB up to a blocker of -3 dBm" in result.stderr
+    assert f"{tmp_path / 'blocker_3g5_levels.txt'}: gain falls only 0.800 dB up to -3 dBm" in result.stderr
     assert "=" not in result.stdout
 
 
@@ -66,7 +66,7 @@ def test_drop_at_lowest_level_fails(tmp_path):
     result = run_post("post_blocker", tmp_path)
 
     assert result.returncode != 0
-    assert "wanted gain has dropped 1.200 dB already at the lowest blocker of -40 dBm" in result.stderr
+    assert "gain has fallen 1.200 dB already at the lowest level of -40 dBm" in result.stderr
 
 
 def test_falling_levels_fail(tmp_path):
@@ -76,7 +76,7 @@ def test_falling_levels_fail(tmp_path):
     result = run_post("post_blocker", tmp_path)
 
     assert result.returncode != 0
-    assert f"{tmp_path / 'blocker_1g9_levels.txt'}: blocker level does not rise through the sweep" in result.stderr
+    assert f"{tmp_path / 'blocker_1g9_levels.txt'}: level does not rise through the sweep" in result.stderr
 
 
 @pytest.mark.parametrize("missing", ["blocker_none.txt", "blocker_3g5_levels.txt", "blocker_1g9_3.txt"])

@@ -58,5 +58,5 @@ def test_sweep_that_never_compresses_fails():
 
 def test_falling_input_power_fails():
     pin_dbm = np.arange(-7.5, -30.0, -0.5)
-    with pytest.raises(MeasureError, match="does not increase"):
+    with pytest.raises(MeasureError, match="does not rise"):
         input_p1db(pin_dbm, cubic_sweep(pin_dbm))

@@ -78,9 +78,8 @@ A script exits with status 1 and prints nothing to stdout when an input file is 
 | expected 9 columns, found 8 | a truncated Touchstone line |
 | header reads ..., expected ... | the deck wrote other vectors or omitted `wr_vecnames` |
 | no frequency point at 2.5 GHz | the band sweep does not hit 2.5 GHz exactly |
-| gain falls only ... dB below small signal | the power sweep stops before 1 dB of compression |
-| wanted gain drops only ... dB up to a blocker of ... | the blocker sweep stops before 1 dB of gain drop |
-| blocker level does not rise through the sweep | the levels file is out of order |
+| gain falls only ... dB up to ... dBm | the power or blocker sweep stops before 1 dB of gain drop |
+| level does not rise through the sweep | the powers or levels file is out of order |
 | record holds ... whole cycles, ... are needed | the deck saved too short a record |
 | envelope is still ... dB from its final value | the toggle run is too short to settle |
 
