@@ -351,14 +351,14 @@ Absolute maximum ratings
      - V
      - the top of the operating range; no run goes above it
 
-The ratings are the highest whole dBm at which no transistor of the core has more than 1.6 V of VGS, VGD, VGB or VDS at any of the five corners, which is the safe-operating limit that the PDK's MOS parameter library gives the sg13_lv devices. They come from the stress bench of the sign-off (benches/stress.sp: a 2.5 GHz tone at the rated input, 1 nH and 0.2 ohm of supply wiring, peaks over 20 settled periods), whose rows stress_hg and stress_lg hold every corner at 1.6 V or less. In low gain the steered current leaves M1's gate swing as in high gain, and M1's gate rises highest at ss_cold, where g1 sits at 0.84 V.
+The ratings are the highest whole dBm at which no transistor of the core has more than 1.6 V of VGS, VGD, VGB or VDS at any of the five corners, which is the safe-operating limit that the PDK's MOS parameter library gives the sg13_lv devices. They come from the stress bench on the extracted core in the whole sign-off run of ``.ci/run`` (benches/stress.sp: a 2.5 GHz tone at the rated input, 1 nH and 0.2 ohm of supply wiring, peaks over 20 settled periods), whose rows stress_hg and stress_lg hold every corner at 1.6 V or less. In low gain the steered current leaves M1's gate swing as in high gain, and M1's gate rises highest at ss_cold, where g1 sits at 0.84 V.
 
 VDB and VSB are printed beside the rows but do not set a rating. The output sits near vdd, so M2's VDB reaches 2.42 V in high gain at ff_cold at -10 dBm and 2.07 V at tt. The PDK gives its 3.3 V devices the same 1.6 V VDB limit while their VDS limit is 3.0 V, and its junction breakdown parameters are 10 V, so 1.6 V of VDB is not a junction limit. Taken as one, it would bind M2 near -20 dBm in high gain at ff_cold.
 
 Supply current under drive
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The current drawn from the supply, reference included, rises with drive because M1 rectifies. At tt the IP draws 6.9 mA without signal.
+The current drawn from the supply, reference included, rises with drive because M1 rectifies. The figures come from the stress bench in the same sign-off run. At tt the IP draws 6.9 mA without signal.
 
 .. list-table::
    :header-rows: 1
@@ -385,7 +385,7 @@ The current drawn from the supply, reference included, rises with drive because 
 Blockers
 ~~~~~~~~
 
-With a -40 dBm wanted tone at 2.5 GHz in high gain, a blocker below or above the band takes 1 dB of the wanted gain at the levels below (available power at rfin, blocker bench of the sign-off, rows blocker_1g9 and blocker_3g5 at -20 dBm or more). Low gain does not raise these levels, because M1 itself compresses in either mode.
+With a -40 dBm wanted tone at 2.5 GHz in high gain, a blocker below or above the band takes 1 dB of the wanted gain at the levels below (available power at rfin, blocker bench on the extracted core in the same sign-off run, rows blocker_1g9 and blocker_3g5 at -20 dBm or more). Low gain does not raise these levels, because M1 itself compresses in either mode.
 
 .. list-table::
    :header-rows: 1
