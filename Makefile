@@ -1,5 +1,5 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := sparams noise p1db spread power settle zd1 stress blocker model
+BENCHES := sparams noise p1db spread power settle zd1 stress blocker mid_gain logic_levels settle_mid standby model
 PYTHON ?= python3
 
 GDS := build/gds/peggain_core.gds
@@ -92,6 +92,6 @@ residue: $(MERGED) $(MODEL)
 	$(PYTHON) layout/residue_netlist.py $(GDS) $(MERGED) build/residue/peggain_core.spice
 	@for folder in merged residue; do \
 	    signoff sim signoff/peggain.toml sparams noise --corner $(RESIDUE_CORNERS) --samples 0 \
-	        --at wiring_l=1n,wiring_r=0.2 -D core_netlists=build/$$folder --out build/residue/run_$$folder \
-	        | grep -E '^(sparams [a-z_]+ wiring_l=1n wiring_r=0.2|noise [a-z_]+ wiring_l=1n):' | sed "s/^/$$folder: /"; \
+	        --at wiring_l=1n --at wiring_r=0.2 -D core_netlists=build/$$folder --out build/residue/run_$$folder \
+	        | grep -E '^(sparams|noise) [a-z_]+ wiring_l=1n wiring_r=0.2:' | sed "s/^/$$folder: /"; \
 	done

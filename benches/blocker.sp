@@ -5,7 +5,7 @@ peggain high-gain compression of a wanted tone by an out-of-band blocker
 * settling of the tank and the bias ahead of each record; 26 ns moved neither figure by 0.01 db
 .param settle=6n
 
-xdut rfin rfout hg iref vdd 0 peggain
+xdut rfin rfout hg 0 vdd iref vdd 0 peggain
 
 * supply wiring of the modem chip, at most 1 nh and 0.2 ohm
 .param wiring_l=1n wiring_r=0.2

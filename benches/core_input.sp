@@ -2,7 +2,7 @@ peggain core: capacitance at g1 in each gain mode
 
 .include ../netlist/peggain.sp
 
-xcore rfin gate_feed g1 src out hg iref vdd 0 peggain_core
+xcore rfin gate_feed g1 src out hg 0 vdd iref vdd 0 peggain_core
 xls src 0 source_coil
 xoutput out rfout vdd 0 output_network
 

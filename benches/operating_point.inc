@@ -1,5 +1,5 @@
 * whole circuit in high gain with the benches' supply and reference
-xdut rfin rfout hg iref vdd 0 peggain
+xdut rfin rfout hg 0 vdd iref vdd 0 peggain
 
 vsupply vdd 0 {vdd}
 ireference vdd iref 100u

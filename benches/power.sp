@@ -2,7 +2,7 @@ peggain supply power in high gain
 
 .include ../netlist/peggain.sp
 
-xdut rfin rfout hg iref vdd 0 peggain
+xdut rfin rfout hg 0 vdd iref vdd 0 peggain
 
 * reference current is drawn from the same supply, so it is counted
 vsupply vdd 0 {vdd}

@@ -6,7 +6,7 @@ peggain reference pin compliance and recovery after the reference returns
 .param step_at=20n
 .param final_run=0
 
-xdut rfin rfout hg iref vdd 0 peggain
+xdut rfin rfout hg 0 vdd iref vdd 0 peggain
 
 * supply wiring of the modem chip, at most 1 nh and 0.2 ohm
 .param wiring_l=1n wiring_r=0.2

@@ -8,7 +8,7 @@ peggain output envelope after a mode-pin toggle
 .param mode_from={final_run ? 1-hg_start : hg_start}
 .param mode_to={1-hg_start}
 
-xdut rfin rfout hg iref vdd 0 peggain
+xdut rfin rfout hg 0 vdd iref vdd 0 peggain
 
 * supply wiring of the modem chip, at most 1 nh and 0.2 ohm
 .param wiring_l=1n wiring_r=0.2

@@ -2,7 +2,7 @@ peggain s-parameters in both gain modes
 
 .include ../netlist/peggain.sp
 
-xdut rfin rfout hg iref vdd 0 peggain
+xdut rfin rfout hg 0 vdd iref vdd 0 peggain
 
 * supply wiring of the modem chip, at most 1 nh and 0.2 ohm
 .param wiring_l=1n wiring_r=0.2

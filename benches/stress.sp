@@ -2,15 +2,19 @@ peggain terminal voltages of the core's transistors at the rated input
 
 .include ../netlist/peggain.sp
 
-* rated inputs: the highest whole dbm at which no vgs, vgd, vgb or vds of the core passes 1.6 v at any
-* corner of the limits. m2 vds sets high gain at ff_cold, and m1 vgb sets low gain at ss_hot and ss_cold.
+* rated inputs. high gain is the highest whole dbm at which no vgs, vgd, vgb or vds of the core passes
+* 1.6 v at any corner of the limits, set by m2 vds at ff_cold. low gain stays at -2 dbm, a db under
+* the level where m1 vgb at ss_cold comes within 6 mv of the limit. the standby input is the modem's
+* own transmit leakage in tdd, +5 dbm available at 2.5 ghz.
 .param pin_hg_dbm=-10
 .param pin_lg_dbm=-2
-.param hg_on=1
+.param pin_sb_dbm=5
+.param hg_on=1 en_on=1
+.param pin_dbm={en_on ? (hg_on ? pin_hg_dbm : pin_lg_dbm) : pin_sb_dbm}
 
 * the top is assembled here as in peggain.sp, because signoff maps a schematic probe such as
 * xcore.xcascode.nsw onto the extracted core only where the deck itself instantiates the core
-xcore rfin gate_feed g1 src out hg iref vdd 0 peggain_core
+xcore rfin gate_feed g1 src out hg mg en iref vdd 0 peggain_core
 xlg gate_feed g1 gate_coil
 xls src 0 source_coil
 xoutput out rfout vdd 0 output_network
@@ -20,53 +24,92 @@ xoutput out rfout vdd 0 output_network
 vsupply supply 0 {vdd}
 lsupply supply wiring {wiring_l}
 rsupply wiring vdd {wiring_r}
-ireference supply iref 100u
 
+* the modem turns the reference off with en
+ireference supply iref {en_on*100u}
+venable en 0 {en_on*vdd}
+
+* mode pins, mg low in every state
 vmode mode 0 {hg_on*vdd}
 rmode mode hg 1k
+vmid mid 0 0
+rmid mid mg 1k
 
 * available power, so the source amplitude is twice the matched port voltage
-vsource source 0 sin(0 {2*sqrt(2*50*1e-3*10^((hg_on ? pin_hg_dbm : pin_lg_dbm)/10))} 2.5g)
+vsource source 0 sin(0 {2*sqrt(2*50*1e-3*10^(pin_dbm/10))} 2.5g)
 rsource source rfin 50
 rload rfout 0 50
 
 .csparam pin_hg = {pin_hg_dbm}
 .csparam pin_lg = {pin_lg_dbm}
+.csparam pin_sb = {pin_sb_dbm}
 
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
 
-echo "pin_hg_dbm pin_lg_dbm" > stress_pin.txt
-echo $&pin_hg $&pin_lg >> stress_pin.txt
+echo "pin_hg_dbm pin_lg_dbm pin_standby_dbm" > stress_pin.txt
+echo $&pin_hg $&pin_lg $&pin_sb >> stress_pin.txt
 
 * vdb and vsb are printed only. the pdk gives its 3.3 v devices the same 1.6 v vdb_max with a 3.0 v vds_max
 * and sets junction breakdown at 10 v, so 1.6 v is not a junction limit, and m2 passes it early with out near vdd.
 
 * 200 ns of settling, because in low gain vsw and nsw recover from the turn-on step through rfeed
 * into creturn and ccouple (about 50 ns). the 2 ps step keeps a sampled peak within 0.02%.
-foreach hg_on 1 0
-  alterparam hg_on=$hg_on
-  reset
-  set mode = lg
-  if $hg_on = 1
-    set mode = hg
+* standby starts from its own operating point with en low. the leakage there pumps d1 about 0.1 v
+* below vss, and nsw follows through ccouple and returns through rhold over about 1 us. the record
+* is kept short anyway, because only the switch peaks move (0.21 v at 200 ns, 0.12 v at 1.2 us).
+foreach mode hg lg standby
+  strcmp other_than_lg $mode lg
+  strcmp other_than_standby $mode standby
+  if $other_than_lg = 0
+    alterparam hg_on=0
+  else
+    alterparam hg_on=1
   end
+  if $other_than_standby = 0
+    alterparam en_on=0
+  else
+    alterparam en_on=1
+  end
+  reset
   tran 2p 208n 199.6n 2p
 
+  * core nets
   let d1 = v(xcore.d1)
   let g1 = v(g1)
   let src = v(src)
   let out = v(out)
   let vcas = v(xcore.vcas)
-  let nsw = v(xcore.xcascode.nsw)
-  let gsw = v(xcore.xcascode.gsw)
-  let vsw = v(xcore.xcascode.vsw)
+  let gate_feed = v(gate_feed)
   let vb = v(iref)
   let dref = v(xcore.xbias.dref)
+  let divider_top = v(xcore.xdivider.divider_top)
+
+  * switch
+  let nsw = v(xcore.xcascode.nsw)
+  let gsw_mid = v(xcore.xcascode.gsw_mid)
+  let gsw_rest = v(xcore.xcascode.gsw_rest)
+  let vsw = v(xcore.xcascode.vsw)
+
+  * mode gates
+  let vdd = v(vdd)
+  let hg = v(hg)
+  let mg = v(mg)
+  let en = v(en)
+  let enb = v(xcore.enb)
+  let hgb = v(xcore.xmode.hgb)
+  let mid_stack = v(xcore.xmode.mid_stack)
+  let gate_mid = v(xcore.gate_mid)
+  let gate_rest = v(xcore.gate_rest)
+
+  * wake window
+  let wake_b = v(xcore.wake_b)
+  let wake_delay = v(xcore.xmode.wake_delay)
+
   let isupply = -i(vsupply)
-  wrdata stress_{$mode}.txt d1 g1 src out vcas nsw gsw vsw vb dref isupply
+  wrdata stress_{$mode}.txt d1 g1 src out vcas gate_feed vb dref divider_top nsw gsw_mid gsw_rest vsw vdd hg mg en enb hgb mid_stack gate_mid gate_rest wake_b wake_delay isupply
 end
 .endc
 

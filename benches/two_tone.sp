@@ -2,7 +2,7 @@ peggain low-gain two-tone intermodulation at 2.5 ghz on the transistors, tones 1
 
 .include ../netlist/peggain.sp
 
-xdut rfin rfout hg iref vdd 0 peggain
+xdut rfin rfout hg 0 vdd iref vdd 0 peggain
 
 vsupply vdd 0 {vdd}
 ireference vdd iref 100u

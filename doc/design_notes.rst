@@ -137,3 +137,58 @@ Reference bench fed from its own supply parameter
 -------------------------------------------------
 
 The reference bench first set its supply with a parameter of its own at 1.08 V, and ``signoff sim`` refused it, because a deck of the sign-off must take its supply from {vdd}. It now uses {vdd} and runs with ``--at vdd=1.08``.
+
+Mid segment of 72 um
+--------------------
+
+The plan's mid segment of 72 of the 200 um gave a high-to-mid step of 6.11 dB at ff_cold against the 6 dB top of its row, with 3.49 dB at ss_cold (mid_gain runs on the schematic at ss_cold and ff_cold). The two ends of the row leave little room, because the step grows with the switch's conductance and the cascode's source impedance together. 64 um gave 3.17 and 5.65 dB and 68 um gave 3.33 and 5.89 dB. The segment is 66 um (33 fingers), which puts the two corners about 0.25 dB inside the row at each end.
+
+A mode pin moved with alter kept its old level
+----------------------------------------------
+
+The first mid-gain probe set mg with ``alter vmid dc={vdd}`` and read a high-to-mid step of 0 dB at every corner. Braces are not evaluated in an ``alter`` of the control language, so mg stayed low without an error. The mid-gain, settle_mid and logic_levels benches set their pins through parameters, with ``alterparam`` and ``reset``.
+
+Wake through rb alone
+---------------------
+
+With vb held at vss in standby, g1 recharges through rb (31 kohm) into Cin, Cgs1 and Cex after en rises. The output came within 0.5 dB in 463 ns at tt and 524 ns at fs_hot (standby bench on the schematic), inside the 1 us row but not the 300 ns aim. A PMOS now bypasses rb while a window after en rises is open, so that the reference charges cvb and the gate together, and it is off in operation, where it adds no noise. The window comes from enb through an RC delay into an inverter. The first window (52 kohm, 2.4 pF and a 4 um bypass) left the wake at 245 ns at ff_cold, because the window closed after about 70 ns with g1 still 120 mV short of vb. 78 kohm and an 8 um bypass gave 95 to 160 ns over the five corners. The delay now takes 156 kohm into 1.2 pF (next notes), and the wake is 86 to 147 ns.
+
+The bypass gate at vdd in standby
+---------------------------------
+
+The first bypass was held off in standby, its gate at vdd. At the standby rated input of +5 dBm, g1 still rings 0.9 to 1.1 V below vss through Lg, and the bypass's VGD reached 2.10 V at tt and 2.28 V at ss_hot (stress bench on the schematic). Its gate now comes from an inverter of the delayed enb, so the bypass is on in standby, where vb and g1 both sit at vss and it carries no DC. The largest standby voltage fell to 1.41 V at tt and 1.51 V at ff_cold, set by M2's VDS.
+
+Delay capacitor as a MOS gate
+-----------------------------
+
+An NMOS gate of 200 um² in place of the delay MIM gave the same wake (113 ns at tt, 131 ns at ss_cold on the schematic) in a sixth of the area, but raised the standby current at tt from 7 to 84 nA by gate leakage. A device whose drain, source and bulk all sit on vss is the kind of shorted device that the LVS setup drops, so its size would not have been compared. The delay uses a MIM of 800 um² (1.2 pF) and two straight rppd of 78 kohm in series, which keep the time constant of the 1600 um² MIM with one resistor.
+
+Standby current not settled at a few nA
+---------------------------------------
+
+The standby post script first required the last two 0.5 us windows of the supply current to agree within 10% or 1 nA, and at ss_cold the current still moved from 4.3 to 1.7 nA (standby bench on the schematic). The floor is now 10 nA, a hundredth of the typical row, so a current still decaying near the limit fails while nA-level drift does not.
+
+A sweep read as two parameters
+------------------------------
+
+``signoff sim ... --at wiring_l=1n,wiring_r=0.2`` sweeps wiring_l over two values, the second being the text "wiring_r=0.2", and adds a meaningless case. The residue target used that form, and its filter for the sparams line could never match. Each parameter now takes its own ``--at``.
+
+Width of the standby shunt
+--------------------------
+
+With M1 off, the input loop through Lg and M1's gate stays near series resonance, and the shunt at gate_feed sets how far g1 rings at +5 dBm. M1's peak VGS came out at 1.36 V at tt and 1.51 V at ss_cold with 40 um, 1.09 and 1.28 V with 60 um, 0.89 and 1.10 V with 80 um, and 0.74 V at tt with 100 um (standby stress probe on the schematic). The 100 um shunt cost 0.4 dB of high-gain S11 at tt through its off capacitance at gate_feed. The shunt is 80 um. Its leakage in operation draws from g1 through rb and cost 0.1 dB of high-gain S21 at fs_hot, the hottest fast-NMOS corner.
+
+Continuation lines in a control block
+-------------------------------------
+
+A ``wrdata`` command of the stress bench, split with a ``+`` continuation line inside ``.control``, broke, because ngspice joins continuation lines only in the netlist. The command is written on one line.
+
+The shunt's vss bus over the Cin plate
+--------------------------------------
+
+The full via stack first drawn on the shunt's source bus would have reached the Metal5 bottom plate of Cin, which is gate_feed, and shorted vss to the input. The vss plate of the shunt and its cuts now stop 0.6 um from the Cin plate (rule M5.f).
+
+Model fitted without the shunt's leakage
+----------------------------------------
+
+After the standby devices were drawn, the model's S21 error grew from 0.018 to 0.117 dB in high gain and from 0.13 to 0.31 dB in low gain, both at fs_hot (whole sign-off run). The fit fixtures left gate_feed open, while in the circuit the off shunt leaks from g1 through Lg, which lowers the gate bias most at the hot fast-NMOS corner. Adding the shunt's capacitance to the model's surroundings made it worse (0.148 dB), which ruled that out. The fixtures now tie gate_feed to g1 through an ideal choke, so the shunt's leakage sets the bias as in the circuit, and the error at fs_hot is 0.011 dB in high gain and 0.094 dB in low gain (model bench at fs_hot).

@@ -182,12 +182,12 @@ Figures in this table come from the extracted core (the merged extraction that t
      - Finger by finger, about 290 PSP instances against 6 could make p1db and settle take most of the 30-minute aim.
      - serious
      - Held. On Magic's netlist (347 transistor instances) p1db took 76 to 108 s for each power level at tt, and a settle run had not finished after 10 minutes. p1db now runs 14 levels of 14 ns at 8 ps (the result moved 0.05 dB from 24 ns levels on the schematic). The core is signed off on a merged extraction with m copies of one finger per transistor and Magic's capacitance, which signoff accepts and which gives the same S-parameters at tt to five digits.
-     - Merged extraction at tt: p1db 39 s, the settle pair 125 s. The last fresh-clone CI run, with both configurations, took 4 minutes 42 seconds on 8 cores.
+     - Merged extraction at tt: p1db 39 s, the settle pair 125 s. The last fresh-clone CI run, with both configurations, took CI_TIME on 8 cores.
 
 Review of the drawn core and the model, and of the plan beyond the specification
 --------------------------------------------------------------------------------
 
-The landed core and model were measured at the limits (overdrive, blockers, the mode pin's level, the reference), and the plan's section on work beyond the specification was worked through by hand calculation. F labels are findings on the landed work, N labels on the plan. Figures come from the extracted core with the coils and the tuned load as schematics, in the whole ``signoff run`` of both configurations by ``.ci/run`` on 2026-12-24, unless a row names another run. The rows for N1, N3, N4, F6 and F7 stay open here: they belong to the standby and mid-gain states and to the second model, which are not built yet.
+The landed core and model were measured at the limits (overdrive, blockers, the mode pin's level, the reference), and the plan's section on work beyond the specification was worked through by hand calculation. F labels are findings on the landed work, N labels on the plan. Figures come from the extracted core with the coils and the tuned load as schematics, in the whole ``signoff run`` of both configurations by ``.ci/run`` on 2026-12-24, unless a row names another run. Rows N1, N3 and F6 were closed when the standby and mid-gain states were built, with figures from the whole ``signoff run`` of 2026-12-24 on the redrawn core. The rows for N4 and F7 stay open: they belong to the second model, which is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -226,8 +226,8 @@ The landed core and model were measured at the limits (overdrive, blockers, the 
    * - F6
      - The gain moves over hg = 0 to 0.9 V, and 45 mV on the low level of hg costs 0.32 dB of step at ss_cold.
      - serious
-     - Open. Static CMOS gates between the pins and the switch gates come with the standby and mid-gain states. Until then the datasheet asks for hg driven to the rails.
-     - None yet.
+     - Held. netlist/mode_control.sp holds static CMOS gates on vdd between the pins and the switch segments' gate resistors: a buffer for hg, a NOR of mg and the inverse of hg for the mid segment, and an inverter for en. The port table gives VIL 0.3 vdd and VIH 0.7 vdd, and an own row runs the gain step and high-gain S21 with the pins at those levels at every corner.
+     - Rows gain_hg_logic_levels and gain_step_logic_levels (logic_levels bench): 12.86 dB at ss_hot and 7.02 dB at ss_cold, within 0.01 dB of the figures with the pins at the rails (12.85 and 7.02 dB).
    * - F7
      - The model holds S21 magnitude at 2.5 GHz only: its noise figure, compression, phase and S12 are off, its input has no DC path, and mode = 2 crashes ngspice.
      - serious
@@ -246,8 +246,8 @@ The landed core and model were measured at the limits (overdrive, blockers, the 
    * - N1
      - In standby, with M1 off, +5 dBm at rfin puts about 2.5 V on M1's gate.
      - serious
-     - Open. The standby state and the shunt from gate_feed to vss are not built yet.
-     - None yet.
+     - Held. In standby an 80 um NMOS shunts gate_feed to vss, the iref node is pulled to vss, a PMOS header opens the cascode divider, and the rb bypass is on. The shunt's off capacitance moved the worst S11, and the input was re-centred once (Lg from 8.7 to 8.8 nH). A shunt of 40 um left M1's VGS at 1.51 V at ss_cold on the schematic (design notes).
+     - Row stress_standby at +5 dBm: 1.495 V at ff_cold (M2's VDS), with M1's VGS at 0.80 V at tt and 0.81 V at ss_cold. Rows standby_current_typical and standby_current: 7 nA at tt, 0.28 uA at fs_hot. Rows wake and wake_stretch: 88 to 149 ns. tests/test_stress.py and tests/test_modes.py.
    * - N2
      - A 0 dBm low-gain rating overdrives M1 at ss_cold, where g1 sits at 0.88 V and VGS1 reaches 1.6 V near -3 dBm.
      - serious
@@ -256,8 +256,8 @@ The landed core and model were measured at the limits (overdrive, blockers, the 
    * - N3
      - A mid-gain segment of a third of the switch gives under 3 dB of high-to-mid step at ss_cold.
      - serious
-     - Open. The mid-gain state is not built yet.
-     - None yet.
+     - Held. The switch is split into a mid segment and the rest on the same Ccouple, nsw and vsw. The plan's 72 um gave 6.11 dB at ff_cold on the schematic, over the row, so the segment is 66 um (33 of the 100 fingers).
+     - Rows step_hg_mid (3 to 6 dB): 3.11 dB at ss_cold, 5.62 dB at ff_cold; step_mid_lg (at least 2 dB): 3.90 dB at ss_cold; s11_mid: -10.1 dB at ss_hot; k_mid: 12.3 at ss_cold; nf_mid: 3.80 dB at fs_hot; the four settle_mid rows: at most 4.87 ns. Fault mid_gate_from_rest (the mid segment's gate resistor netlisted and drawn from gate_rest) is caught by row step_hg_mid.
    * - N4
      - A cubic fitted on the short-circuit current cannot meet a row on the model's P1dB.
      - serious
@@ -268,3 +268,8 @@ The landed core and model were measured at the limits (overdrive, blockers, the 
      - serious
      - Held. The stress bench measures all six quantities. The rows hold VGS, VGD, VGB and VDS at 1.6 V, and VDB and VSB are printed beside them. The datasheet states the basis: the PDK's 3.3 V devices carry the same 1.6 V VDB limit with a VDS limit of 3.0 V, and its junction breakdown parameters are 10 V.
      - Stress bench: M2's VDB 2.42 V in high gain at ff_cold and 2.07 V at tt, at -10 dBm (printed, not judged).
+
+Departures from the plan in the standby and mid-gain states
+-----------------------------------------------------------
+
+The states follow the Modes section of the plan with four departures, each with its run in the design notes. The mid segment is 66 um rather than about 72 um, to keep the high-to-mid step inside its row at ff_cold. The faster path for the wake that the plan asks for is a PMOS across rb, opened by a window of about 100 ns from enb through an RC delay and an inverter. The same PMOS stays on in standby, since with its gate at vdd a transmit leakage on g1 gave it 2.1 to 2.3 V of VGD. The model bench's fixtures tie gate_feed to g1 through an ideal choke, so that the standby shunt's leakage sets the fitted bias. None of these changes a block's role or the plan's ports, so the plan was not read again by a fresh reviewer. The mid gain is not a mode value of the behavioural model, which the plan gives to the second model.

@@ -50,11 +50,13 @@ SHEET_OHMS = {
     "TopMetal2": 0.011,
 }
 
-Strap = namedtuple("Strap", "layers budget")
+Strap = namedtuple("Strap", "layers budget contacts")
 
+# only the contacts that carry m1's signal load the path. g1 also reaches the drain of the rb
+# bypass, which is off in operation, so its active contacts are left out there.
 STRAPS = {
-    "g1": Strap(("Metal2", "Metal3", "Metal4"), 3.0),
-    "src": Strap(("Metal2", "Metal3", "Metal4"), 0.5),
+    "g1": Strap(("Metal2", "Metal3", "Metal4"), 3.0, "gate"),
+    "src": Strap(("Metal2", "Metal3", "Metal4"), 0.5, "active"),
 }
 
 # step of the strap integral, in um
@@ -243,6 +245,10 @@ def strap(extraction, net_name, net, pad, contacts, layers):
 def measure(extraction, net_name, spec):
     net, metal, pad = landing(extraction, net_name)
     gate, active = device_contacts(extraction, net)
+    if spec.contacts == "gate":
+        active = db.Region()
+    elif spec.contacts == "active":
+        gate = db.Region()
     levels = cut_levels(extraction, net_name, net, metal, gate, active)
     ohms = strap(extraction, net_name, net, pad, gate + active, spec.layers)
     return Route(net_name, levels, spec.layers, ohms, spec.budget)

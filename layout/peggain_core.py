@@ -53,6 +53,12 @@ SIDE_X = 265.8
 GATE_FEED_LANDING = (318.0, 18.0, 330.0, 33.0)
 STACK = (152.5, 77.7)
 
+# enb, wake_b and the logic's vdd run from the mode gates on the left to the right under the
+# creturn row, where its vss plate shields them and they stay well away from g1 and src
+ENABLE_Y = 56.0
+SUPPLY_Y = 58.0
+WAKE_LINE_Y = 54.0
+
 layout = db.Layout()
 layout.dbu = 0.001
 layout.technology_name = "sg13g2"
@@ -115,6 +121,10 @@ def via_stack(x1, y1, x2, y2, low, high):
     vias(x1, y1, x2, y2, low, high)
 
 
+def one_cut(layer, x, y, size=0.19):
+    rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
 def centre(box):
     x1, y1, x2, y2 = box
     return (x1 + x2) / 2, (y1 + y2) / 2
@@ -175,10 +185,11 @@ class Row:
     def column(self, index):
         return 0.15 + index * self.pitch
 
-    def gate_bar(self, pads):
+    def gate_bar(self, pads, fingers=None, vias=True):
         # the pcell leaves its fingers uncontacted
-        first = 0.34
-        last = 0.34 + (self.fingers - 1) * self.pitch + self.length
+        fingers = fingers or range(self.fingers)
+        first = 0.34 + fingers[0] * self.pitch
+        last = 0.34 + fingers[-1] * self.pitch + self.length
         for index in pads:
             first = min(first, self.column(index) - 0.15)
             last = max(last, self.column(index) + 0.15)
@@ -187,7 +198,8 @@ class Row:
             center = self.column(index)
             self.rect("Metal1", center - 0.15, GATE_PAD[0], center + 0.15, GATE_PAD[1])
             self.rect("Cont", center - 0.08, GATE_CONTACT[0], center + 0.08, GATE_CONTACT[1])
-            self.rect("Via1", center - 0.095, GATE_VIA[0], center + 0.095, GATE_VIA[1])
+            if vias:
+                self.rect("Via1", center - 0.095, GATE_VIA[0], center + 0.095, GATE_VIA[1])
 
     def gate_strap(self, u1, u2):
         self.rect("Metal2", u1, GATE_STRAP[0], u2, GATE_STRAP[1])
@@ -402,13 +414,23 @@ def draw_stack():
 
 SWITCH_X = -98.5
 SWITCH_Y = 2.76
+MID_FINGERS = range(0, 33)
+REST_FINGERS = range(33, 100)
+MID_RESISTOR = (37.43, -7.76)
+REST_RESISTOR = (47.43, -10.26)
 
 
 def draw_switch():
+    # one row, the mid segment on the left 33 fingers and the rest on the other 67, each with
+    # its own gate bar and strap. the drain column between them is shared.
     switch = Row("pmos", SWITCH_X, SWITCH_Y, 2.0, 0.13, 100)
     drains = range(1, 100, 2)
-    switch.gate_bar(drains)
-    switch.gate_strap(-3.0, 51.3)
+    mid_pads = range(1, 32, 2)
+    rest_pads = range(35, 100, 2)
+    switch.gate_bar(mid_pads, MID_FINGERS)
+    switch.gate_bar(rest_pads, REST_FINGERS)
+    switch.gate_strap(-3.0, switch.column(mid_pads[-1]) + 0.15)
+    switch.gate_strap(switch.column(rest_pads[0]) - 0.15, 51.3)
     switch.extend(drains, 2.0, 2.3)
     switch.far_bus(range(0, 101, 2), high="Metal1")
     with frame(SWITCH_X, SWITCH_Y):
@@ -432,10 +454,27 @@ def draw_switch():
         rect("Via1", hold_x + 0.185, -4.855, hold_x + 0.375, -4.665)
         rect("Via1", hold_x + 0.185, 2.705, hold_x + 0.375, 2.895)
 
-        # rgate from hg to gsw
-        place("rppd", 37.43, -7.76, rotation=1, w="1u", l="40u")
-        rect("Metal2", -3.0, -7.74, -2.7, GATE_STRAP[1])
-        rect("Via1", -2.945, -7.355, -2.755, -7.165)
+        # rgate_mid from gate_mid to the left end of the mid strap
+        x, y = MID_RESISTOR
+        place("rppd", x, y, rotation=1, w="1u", l="40u")
+        rect("Metal2", x - 40.43, y + 0.02, x - 40.13, GATE_STRAP[1])
+        one_cut("Via1", x - 40.28, y + 0.5)
+        head_cuts(x + 0.28, y + 0.5)
+
+        # rgate_rest from gate_rest, rising into the rest strap across rhold and the vsw bus
+        x, y = REST_RESISTOR
+        place("rppd", x, y, rotation=1, w="1u", l="40u")
+        rect("Metal2", x + 0.13, y + 0.02, x + 0.43, GATE_STRAP[1])
+        one_cut("Via1", x + 0.28, y + 0.5)
+        head_cuts(x - 40.28, y + 0.5)
+
+
+def head_cuts(x, y):
+    # a resistor head up to metal3, where the mode gate lines arrive
+    for layer in ("Metal2", "Metal3"):
+        rect(layer, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+    one_cut("Via1", x, y)
+    one_cut("Via2", x, y)
 
 
 # cascode gate divider, rfeed and the bias lines to cvb and cdecap
@@ -467,7 +506,6 @@ def draw_divider():
     # rfeed, with vsw coming up from the creturn top plates
     feed_x = right + 3.0
     place("rppd", feed_x, 2.0, w="1u", l="4u")
-    rect("Metal1", right + 0.02, DIVIDER_Y + 10.13, feed_x + 0.98, DIVIDER_Y + 10.43)
     rect("Metal1", feed_x + 0.02, 6.13, feed_x + 0.98, DIVIDER_Y + 10.43)
     via_stack(feed_x - 0.6, -0.8, feed_x + 1.6, 1.87, "Metal1", "TopMetal1")
     rect("TopMetal1", feed_x - 0.6, -13.3, feed_x + 1.6, 1.87)
@@ -479,6 +517,98 @@ def draw_divider():
     cut_array("Via2", VCAS_RISER_X + 0.05, -9.395, VCAS_RISER_X + 0.55, -9.205, 0.19, 0.29)
     via_stack(VCAS_RISER_X, 6.0, BIAS_STACK_X - 1.15, 8.2, "Metal3", "TopMetal1")
     rect("TopMetal1", VCAS_RISER_X, 6.0, BIAS_STACK_X + 2.4, 8.2)
+
+
+# standby header between vdd and the top of the divider, right of rfeed
+
+HEADER_X = 107.5
+HEADER_Y = -1.7
+
+
+def draw_header():
+    header = Row("pmos", HEADER_X, HEADER_Y, 5.0, 0.13, 4)
+    header.gate_bar([1, 3])
+    header.gate_strap(header.column(1) - 0.15, 113.3 - HEADER_X)
+    rect("NWell", HEADER_X - 0.31, HEADER_Y - 0.31, 111.64, HEADER_Y + 5.31)
+
+    # divider_top: even columns below the gate strap, then up beside rtop to its top head
+    right = DIVIDER_X + 2.0 * (UNITS - 1)
+    header.extend([0, 2, 4], FAR_BUS, 0)
+    rect("Metal1", right + 1.4, HEADER_Y - 2.74, HEADER_X + header.column(4) + 0.08, HEADER_Y - 1.0)
+    rect("Metal1", right + 1.4, HEADER_Y - 2.74, right + 1.7, DIVIDER_Y + 10.43)
+    rect("Metal1", right + 0.02, DIVIDER_Y + 10.13, right + 1.7, DIVIDER_Y + 10.43)
+
+    # vdd: odd columns and the well tie up to a line from the rfeed head
+    header.extend([1, 3], 5.0, 8.13)
+    place("ntap1", 110.4, -0.2, w="1u", l="3u")
+    rect("Metal1", 110.48, 2.0, 111.32, 6.43)
+    rect("Metal1", right + 3.98, 6.13, 112.7, 6.43)
+
+    # vdd and enb come up from their lines under creturn
+    via_stack(112.1, 5.83, 112.7, 6.43, "Metal1", "Metal4")
+    rect("Metal4", 112.1, SUPPLY_Y - STACK[1], 112.5, 6.43)
+    rect("Metal3", 113.0, ENABLE_Y - STACK[1], 113.3, HEADER_Y + GATE_STRAP[1])
+    one_cut("Via2", 113.15, HEADER_Y + sum(GATE_STRAP) / 2)
+
+
+# vb pull-down below the iref line
+
+PULL_DOWN_X = 91.5
+PULL_DOWN_Y = -7.9
+
+
+def draw_vb_pull_down():
+    pull_down = Row("nmos", PULL_DOWN_X, PULL_DOWN_Y, 2.0, 0.13, 1)
+    pull_down.gate_bar([1])
+    pull_down.gate_strap(-2.0, 0.81)
+    x = PULL_DOWN_X + pull_down.column(1)
+    rect("Metal1", x - 0.15, PULL_DOWN_Y + 2.0, x + 0.15, -5.0)
+    one_cut("Via1", x, -5.15)
+
+    # source and tie straight down onto the creturn bottom plate
+    x = PULL_DOWN_X + pull_down.column(0)
+    rect("Metal1", x - 0.08, -10.1, x + 0.08, PULL_DOWN_Y)
+    tie(PULL_DOWN_X - 0.8, -10.1, PULL_DOWN_X + 0.8, -9.3)
+    via_stack(PULL_DOWN_X - 0.8, -12.1, PULL_DOWN_X + 0.8, -10.1, "Metal1", "Metal5")
+
+    # enb from its line under creturn
+    rect("Metal3", PULL_DOWN_X - 2.0, ENABLE_Y - STACK[1], PULL_DOWN_X - 1.7, PULL_DOWN_Y + GATE_STRAP[1])
+    one_cut("Via2", PULL_DOWN_X - 1.85, PULL_DOWN_Y + sum(GATE_STRAP) / 2)
+
+
+# wake bypass left of the rb head. g1 takes the middle column alone, so that one drain
+# diffusion loads it, and goes on metal2 straight into the foot of the rb riser. vb comes
+# along under the stack from the mirror.
+
+BYPASS_X = -45.7
+BYPASS_Y = -10.5
+WAKE_B_X = -48.3
+VB_LINE_Y = -13.0
+
+
+def draw_wake_bypass():
+    bypass = Row("pmos", BYPASS_X, BYPASS_Y, 4.0, 0.13, 2)
+    bypass.gate_bar([1])
+    bypass.gate_strap(WAKE_B_X - BYPASS_X, bypass.column(1) + 0.15)
+    rect("Metal2", WAKE_B_X, WAKE_LINE_Y - STACK[1], WAKE_B_X + 0.3, BYPASS_Y + GATE_STRAP[1])
+
+    # g1
+    x = BYPASS_X + bypass.column(1)
+    rect("Metal1", x - 0.13, BYPASS_Y + 3.45, x + 0.13, BYPASS_Y + 3.95)
+    one_cut("Via1", x, BYPASS_Y + 3.7)
+    rect("Metal2", x - 0.15, BYPASS_Y + 3.55, RB_X - 60.13, -6.3)
+
+    # vb
+    bypass.far_bus([0, 2], high="Metal2")
+    rect("Metal2", BYPASS_X + 0.07, VB_LINE_Y, -1.0, VB_LINE_Y + 0.3)
+    rect("Metal2", -1.3, VB_LINE_Y, -1.0, -5.3)
+
+    # well tie, vdd up from its line under creturn
+    x = BYPASS_X - 1.9
+    place("ntap1", x, BYPASS_Y + 0.5, w="1u", l="3u")
+    via_stack(x + 0.08, BYPASS_Y + 0.7, x + 0.92, BYPASS_Y + 3.3, "Metal1", "Metal4")
+    rect("Metal4", x + 0.08, SUPPLY_Y - STACK[1], x + 0.92, BYPASS_Y + 3.3)
+    rect("NWell", x - 0.3, BYPASS_Y - 0.31, BYPASS_X + 1.63, BYPASS_Y + 4.31)
 
 
 # capacitors
@@ -510,6 +640,170 @@ def draw_capacitors():
     via_stack(x1, y1, x2, y2, "Metal5", "TopMetal2")
 
 
+# mode gates in the band left of the switch: the nmos row on a tie strip, the pmos row under
+# a well tie strip, and between them metal1 across and metal2 tracks along the channel
+
+LOGIC = (4.0, 70.0)
+HG_X, EN_X, REST_X, NOR_A_X, NOR_B_X, WAKE_X = (0.0, 2.0, 4.0, 6.0, 8.5, 10.5)
+LOGIC_WIDTH = 12.1
+N_ROW = 2.0
+P_ROW = 6.6
+TRACKS = [3.25 + 0.6 * row for row in range(5)]
+
+
+def track(row, x1, x2, *drops):
+    rect("Metal2", x1, TRACKS[row], x2, TRACKS[row] + 0.3)
+    for x in drops:
+        one_cut("Via1", x, TRACKS[row] + 0.15)
+
+
+def draw_mode_control():
+    with frame(*LOGIC):
+        # every gate has one nmos finger, contacted above it, source down to the tie strip
+        for x in (HG_X, EN_X, REST_X, NOR_A_X, NOR_B_X, WAKE_X):
+            nmos = Row("nmos", x, N_ROW, 1.0, 0.13, 1, flip=True)
+            nmos.gate_bar([1], vias=False)
+            nmos.extend([1], 1.0, 1.8)
+            rect("Metal1", x + 0.51, N_ROW + 1.19, x + 0.81, P_ROW - 0.19)
+
+        # inverters hg to hgb, en to enb, hgb to gate_rest, wake_delay to wake_b
+        for x in (HG_X, EN_X, REST_X, WAKE_X):
+            pmos = Row("pmos", x, P_ROW, 3.0, 0.13, 1)
+            pmos.gate_bar([1], vias=False)
+            pmos.extend([1], 3.0, 4.0)
+            rect("Metal1", x, N_ROW + 1.0, x + 0.3, P_ROW)
+
+        # nor: mmid_pa with vdd in its middle column, mmid_pb with gate_mid on its outer ones
+        pmos = Row("pmos", NOR_A_X, P_ROW, 3.0, 0.13, 2)
+        pmos.gate_bar([1], vias=False)
+        pmos.extend([1], 3.0, 4.0)
+        pmos = Row("pmos", NOR_B_X, P_ROW, 3.0, 0.13, 2)
+        pmos.gate_bar([1], vias=False)
+        rect("Metal1", NOR_A_X, N_ROW + 1.0, NOR_A_X + 0.3, TRACKS[0] + 0.3)
+        rect("Metal1", NOR_B_X, N_ROW + 1.0, NOR_B_X + 0.3, P_ROW)
+        rect("Metal1", NOR_B_X + 1.02, TRACKS[0], NOR_B_X + 1.32, P_ROW)
+
+        # mid_stack over the top of the pmos pair
+        for x in (NOR_A_X + 0.15, NOR_A_X + 1.17, NOR_B_X + 0.66):
+            rect("Metal1", x - 0.13, P_ROW + 3.0, x + 0.13, P_ROW + 3.55)
+            one_cut("Via1", x, P_ROW + 3.35)
+        rect("Metal2", NOR_A_X + 0.02, P_ROW + 3.2, NOR_B_X + 0.79, P_ROW + 3.5)
+
+        # inputs from the core's left edge, hgb, and the outputs
+        edge = -LOGIC[0]
+        track(0, edge, HG_X + 0.81, HG_X + 0.66)
+        track(1, edge, EN_X + 0.81, EN_X + 0.66)
+        track(2, edge, NOR_A_X + 0.81, NOR_A_X + 0.66)
+        track(4, HG_X, NOR_B_X + 0.81, HG_X + 0.15, REST_X + 0.66, NOR_B_X + 0.66)
+        track(3, 1.2, EN_X + 0.3, EN_X + 0.15)
+        track(1, REST_X, 12.7, REST_X + 0.15)
+        track(0, NOR_A_X, 14.3, NOR_A_X + 0.15, NOR_B_X + 0.15, NOR_B_X + 1.17)
+        one_cut("Via2", 1.35, TRACKS[3] + 0.15)
+        one_cut("Via2", 12.55, TRACKS[1] + 0.15)
+        one_cut("Via2", 14.15, TRACKS[0] + 0.15)
+        rect("Metal3", 1.2, ENABLE_Y - LOGIC[1], 1.5, TRACKS[3] + 0.3)
+        rect("Metal3", 12.4, 0.55, 12.7, TRACKS[1] + 0.3)
+
+        # wake_delay in on metal3, wake_b down the right side to its line under creturn
+        track(3, WAKE_X + 0.51, 15.2, WAKE_X + 0.66)
+        one_cut("Via2", 15.05, TRACKS[3] + 0.15)
+        track(4, WAKE_X, 16.3, WAKE_X + 0.15)
+        rect("Metal2", 16.0, WAKE_LINE_Y - LOGIC[1], 16.3, TRACKS[4] + 0.3)
+
+        # ties, vss down onto the creturn bottom plate and vdd down to its line
+        tie(-0.3, 0.4, LOGIC_WIDTH, 1.2)
+        rect("Metal1", 6.0, -4.4, 9.0, 0.4)
+        via_stack(6.0, -4.4, 9.0, -3.0, "Metal1", "Metal5")
+        place("ntap1", -0.3, P_ROW + 4.0, w=f"{LOGIC_WIDTH + 0.3:.2f}u", l="1u")
+        rect("Metal1", -0.3, P_ROW + 4.0, LOGIC_WIDTH, P_ROW + 5.0)
+        rect("NWell", -0.6, P_ROW - 0.31, LOGIC_WIDTH + 0.3, P_ROW + 5.24)
+        via_stack(3.0, P_ROW + 4.1, 3.6, P_ROW + 4.9, "Metal1", "Metal4")
+        rect("Metal4", 3.0, SUPPLY_Y - LOGIC[1], 3.6, P_ROW + 4.9)
+
+
+def draw_mode_lines():
+    # enb and vdd under creturn
+    x, y = LOGIC
+    rect("Metal3", x + 1.2, ENABLE_Y, SHUNT[0] - 0.1, ENABLE_Y + 0.4)
+    rect("Metal4", x + 3.0, SUPPLY_Y, STACK[0] + 112.5, SUPPLY_Y + 0.6)
+
+    # gate_rest and gate_mid to the heads of their resistors under the switch
+    switch_x = STACK[0] + SWITCH_X
+    rect("Metal3", x + 12.4, y + 0.55, switch_x + REST_RESISTOR[0] - 40.08, y + 0.85)
+    rect("Metal3", x + 14.0, y + TRACKS[0], switch_x + MID_RESISTOR[0] + 0.48, y + TRACKS[0] + 0.3)
+
+    # wake_b under creturn to the bypass
+    rect("Metal2", x + 16.0, WAKE_LINE_Y, STACK[0] + WAKE_B_X + 0.3, WAKE_LINE_Y + 0.3)
+
+
+# wake delay: rwake_a and rwake_b lie under creturn above the enb and vdd lines, with both
+# ends of the chain at the left. cwake sits over the mode gates on a bottom plate merged with
+# the creturn plate.
+
+WAKE_RESISTOR_X = 174.0
+WAKE_RESISTOR_Y = (60.0, 62.0)
+WAKE_CAPACITOR = (0.6, 66.4)
+WAKE_DELAY_Y = LOGIC[1] + TRACKS[3]
+
+
+def draw_wake_delay():
+    for y in WAKE_RESISTOR_Y:
+        place("rppd", WAKE_RESISTOR_X, y, rotation=1, w="0.5u", l="150u")
+    head = WAKE_RESISTOR_X - 150.28
+    low, high = (y + 0.25 for y in WAKE_RESISTOR_Y)
+
+    # enb into rwake_a, wake_mid across the far heads
+    head_cuts(head, low)
+    rect("Metal3", head - 0.2, ENABLE_Y, head + 0.2, low + 0.2)
+    rect("Metal1", WAKE_RESISTOR_X + 0.13, low - 0.23, WAKE_RESISTOR_X + 0.43, high + 0.23)
+
+    # wake_delay from rwake_b up to its line
+    one_cut("Via1", head, high)
+    rect("Metal2", head - 0.15, high - 0.2, head + 0.15, WAKE_DELAY_Y + 0.3)
+    one_cut("Via2", head, WAKE_DELAY_Y + 0.15)
+
+    # cwake, its top plate out past the bottom plate and down to the wake_delay line
+    x, y = WAKE_CAPACITOR
+    place("cmim", x, y, w="40u", l="20u")
+    rect("TopMetal1", x + 39.4, WAKE_DELAY_Y - 0.55, x + 43.8, WAKE_DELAY_Y + 1.85)
+    via_stack(x + 41.4, WAKE_DELAY_Y - 0.55, x + 43.8, WAKE_DELAY_Y + 1.85, "Metal3", "TopMetal1")
+    rect("Metal3", LOGIC[0] + 14.9, WAKE_DELAY_Y, x + 43.8, WAKE_DELAY_Y + 0.3)
+
+
+# standby shunt on the cin bottom plate above the gate_feed landing
+
+SHUNT = (316.0, 36.0)
+
+
+def draw_standby_shunt():
+    x, y = SHUNT
+    shunt = Row("nmos", x, y, 2.0, 0.13, 40, flip=True)
+    drains = range(1, 40, 2)
+    sources = range(0, 41, 2)
+    shunt.gate_bar(drains)
+    shunt.gate_strap(-0.4, shunt.column(39) + 0.15)
+
+    # drains down onto the cin bottom plate and the landing below it
+    shunt.extend(drains, 2.0, 3.0)
+    bus = shunt.box(shunt.column(1) - 0.08, 3.0, shunt.column(39) + 0.08, 4.8)
+    via_stack(*bus, "Metal1", "Metal5")
+    rect("Metal5", x, GATE_FEED_LANDING[3] - 0.5, bus[2], bus[3])
+
+    # sources up through the gate bar to a vss plate that joins the cvb bottom plate. the plate
+    # and the cuts under it keep 0.6 um from the cin plate (M5.f).
+    shunt.extend(sources, FAR_BUS, 0)
+    shunt.rect("Metal1", shunt.column(0) - 0.08, FAR_BUS - 1.74, shunt.column(40) + 0.08, FAR_BUS)
+    x2 = x + shunt.column(40) + 0.08
+    via_stack(SIDE_X + 51.2, y + 3.2, x2, y + 4.74, "Metal1", "Metal5")
+    tie(x, y + 4.74, x2, y + 5.54)
+    rect("Metal5", SIDE_X + 51.2, y + 3.2, x2, 52.4)
+    rect("Metal5", SIDE_X + 30.2, 51.8, x2, 70.0)
+
+    # enb down from its line
+    rect("Metal3", x - 0.4, y + 2.2, x - 0.1, ENABLE_Y + 0.4)
+    one_cut("Via2", x - 0.25, y + 2.0 - sum(GATE_STRAP) / 2)
+
+
 def draw_labels():
     label("rfin", "TopMetal1", SIDE_X + 25.0, 25.6)
     label("gate_feed", "TopMetal2", *centre(GATE_FEED_LANDING))
@@ -520,7 +814,9 @@ def draw_labels():
         label("iref", "Metal2", 90.0, -5.15)
         label("vdd", "Metal1", DIVIDER_X + 41.5, 7.78)
         label("vss", "Metal1", 0.0, -3.65)
-        label("hg", "Metal1", SWITCH_X + 37.71, SWITCH_Y - 7.26)
+    with frame(*LOGIC):
+        for row, net in enumerate(("hg", "en", "mg")):
+            label(net, "Metal2", 0.2 - LOGIC[0], TRACKS[row] + 0.15)
 
 
 def main():
@@ -529,7 +825,14 @@ def main():
         draw_stack()
         draw_switch()
         draw_divider()
+        draw_header()
+        draw_vb_pull_down()
+        draw_wake_bypass()
     draw_capacitors()
+    draw_mode_control()
+    draw_mode_lines()
+    draw_wake_delay()
+    draw_standby_shunt()
     draw_labels()
     output.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(output))

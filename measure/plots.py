@@ -38,8 +38,17 @@ MODEL_COLUMNS = (
 WIDTH_IN = 6.4
 HEIGHT_IN = 4.0
 DPI = 100
-COLOURS = {"tt": "tab:blue", "ss_hot": "tab:red", "ss_cold": "tab:purple", "ff_cold": "tab:green"}
+COLOURS = {
+    "tt": "tab:blue",
+    "ss_hot": "tab:red",
+    "ss_cold": "tab:purple",
+    "ff_cold": "tab:green",
+    "fs_hot": "tab:brown",
+}
 MODE_COLOURS = {"hg": "tab:blue", "lg": "tab:orange"}
+STANDBY_CORNERS = ("tt", "ss_cold", "fs_hot", "ff_cold")
+STATE_WORDS = {"hg": "high gain", "mid": "mid gain", "lg": "low gain"}
+STATE_COLOURS = {"hg": "tab:blue", "mid": "tab:green", "lg": "tab:orange"}
 LIMIT_STYLE = {"color": "0.25", "linestyle": ":", "linewidth": 1.2}
 
 
@@ -178,10 +187,8 @@ def compression(run, source):
     return finish(figure)
 
 
-def envelope_after_toggle(folder):
-    path = folder / "settle.txt"
-    time, rfout, hg = read_columns(path, ["time", "v(rfout)", "v(hg)"])
-    final_path = folder / "settle_final.txt"
+def envelope_after_edge(path, control, final_path):
+    time, rfout, level = read_columns(path, ["time", "v(rfout)", control])
     final_time, final_rfout = read_columns(final_path, ["time", "v(rfout)"])
 
     with attributed_to(final_path):
@@ -189,14 +196,20 @@ def envelope_after_toggle(folder):
     if final <= 0:
         raise MeasureError("final envelope is zero", final_path)
     with attributed_to(path):
-        toggle = toggle_time(time, hg)
+        edge = toggle_time(time, level)
         centres, amplitudes = envelope(time, rfout, CARRIER)
 
-    after = centres > toggle
+    after = centres > edge
     if not after.any():
-        raise MeasureError("no carrier cycle after the toggle", path)
+        raise MeasureError(f"no carrier cycle after {control} moves", path)
+    delay_ns = (centres[after] - edge) * 1e9
+    return level, delay_ns, 20 * np.log10(np.maximum(amplitudes[after], 1e-30) / final)
+
+
+def envelope_after_toggle(folder):
+    hg, delay_ns, error_db = envelope_after_edge(folder / "settle.txt", "v(hg)", folder / "settle_final.txt")
     destination = "lg" if hg[0] > hg[-1] else "hg"
-    return destination, (centres[after] - toggle) * 1e9, 20 * np.log10(amplitudes[after] / final)
+    return destination, delay_ns, error_db
 
 
 def settling(run, source):
@@ -208,6 +221,50 @@ def settling(run, source):
     log_axis(panel)
     set_labels(panel, "Time after the toggle, ns", "Envelope relative to final value, dB")
     panel.legend(title="tt", fontsize=8, title_fontsize=8)
+    return finish(figure)
+
+
+def wake_envelope(folder):
+    return envelope_after_edge(folder / "wake.txt", "v(en)", folder / "wake_final.txt")[1:]
+
+
+def standby_current(folder):
+    path = folder / "standby.txt"
+    time, current, en = read_columns(path, ["time", "isupply", "v(en)"])
+    with attributed_to(path):
+        edge = toggle_time(time, en)
+    after = time > edge
+    return (time[after] - edge) * 1e6, np.maximum(current[after], 1e-12) * 1e6
+
+
+def standby(run, source):
+    figure, (current_panel, wake_panel) = new_figure("Standby and wake", footer_text(source, STANDBY_CORNERS), columns=2)
+    for corner in STANDBY_CORNERS:
+        delay_us, current_ua = standby_current(run / "standby" / corner)
+        current_panel.plot(delay_us, current_ua, color=COLOURS[corner], label=corner)
+        delay_ns, error_db = wake_envelope(run / "standby" / corner)
+        wake_panel.plot(delay_ns, error_db, color=COLOURS[corner], label=corner)
+    current_panel.set_yscale("log")
+    set_labels(current_panel, "Time after en falls, us", "Supply current, uA")
+    current_panel.legend(fontsize=7)
+    wake_panel.axhspan(-0.5, 0.5, color="0.85", label="within 0.5 dB")
+    wake_panel.set_xlim(0, 1000)
+    wake_panel.set_ylim(-20, 3)
+    set_labels(wake_panel, "Time after en rises, ns", "Envelope relative to final value, dB")
+    wake_panel.legend(fontsize=7)
+    return finish(figure)
+
+
+def mid_gain(run, source):
+    figure, (gain_panel, match_panel) = new_figure("Three gain states at tt", footer_text(source, ["tt"]), columns=2)
+    for state, words in STATE_WORDS.items():
+        network = load_network(run / "mid_gain" / "tt" / f"{state}_band.s2p", BAND_START, BAND_STOP)
+        gain_panel.plot(network.f / 1e9, s21_db(network), color=STATE_COLOURS[state], label=words)
+        match_panel.plot(network.f / 1e9, s11_db(network), color=STATE_COLOURS[state], label=words)
+    for panel, name in ((gain_panel, "S21"), (match_panel, "S11")):
+        panel.set_xlim(BAND_START / 1e9, BAND_STOP / 1e9)
+        set_labels(panel, "Frequency, GHz", f"{name}, dB")
+        panel.legend(fontsize=7)
     return finish(figure)
 
 
@@ -231,6 +288,8 @@ PLOTS = {
     "noise_figure.png": noise_figure,
     "compression.png": compression,
     "settling.png": settling,
+    "standby.png": standby,
+    "mid_gain.png": mid_gain,
     "model.png": model,
 }
 

@@ -16,11 +16,33 @@ CYCLES = 20
 DEVICES = {
     "m1": ("d1", "g1", "src", "vss"),
     "m2": ("out", "vcas", "d1", "vss"),
-    "msw": ("nsw", "gsw", "vsw", "vsw"),
+    "msw_mid": ("nsw", "gsw_mid", "vsw", "vsw"),
+    "msw_rest": ("nsw", "gsw_rest", "vsw", "vsw"),
     "mref": ("dref", "vb", "vss", "vss"),
     "mcas": ("vb", "vcas", "dref", "vss"),
+    "mshunt": ("gate_feed", "enb", "vss", "vss"),
+    "mvb_off": ("vb", "enb", "vss", "vss"),
+    "mwake": ("g1", "wake_b", "vb", "vdd"),
+    "mheader": ("divider_top", "enb", "vdd", "vdd"),
+    "mhg_n": ("hgb", "hg", "vss", "vss"),
+    "mhg_p": ("hgb", "hg", "vdd", "vdd"),
+    "men_n": ("enb", "en", "vss", "vss"),
+    "men_p": ("enb", "en", "vdd", "vdd"),
+    "mrest_n": ("gate_rest", "hgb", "vss", "vss"),
+    "mrest_p": ("gate_rest", "hgb", "vdd", "vdd"),
+    "mmid_na": ("gate_mid", "mg", "vss", "vss"),
+    "mmid_nb": ("gate_mid", "hgb", "vss", "vss"),
+    "mmid_pa": ("mid_stack", "mg", "vdd", "vdd"),
+    "mmid_pb": ("gate_mid", "hgb", "mid_stack", "vdd"),
+    "mwake_n": ("wake_b", "wake_delay", "vss", "vss"),
+    "mwake_p": ("wake_b", "wake_delay", "vdd", "vdd"),
 }
-NETS = ["d1", "g1", "src", "out", "vcas", "nsw", "gsw", "vsw", "vb", "dref"]
+NETS = [
+    "d1", "g1", "src", "out", "vcas", "gate_feed", "vb", "dref", "divider_top",
+    "nsw", "gsw_mid", "gsw_rest", "vsw",
+    "vdd", "hg", "mg", "en", "enb", "hgb", "mid_stack", "gate_mid", "gate_rest",
+    "wake_b", "wake_delay",
+]
 COLUMNS = ["time", *NETS, "isupply"]
 
 QUANTITIES = {
@@ -36,7 +58,7 @@ JUDGED = ("vgs", "vgd", "vgb", "vds")
 PRINTED = ("vdb", "vsb")
 TERMINALS = ("drain", "gate", "source", "bulk")
 
-STATES = {"hg": "high gain", "lg": "low gain"}
+STATES = {"hg": "high gain", "lg": "low gain", "standby": "standby"}
 
 
 def settled_start(time, frequency, cycles):
@@ -71,10 +93,10 @@ def mean_current(time, current, frequency, start, cycles):
 
 def read_inputs():
     path = report.input_file("stress_pin.txt")
-    hg, lg = read_columns(path, ["pin_hg_dbm", "pin_lg_dbm"])
-    if hg.size != 1:
-        raise MeasureError(f"expected one line of rated inputs, found {hg.size}", path)
-    return {"hg": float(hg[0]), "lg": float(lg[0])}
+    columns = read_columns(path, [f"pin_{state}_dbm" for state in STATES])
+    if columns[0].size != 1:
+        raise MeasureError(f"expected one line of rated inputs, found {columns[0].size}", path)
+    return {state: float(values[0]) for state, values in zip(STATES, columns)}
 
 
 def state_lines(state, pin_dbm, frequency):

@@ -18,6 +18,10 @@ def input_file(name):
     return path
 
 
+def input_exists(name):
+    return (signoff_dir() / name).is_file()
+
+
 @contextmanager
 def attributed_to(path):
     try:

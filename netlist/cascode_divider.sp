@@ -1,10 +1,13 @@
 * cascode gate divider
 
-.subckt cascode_divider vdd vcas vss
+.subckt cascode_divider vdd vcas enb vss
 
 * 1 of 20 equal units above the tap puts vcas at 0.95 vdd, so that m1 keeps its headroom at 1.08 v;
 * 20 units of 2.7 kohm draw 22 ua at 1.2 v
-xrtop vdd vcas vss rppd w=1u l=10u
+xrtop divider_top vcas vss rppd w=1u l=10u
+
+* standby header: near 150 ohm on, 3 mv off the tap
+xmheader divider_top enb vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4
 
 xrbot1 vcas b1 vss rppd w=1u l=10u
 xrbot2 b1 b2 vss rppd w=1u l=10u

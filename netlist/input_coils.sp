@@ -1,9 +1,9 @@
 * coils of the input loop, outside the core
 
-* 8.7 nh centres the extracted core with its coil landings between high-gain s11 at ss_hot and low-gain s11
+* 8.8 nh centres the extracted core with its coil landings and the standby shunt between high-gain s11 at ss_hot and low-gain s11
 * at the sf, 1.32 v, -40 c crossing with bcs passives
 .subckt gate_coil a b
-xlg a b coil l=8.7n
+xlg a b coil l=8.8n
 .ends gate_coil
 
 * real part of the input near 55 ohm with m1's gm

@@ -6,8 +6,8 @@
 .include output_network.sp
 .include peggain_core.sp
 
-.subckt peggain rfin rfout hg iref vdd vss
-xcore rfin gate_feed g1 src out hg iref vdd vss peggain_core
+.subckt peggain rfin rfout hg mg en iref vdd vss
+xcore rfin gate_feed g1 src out hg mg en iref vdd vss peggain_core
 
 * input loop: series gate coil and source degeneration
 xlg gate_feed g1 gate_coil

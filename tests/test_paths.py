@@ -144,7 +144,7 @@ def test_uniform_strap(feed, fraction, tmp_path):
     path = draw(tmp_path / "uniform.gds", shapes, texts)
     end_to_end = 100.0 * paths.SHEET_OHMS["Metal2"] / 1.0
 
-    route = measured(path, "g1", paths.Strap(("Metal2",), 3.0))
+    route = measured(path, "g1", paths.Strap(("Metal2",), 3.0, "gate"))
 
     assert route.strap == pytest.approx(fraction * end_to_end, rel=0.03)
 
@@ -156,7 +156,7 @@ def test_strap_along_y(tmp_path):
     texts = [(metal, net, -y, x) for metal, net, x, y in texts]
     path = draw(tmp_path / "turned.gds", turned, texts)
 
-    route = measured(path, "g1", paths.Strap(("Metal2",), 3.0))
+    route = measured(path, "g1", paths.Strap(("Metal2",), 3.0, "gate"))
 
     assert route.strap == pytest.approx(8.8 / 3, rel=0.03)
 
@@ -219,6 +219,23 @@ def test_resistor_head_is_not_a_device_contact(tmp_path):
     vb, _, _ = paths.landing(extraction, "vb")
     assert g1.cluster_id != vb.cluster_id
     assert paths.device_contacts(extraction, g1)[0].count() == 41
+
+
+def test_off_device_drain_on_g1_is_not_a_load(tmp_path):
+    shapes, texts = within_budget()
+    # one active contact of another device at the far left end, joined to the g1 strap
+    shapes += [
+        ("Activ", (-3.0, -0.5, -2.0, 0.5)),
+        ("Cont", (-2.58, -0.08, -2.42, 0.08)),
+        ("Metal1", (-2.8, -0.3, -0.3, 0.3)),
+    ]
+    path = draw(tmp_path / "core.gds", shapes, texts)
+
+    route = measured(path, "g1")
+    levels = {level.name: level for level in route.levels}
+    assert levels["Cont"].cuts == 41
+    assert levels["Cont"].ohms == pytest.approx(15 / 41)
+    assert route == measured(draw(tmp_path / "plain.gds", *within_budget()), "g1")
 
 
 def test_active_contacts(tmp_path):

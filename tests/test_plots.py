@@ -43,6 +43,22 @@ def write_toggle(folder, start_amplitude, final_amplitude, hg_start, hg_stop):
     write_carrier(folder / "settle_final.txt", final_amplitude, 60)
 
 
+def write_standby(folder):
+    folder.mkdir(parents=True)
+    time = np.linspace(0.0, 3e-6, 301)
+    en = np.where(time < 0.1e-6, 1.2, 0.0)
+    current = np.where(time < 0.1e-6, 7e-3, 1e-9 + 1e-5 * np.exp(-(time - 0.1e-6) / 0.1e-6))
+    write_wrdata(folder / "standby.txt", ["time", "isupply", "v(en)"], time, current, en)
+
+    wake = 2e-9
+    wake_time = jittered_time(20e-9)
+    amplitude = np.where(wake_time < wake, 1e-4, 0.1 * (1 - np.exp(-(wake_time - wake) / TAU)))
+    wake_en = np.clip((wake_time - wake) / 0.2e-9 + 0.5, 0, 1) * 1.2
+    carrier = np.sin(2 * np.pi * CARRIER * wake_time)
+    write_wrdata(folder / "wake.txt", ["time", "v(rfout)", "v(en)"], wake_time, amplitude * carrier, wake_en)
+    write_carrier(folder / "wake_final.txt", 0.1, 60)
+
+
 def write_model_table(path, rows):
     path.parent.mkdir(parents=True, exist_ok=True)
     lines = [" ".join(plots.MODEL_COLUMNS)] + [" ".join(row) for row in rows]
@@ -75,6 +91,10 @@ def template(tmp_path_factory):
 
     write_toggle(folder / "settle" / "tt_hg_start_1", 0.2, 0.05, 1.2, 0.0)
     write_toggle(folder / "settle" / "tt_hg_start_0", 0.05, 0.2, 0.0, 1.2)
+    for state, gain in (("hg", 5.0), ("mid", 3.0), ("lg", 2.0)):
+        write_s2p(folder / "mid_gain" / "tt" / f"{state}_band.s2p", BAND, np.full(BAND.size, gain))
+    for corner in plots.STANDBY_CORNERS:
+        write_standby(folder / "standby" / corner)
     rows = [(f"{point:.6e}", "14.0", "14.1", "6.0", "5.9") for point in BAND]
     write_model_table(folder / "model" / "tt" / "model_s21.txt", rows)
     return folder
@@ -130,6 +150,9 @@ def test_envelope_after_toggle(folder, mode, start_amplitude, final_amplitude, r
         (plots.compression, "p1db/ss_cold/p1db_2.txt"),
         (plots.compression, "p1db/tt/p1db_powers.txt"),
         (plots.settling, "settle/tt_hg_start_0/settle_final.txt"),
+        (plots.standby, "standby/fs_hot/standby.txt"),
+        (plots.standby, "standby/tt/wake_final.txt"),
+        (plots.mid_gain, "mid_gain/tt/mid_band.s2p"),
         (plots.model, "model/tt/model_s21.txt"),
     ],
 )

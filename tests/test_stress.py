@@ -2,32 +2,68 @@ import numpy as np
 import pytest
 from helpers import figures, jittered_time, run_post, write_wrdata
 
-from measure.post_stress import COLUMNS, largest
+from measure.post_stress import COLUMNS, DEVICES, NETS, largest
 
 CARRIER = 2.5e9
 
-# quiet bias of every net; the largest judged pair here is m2 vgb and mcas vgb at 1.0 V,
-# and the largest junction voltage m2 vdb at 1.1 V
+# quiet high-gain bias of every net. the logic nets sit at the rails, so the quiet floor of
+# both the judged and the junction voltages is 1.2 V.
 QUIET = {
     "d1": 0.5,
     "g1": 0.7,
     "src": 0.0,
     "out": 1.1,
     "vcas": 1.0,
-    "nsw": 1.2,
-    "gsw": 1.2,
-    "vsw": 1.2,
+    "gate_feed": 0.7,
     "vb": 0.7,
     "dref": 0.5,
+    "divider_top": 1.2,
+    "nsw": 1.2,
+    "gsw_mid": 1.2,
+    "gsw_rest": 1.2,
+    "vsw": 1.2,
+    "vdd": 1.2,
+    "hg": 1.2,
+    "mg": 0.0,
+    "en": 1.2,
+    "enb": 0.0,
+    "hgb": 0.0,
+    "mid_stack": 1.2,
+    "gate_mid": 1.2,
+    "gate_rest": 1.2,
+    "wake_b": 1.2,
+    "wake_delay": 0.0,
 }
 
-# high gain: out and d1 in opposite phase give m2 a vds of 0.6 + 0.5 sin (peak 1.1 V) and a vdb
-# of 1.1 + 0.4 sin (peak 1.5 V)
-HIGH = {"swings": {"out": 0.4, "d1": -0.1}, "bias": {}}
+# high gain: out and d1 in opposite phase give m2 a vds of 0.6 + 0.9 sin (peak 1.5 V) and a vdb
+# of 1.1 + 0.8 sin (peak 1.9 V)
+HIGH = {"swings": {"out": 0.8, "d1": -0.1}, "bias": {}}
 
-# low gain: the pmos gate is low and vsw swings, so msw has vgs = -(1.2 + 0.3 sin), peak 1.5 V,
-# while the largest junction voltage stays the quiet m2 vdb
-LOW = {"swings": {"vsw": 0.3}, "bias": {"gsw": 0.0}}
+# low gain: the switch gates are low and vsw swings, so msw_mid has vgs = -(1.2 + 0.3 sin), peak 1.5 V.
+# gsw_rest sits 0.1 V higher to keep msw_rest below it.
+LOW = {
+    "swings": {"vsw": 0.3},
+    "bias": {"hg": 0.0, "hgb": 1.2, "gate_mid": 0.0, "gate_rest": 0.0, "gsw_mid": 0.0, "gsw_rest": 0.1},
+}
+
+# standby: the bias is off and g1 rings, while wake_b keeps its quiet 1.2 V, so mwake has vgd = 1.2 - 0.8 sin
+# and vdb = 1.2 - 0.8 sin, both with a peak of 2.0 V, the largest of every state
+STANDBY = {
+    "swings": {"g1": 0.8, "gate_feed": 0.1},
+    "bias": {
+        "d1": 0.0,
+        "g1": 0.0,
+        "out": 1.2,
+        "vcas": 0.0,
+        "gate_feed": 0.0,
+        "vb": 0.0,
+        "dref": 0.0,
+        "divider_top": 0.0,
+        "en": 0.0,
+        "enb": 1.2,
+        "wake_delay": 1.2,
+    },
+}
 
 
 def write_state(path, state, supply_ma, polarity=1.0, cycles=30):
@@ -47,9 +83,16 @@ def write_state(path, state, supply_ma, polarity=1.0, cycles=30):
 
 
 def write_case(folder, high_polarity=1.0, cycles=30):
-    (folder / "stress_pin.txt").write_text("pin_hg_dbm pin_lg_dbm\n-10 -5\n")
+    (folder / "stress_pin.txt").write_text("pin_hg_dbm pin_lg_dbm pin_standby_dbm\n-10 -5 5\n")
     write_state(folder / "stress_hg.txt", HIGH, 7.5, high_polarity, cycles)
     write_state(folder / "stress_lg.txt", LOW, 12.25, 1.0, cycles)
+    write_state(folder / "stress_standby.txt", STANDBY, 0.04, 1.0, cycles)
+
+
+def test_every_terminal_is_recorded():
+    recorded = {*NETS, "vss"}
+    for device, terminals in DEVICES.items():
+        assert set(terminals) <= recorded, device
 
 
 @pytest.mark.parametrize("polarity", [1.0, -1.0])
@@ -60,25 +103,40 @@ def test_known_peaks(polarity, tmp_path):
 
     # a flipped sign of every high-gain net must read the same
     assert values == {
-        "vmax_hg_v": pytest.approx(1.1, abs=1e-3),
-        "vdb_hg_v": pytest.approx(1.5, abs=1e-3),
+        "vmax_hg_v": pytest.approx(1.5, abs=1e-3),
+        "vdb_hg_v": pytest.approx(1.9, abs=1e-3),
         "idd_hg_ma": pytest.approx(7.5, abs=1e-3),
         "vmax_lg_v": pytest.approx(1.5, abs=1e-3),
-        "vdb_lg_v": pytest.approx(1.1, abs=1e-3),
+        "vdb_lg_v": pytest.approx(1.2, abs=1e-3),
         "idd_lg_ma": pytest.approx(12.25, abs=1e-3),
+        "vmax_standby_v": pytest.approx(2.0, abs=1e-3),
+        "vdb_standby_v": pytest.approx(2.0, abs=1e-3),
+        "idd_standby_ma": pytest.approx(0.04, abs=1e-3),
     }
-    assert "high gain at -10 dBm available: largest vds 1.1000 V on m2" in result.stdout
-    assert "high gain: largest junction voltage vdb 1.5000 V on m2" in result.stdout
-    assert "low gain at -5 dBm available: largest vgs 1.5000 V on msw" in result.stdout
+    assert "high gain at -10 dBm available: largest vds 1.5000 V on m2" in result.stdout
+    assert "high gain: largest junction voltage vdb 1.9000 V on m2" in result.stdout
+    assert "low gain at -5 dBm available: largest vgs 1.5000 V on msw_mid" in result.stdout
+    assert "low gain msw_rest: vgs 1.4000" in result.stdout
+
+
+def test_standby_holds_largest(tmp_path):
+    write_case(tmp_path)
+    result = run_post("post_stress", tmp_path)
+    values = figures(result)
+
+    assert values["vmax_standby_v"] > max(values["vmax_hg_v"], values["vmax_lg_v"])
+    assert "standby at 5 dBm available: largest vgd 2.0000 V on mwake" in result.stdout
+    assert "standby: largest junction voltage vdb 2.0000 V on mwake" in result.stdout
+    assert "standby mshunt: vgs 1.2000, vgd 1.3000" in result.stdout
 
 
 @pytest.mark.parametrize(
     "peaks",
     [
-        {("m1", "vgs"): 1.2, ("msw", "vgd"): 1.4, ("mcas", "vdb"): 2.0},
-        {("mcas", "vdb"): 2.0, ("msw", "vgd"): 1.4, ("m1", "vgs"): 1.2},
-        {("msw", "vgd"): 1.2, ("m1", "vgs"): 1.4, ("mcas", "vdb"): 2.0},
-        {("mcas", "vdb"): 2.0, ("m1", "vgs"): 1.4, ("msw", "vgd"): 1.2},
+        {("m1", "vgs"): 1.2, ("msw_mid", "vgd"): 1.4, ("mcas", "vdb"): 2.0},
+        {("mcas", "vdb"): 2.0, ("msw_mid", "vgd"): 1.4, ("m1", "vgs"): 1.2},
+        {("msw_mid", "vgd"): 1.2, ("m1", "vgs"): 1.4, ("mcas", "vdb"): 2.0},
+        {("mcas", "vdb"): 2.0, ("m1", "vgs"): 1.4, ("msw_mid", "vgd"): 1.2},
     ],
 )
 def test_largest_ignores_order(peaks):
@@ -88,7 +146,7 @@ def test_largest_ignores_order(peaks):
     assert largest(peaks, ("vdb",)) == (2.0, "mcas", "vdb")
 
 
-@pytest.mark.parametrize("missing", ["stress_pin.txt", "stress_hg.txt", "stress_lg.txt"])
+@pytest.mark.parametrize("missing", ["stress_pin.txt", "stress_hg.txt", "stress_lg.txt", "stress_standby.txt"])
 def test_missing_file_fails(missing, tmp_path):
     write_case(tmp_path)
     (tmp_path / missing).unlink()
@@ -96,6 +154,30 @@ def test_missing_file_fails(missing, tmp_path):
 
     assert result.returncode != 0
     assert f"{tmp_path / missing}: file not found" in result.stderr
+    assert "=" not in result.stdout
+
+
+@pytest.mark.parametrize("column", ["wake_b", "gsw_rest", "isupply"])
+def test_missing_column_fails(column, tmp_path):
+    write_case(tmp_path)
+    path = tmp_path / "stress_standby.txt"
+    kept = [index for index, name in enumerate(COLUMNS) if name != column]
+    rows = [line.split() for line in path.read_text().splitlines()]
+    path.write_text("\n".join(" ".join(row[index] for index in kept) for row in rows) + "\n")
+    result = run_post("post_stress", tmp_path)
+
+    assert result.returncode != 0
+    assert f"{path}, line 1: header reads" in result.stderr
+    assert "=" not in result.stdout
+
+
+def test_missing_standby_input_fails(tmp_path):
+    write_case(tmp_path)
+    (tmp_path / "stress_pin.txt").write_text("pin_hg_dbm pin_lg_dbm\n-10 -5\n")
+    result = run_post("post_stress", tmp_path)
+
+    assert result.returncode != 0
+    assert "stress_pin.txt, line 1: header reads 'pin_hg_dbm pin_lg_dbm'" in result.stderr
     assert "=" not in result.stdout
 
 

@@ -7,43 +7,44 @@ peggain model fit: the core with its source coil at 2.5 ghz in each gain mode
 .include ../../netlist/input_coils.sp
 .include ../../netlist/output_network.sp
 
-* input impedance at g1 with the tuned load on out and gate_feed left open; the probe
-* reaches g1 through an ideal dc block, so that rb keeps setting the gate bias
+* input impedance at g1 with the tuned load on out. gate_feed reaches g1 through an ideal choke
+* and the probe through an ideal dc block, so that rb and the leakage of the standby shunt set
+* the gate bias as in the circuit
 .subckt input_fixture level vdd probe
-xcore rfin gate_feed g1 src out hg iref vdd 0 peggain_core
+xcore rfin gate_feed g1 src out hg 0 vdd iref vdd 0 peggain_core
 xls src 0 source_coil
 xoutput out rfout vdd 0 output_network
 ireference vdd iref 100u
 rmode level hg 1k
 rsource rfin 0 50
 rload rfout 0 50
-ropen gate_feed 0 1g
+lfeed gate_feed g1 1
 cblock probe g1 1
 .ends input_fixture
 
 * output short-circuit current and source-coil current for the same drive at g1
 .subckt short_fixture level vdd probe
-xcore rfin gate_feed g1 src out hg iref vdd 0 peggain_core
+xcore rfin gate_feed g1 src out hg 0 vdd iref vdd 0 peggain_core
 vcoil src coil_top dc 0
 xls coil_top 0 source_coil
 vshort out 0 dc {vdd}
 ireference vdd iref 100u
 rmode level hg 1k
 rsource rfin 0 50
-ropen gate_feed 0 1g
+lfeed gate_feed g1 1
 cblock probe g1 1
 .ends short_fixture
 
 * output admittance with g1 held at ac ground, so that the model's unilateral chain from
 * the voltage at g1 to out is exact at 2.5 ghz whatever the source and load
 .subckt output_fixture level vdd probe
-xcore rfin gate_feed g1 src out hg iref vdd 0 peggain_core
+xcore rfin gate_feed g1 src out hg 0 vdd iref vdd 0 peggain_core
 xls src 0 source_coil
 lchoke out vdd 1
 ireference vdd iref 100u
 rmode level hg 1k
 rsource rfin 0 50
-ropen gate_feed 0 1g
+lfeed gate_feed g1 1
 cground g1 0 1
 cblock probe out 1
 .ends output_fixture

@@ -9,14 +9,14 @@ peggain model fit: low-gain output at rising drive, 2.5 ghz
 
 * the tuned load and l-match on out, so that the output swing is part of the fit
 .subckt load_fixture level vdd probe
-xcore rfin gate_feed g1 src out hg iref vdd 0 peggain_core
+xcore rfin gate_feed g1 src out hg 0 vdd iref vdd 0 peggain_core
 xls src 0 source_coil
 xoutput out rfout vdd 0 output_network
 ireference vdd iref 100u
 rmode level hg 1k
 rsource rfin 0 50
 rload rfout 0 50
-ropen gate_feed 0 1g
+lfeed gate_feed g1 1
 cblock probe g1 1
 .ends load_fixture
 

@@ -12,7 +12,7 @@ peggain model against the transistors, in the same coils and match, both gain mo
 .subckt transistors level vdd rfout
 vsource source 0 dc 0 ac 2
 rsource source rfin 50
-xcore rfin gate_feed g1 src out hg iref vdd 0 peggain_core
+xcore rfin gate_feed g1 src out hg 0 vdd iref vdd 0 peggain_core
 xlg gate_feed g1 gate_coil
 xls src 0 source_coil
 xoutput out rfout vdd 0 output_network

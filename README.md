@@ -1,6 +1,6 @@
 # peggain
 
-peggain is a dual-gain-mode low-noise amplifier for the 2.3 to 2.7 GHz receive path of a fixed-wireless modem, built in IHP SG13G2 with the 1.2 V sg13_lv devices. An inductively degenerated common-source device (M1) drives an NMOS cascode (M2) into a tuned load, and an L-match brings the output to 50 ohm. The static mode pin hg selects the gain range. In low-gain mode a PMOS switch in triode (Msw), AC-coupled from the cascode source, takes part of the signal current while the cascode stays on. The input device and the input match do not see the mode change, so both ranges share one input match. The amplifier works from 1.08 to 1.32 V and from -40 to 125 C.
+peggain is a low-noise amplifier for the 2.3 to 2.7 GHz receive path of a fixed-wireless TDD modem, built in IHP SG13G2 with the 1.2 V sg13_lv devices. An inductively degenerated common-source device (M1) drives an NMOS cascode (M2) into a tuned load, and an L-match brings the output to 50 ohm. Static CMOS pins select high, mid or low gain (hg, mg) and standby (en). In the lower gain states a PMOS switch in triode, AC-coupled from the cascode source and split into a mid segment and the rest, takes part of the signal current while the cascode stays on. The input device and the input match do not see the state change, so every state shares one input match. In standby the IP draws leakage only and shunts its input, and it wakes within 150 ns. The amplifier works from 1.08 to 1.32 V and from -40 to 125 C.
 
 ```
  rfin ─ Cin ─ Lg ─┬─ M1 ── d1 ── M2 ── out ─┬─ Cout ─┬─ rfout
@@ -8,9 +8,9 @@ peggain is a dual-gain-mode low-noise amplifier for the 2.3 to 2.7 GHz receive p
                rb ┤     Ls       │       Lload      Lout
                   │              │      to vload   to vss
         bias mirror ◄ iref   cascode divider
-                          d1 ─ Ccouple ─ nsw ─ Msw ─ vsw ─ Creturn to vss
-                                                 │ gsw    rfeed to vdd
-                                        hg ─ rgate
+                          d1 ─ Ccouple ─ nsw ─┬─ Msw_mid ──┬─ vsw ─ Creturn to vss
+                                              └─ Msw_rest ─┘ rfeed to vdd
+                  hg, mg, en ─ mode gates ─ rgate_mid, rgate_rest; enb to the standby devices
 ```
 
 The switch returns its signal current to vss through Creturn on a local rail (vsw) that is fed from vdd through rfeed, and Lload returns through Csupply on a second local rail (vload) fed through rdamp. So neither the gain step nor the tank depends on the supply wiring of the chip. Coils are lumped models (netlist/coil.sp) with a Q of 10 at 2.5 GHz and sit outside the drawn core.
@@ -31,32 +31,41 @@ Every figure below comes from the whole sign-off run of `.ci/run` on 2026-12-24,
 | figure | limit | tt | worst | worst corner |
 |---|---|---|---|---|
 | high-gain S21, 2.3 to 2.7 GHz | 11 dB min | 15.2 dB | 12.9 dB | ss_hot |
-| high-gain S21, 20 mismatch samples at tt | 11 dB min | | 14.8 dB | sample 20 |
-| high-gain S21, 0.1 to 1 nH of supply wiring | 11 dB min (own row) | | 12.82 dB | ss_hot, 0.1 nH and 0.05 ohm |
+| high-gain S21, 20 mismatch samples at tt | 11 dB min | | 14.6 dB | sample 4 |
+| high-gain S21, 0.1 to 1 nH of supply wiring | 11 dB min (own row) | | 12.73 dB | ss_hot, 0.1 nH and 0.05 ohm |
 | gain step at 2.5 GHz | 6 to 12 dB | 8.7 dB | 7.0 / 9.9 dB | ss_cold / ff_cold |
-| high-gain noise figure at 2.5 GHz | 4.5 dB max | 1.64 dB | 2.30 dB | ss_hot |
-| high-gain S11 | -7 dB max | -11.6 dB | -9.3 dB | ss_hot |
-| low-gain S11 | -7 dB max | -11.7 dB | -9.4 dB | ff_cold |
-| low-gain input P1dB at 2.5 GHz | -20 dBm min | -6.0 dBm | -6.9 dBm | ss_cold |
-| high-gain S21 spread over supply and temperature | 3 dB max | 1.72 dB | 1.87 dB | ss_hot |
-| supply power, high gain (reference included) | 13 mW max at tt | 8.27 mW | 9.04 mW | mismatch sample 17 |
-| Rollett K, 0.1 to 20 GHz, high / low gain | above 1 | 4.4 / 23.6 | 3.3 / 15.4 | ss_cold |
-| \|Δ\|, 0.1 to 20 GHz, high / low gain | below 1 | 0.97 / 0.94 | 0.98 / 0.95 | ss_cold |
-| settling after a toggle to low / high gain | 1000 ns max | 6.5 / 3.0 ns | 7.7 / 3.3 ns | ss_cold / ff_cold |
-| largest VGS, VGD, VGB or VDS at the rated input, high gain (-10 dBm) / low gain (-2 dBm) | 1.6 V max (own rows) | 1.33 / 1.46 V | 1.545 / 1.540 V | ff_cold / ss_cold |
-| blocker for 1 dB of high-gain desensitisation, 1.9 / 3.5 GHz | -20 dBm min (own rows) | -14.8 / -7.3 dBm | -16.3 / -8.6 dBm | fs_hot / ff_cold |
-| capacitance into g1 at 2.5 GHz, high / low gain | own rows of the core | 518 / 478 fF | 491 to 556 / 438 to 518 fF | within 360 to 570 / 375 to 575 fF |
+| high-gain noise figure at 2.5 GHz | 4.5 dB max | 1.70 dB | 2.38 dB | ss_hot |
+| high-gain S11 | -7 dB max | -11.4 dB | -9.1 dB | fs_hot |
+| low-gain S11 | -7 dB max | -11.8 dB | -9.4 dB | ff_cold |
+| low-gain input P1dB at 2.5 GHz | -20 dBm min | -5.9 dBm | -6.8 dBm | ss_cold |
+| high-gain S21 spread over supply and temperature | 3 dB max | 1.77 dB | 1.88 dB | ss_hot |
+| supply power, high gain (reference included) | 13 mW max at tt | 8.27 mW | 9.45 mW | mismatch sample 8 |
+| Rollett K, 0.1 to 20 GHz, high / low gain | above 1 | 4.6 / 46.8 | 4.1 / 37.2 | ff_cold / ss_cold |
+| \|Δ\|, 0.1 to 20 GHz, high / low gain | below 1 | 0.97 / 0.93 | 0.98 / 0.95 | ss_cold |
+| settling after a toggle to low / high gain | 1000 ns max | 4.0 / 2.3 ns | 5.0 / 2.4 ns | ss_cold / ff_cold |
+| step from high to mid gain at 2.5 GHz | 3 to 6 dB (own row) | 4.23 dB | 3.11 / 5.62 dB | ss_cold / ff_cold |
+| step from mid to low gain at 2.5 GHz | 2 dB min (own row) | 4.46 dB | 3.90 dB | ss_cold |
+| mid-gain S11 | -7 dB max (own row) | -13.1 dB | -10.1 dB | ss_hot |
+| mid-gain noise figure at 2.5 GHz | 4.5 dB max (own row) | 3.02 dB | 3.80 dB | fs_hot |
+| Rollett K, 0.1 to 20 GHz, mid gain | above 1 (own row) | 15.3 | 12.3 | ss_cold |
+| settling after a toggle between neighbouring states, either direction | 1000 ns max (own rows) | 1.2 to 3.9 ns | 4.9 ns | ss_cold, mid to low |
+| high-gain S21 / gain step with the pins at VIH 0.7 vdd and VIL 0.3 vdd | 11 dB min / 6 to 12 dB (own rows) | 15.2 / 8.7 dB | 12.86 / 7.02 dB | ss_hot / ss_cold |
+| supply current in standby | 1 uA max at tt, 10 uA max (own rows) | 0.007 uA | 0.28 uA | fs_hot |
+| wake time, en rising to within 0.5 dB | 1000 ns max, aim 300 ns (own rows) | 114 ns | 149 ns | ss_cold |
+| largest VGS, VGD, VGB or VDS at the rated input, high gain (-10 dBm) / low gain (-2 dBm) / standby (+5 dBm) | 1.6 V max (own rows) | 1.33 / 1.46 / 1.38 V | 1.543 / 1.532 / 1.495 V | ff_cold / ss_cold / ff_cold |
+| blocker for 1 dB of high-gain desensitisation, 1.9 / 3.5 GHz | -20 dBm min (own rows) | -14.7 / -7.1 dBm | -16.0 / -8.4 dBm | fs_hot / ff_cold |
+| capacitance into g1 at 2.5 GHz, high / low gain | own rows of the core | 521 / 478 fF | 490 to 561 / 438 to 525 fF | within 360 to 570 / 375 to 575 fF |
 | series resistance from the coil landing to M1, g1 / src | 3 / 0.5 ohm max (own measure) | 2.11 / 0.38 ohm | | layout/paths.py |
-| model S21 less transistor S21 at 2.5 GHz, high / low gain | 0.5 dB max | 0.006 / 0.10 dB | 0.018 / 0.13 dB | fs_hot / ff_cold |
+| model S21 less transistor S21 at 2.5 GHz, high / low gain | 0.5 dB max | 0.005 / 0.11 dB | 0.024 / 0.18 dB | ff_cold |
 | low-gain IIP3 of the model, two tones 10 MHz apart | -10 dBm min (stretch, tt) | +3.4 dBm | | |
 
-Every figure of the model rows comes from the model, refitted at each corner. A two-tone run of the transistors at tt, outside CI (`signoff sim benches/crossings.toml two_tone --corner tt`), gives a low-gain IIP3 of +4.0 dBm. The rated inputs, blocker levels, supply current under drive and the reference pin are stated in the datasheet, and the path resistance inserted in series with M1 (`make residue`, outside CI) moves the noise figure by 0.05 dB and high-gain S21 by 0.16 dB at tt. The crossings of the supply, temperature and process ranges and the headroom of M1 and M2 are recorded on the Crossings page under doc/.
+Every figure of the model rows comes from the model, refitted at each corner. A two-tone run of the transistors at tt, outside CI (`signoff sim benches/crossings.toml two_tone --corner tt`), gives a low-gain IIP3 of +4.1 dBm. The states, logic levels, standby, rated inputs, blocker levels, supply current under drive and the reference pin are stated in the datasheet, and the path resistance inserted in series with M1 (`make residue`, outside CI) moves the noise figure by 0.05 dB and high-gain S21 by 0.16 dB at tt. The crossings of the supply, temperature and process ranges and the headroom of M1 and M2 are recorded on the Crossings page under doc/.
 
 ## Layout
 
 ![peggain core layout](doc/images/peggain_core_layout.png)
 
-The core measures 336.4 by 154.6 um, and the lvs check gives an area of 52,007 um², of which the MIM capacitors take 81%. Ccouple and Creturn form the two rows of four 65 by 65 um units, with the active band between them: the switch Msw in its own NWell on the left, then the input stack (M1 in two halves of 70 fingers with the two mirror fingers at its centroid, dummy poly beside them and dummies at both ends, M2 above it on a straight d1 bus, a substrate-tie ring around them), Cex, and the divider. Cin, Cvb and the vcas decap stand on the right. layout/peggain_core.py draws it with the PDK's PCells, and `make plots` renders the picture above from the GDS with layout/plot_layout.py. The coils Lg and Ls land on three TopMetal2 pads (gate_feed on the right edge, g1 and src below the input pair) with cut arrays on every level. The g1 pad feeds M1's gate strap near its middle, and each plate of Cex has its own TopMetal1 bar from its pad. The core passes the PDK's DRC decks with no error and matches netlist/peggain_core.sp in LVS. layout/rules.py measures LU.b and the wide-metal spacing rules on it, and layout/paths.py the series resistance of the g1 and src paths, which capacitance-only extraction does not see.
+The core measures 336.7 by 154.6 um, and the lvs check gives an area of 52,054 um², of which the MIM capacitors take 83%. Ccouple and Creturn form the two rows of four 65 by 65 um units, with the active band between them: the mode gates at the left end under the wake capacitor, the switch in its own NWell (a mid segment of 33 fingers and the rest of 67), then the input stack (M1 in two halves of 70 fingers with the two mirror fingers at its centroid, dummy poly beside them and dummies at both ends, M2 above it on a straight d1 bus, a substrate-tie ring around them), Cex, the divider with its standby header, and the bias devices with the pull-down and the rb bypass. Cin, Cvb and the vcas decap stand on the right, with the standby shunt on the Cin plate. layout/peggain_core.py draws it with the PDK's PCells, and `make plots` renders the picture above from the GDS with layout/plot_layout.py. The coils Lg and Ls land on three TopMetal2 pads (gate_feed on the right edge, g1 and src below the input pair) with cut arrays on every level. The g1 pad feeds M1's gate strap near its middle, and each plate of Cex has its own TopMetal1 bar from its pad. The core passes the PDK's DRC decks with no error and matches netlist/peggain_core.sp in LVS. layout/rules.py measures LU.b and the wide-metal spacing rules on it, and layout/paths.py the series resistance of the g1 and src paths, which capacitance-only extraction does not see.
 
 ## Ports
 
@@ -64,8 +73,10 @@ The core measures 336.4 by 154.6 um, and the lvs check gives an area of 52,007 u
 |---|---|---|
 | rfin | input | RF input, 50 ohm, DC-blocked inside the IP |
 | rfout | output | RF output, 50 ohm, DC-blocked by the L-match capacitor |
-| hg | input | gain mode, static CMOS level: high selects high gain, low selects low gain |
-| iref | input | 100 uA bias reference, sunk into the IP |
+| hg | input | gain select, CMOS input (VIH 0.7 vdd, VIL 0.3 vdd): high selects high or mid gain, low selects low gain |
+| mg | input | gain select, CMOS input: high selects mid gain while hg is high |
+| en | input | enable, CMOS input: low selects standby |
+| iref | input | 100 uA bias reference, sunk into the IP, to be turned off with en |
 | vdd | supply | 1.08 to 1.32 V, through at most 1 nH and 0.2 ohm of supply wiring |
 | vss | ground | substrate and return |
 
