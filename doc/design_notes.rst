@@ -192,3 +192,8 @@ Model fitted without the shunt's leakage
 ----------------------------------------
 
 After the standby devices were drawn, the model's S21 error grew from 0.018 to 0.117 dB in high gain and from 0.13 to 0.31 dB in low gain, both at fs_hot (whole sign-off run). The fit fixtures left gate_feed open, while in the circuit the off shunt leaks from g1 through Lg, which lowers the gate bias most at the hot fast-NMOS corner. Adding the shunt's capacitance to the model's surroundings made it worse (0.148 dB), which ruled that out. The fixtures now tie gate_feed to g1 through an ideal choke, so the shunt's leakage sets the bias as in the circuit, and the error at fs_hot is 0.011 dB in high gain and 0.094 dB in low gain (model bench at fs_hot).
+
+Two fault builds at once
+------------------------
+
+With a second fault that redraws the core (mid_gate_from_rest beside mirror_units_two_fingers), the first fresh-clone CI run failed: signoff built both faults at once, and one layout script stopped with FileNotFoundError on /tmp/rfnmos_code_pre.py. The PDK's PCell library writes and deletes that one fixed file while it loads, so two loads at once break each other. The layout script now takes an exclusive lock on a file in the temp folder around the import. With the lock, a faults run built both faults and caught each.

@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
+import fcntl
 import math
 import os
 import sys
+import tempfile
 from contextlib import contextmanager
 from pathlib import Path
 
@@ -9,7 +11,12 @@ KIT_PYTHON = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/python
 sys.path[:0] = [str(KIT_PYTHON), str(KIT_PYTHON / "pycell4klayout-api/source/python")]
 
 import klayout.db as db  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev pcells
+
+# the kit's pcell library writes and deletes one fixed file in the temp folder while it loads,
+# so two builds at once (parallel fault builds) break each other without this lock
+with open(Path(tempfile.gettempdir()) / "sg13g2_pycell_lib.lock", "w") as pcell_lock:
+    fcntl.flock(pcell_lock, fcntl.LOCK_EX)
+    import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev pcells
 
 LAYERS = {
     "Activ": (1, 0),
