@@ -356,7 +356,7 @@ Standby
 
 With en low, an NMOS holds the iref node, and through rb M1's gate, at vss, a PMOS header opens the cascode divider so that vcas and M2 turn off, and an 80 um NMOS from gate_feed to vss shunts the input. The shunt keeps a transmit leakage in a TDD modem off M1's gate: at +5 dBm available at rfin, M1's peak VGS is 0.80 V at tt and 0.81 V at ss_cold (stress bench), against about 2.5 V that the design review estimated without the shunt. The shunt's off capacitance at gate_feed is part of the input match, which was centred once more with it (Lg of 8.8 nH). The supply then draws leakage only: 7 nA at tt and 0.28 uA at fs_hot (standby bench, after 3 us in standby).
 
-The modem must turn the reference off with en. A reference left on flows into the pull-down on the iref node, which then sits at 34 mV at tt and at most 47 mV at fs_hot while M1's gate stays at vss (standby bench), so the reference current is the only cost.
+The modem must turn the reference off with en. A reference left on flows into the pull-down on the iref node, which then sits at 34 mV at tt and at most 52 mV at ss_hot while M1's gate stays at vss (standby bench), so the reference current is the only cost.
 
 On waking, rb is bypassed by a PMOS until enb, delayed through 156 kohm into 1.2 pF, crosses an inverter's threshold about 100 ns later. The reference then charges the mirror's capacitor and M1's gate together instead of through rb, whose time constant is about 140 ns. The bypass is off in operation, and it stays on in standby, where it carries no DC. The output comes within 0.5 dB of its final value in 88 to 149 ns after en rises with a 1 ns edge (standby bench, with a -30 dBm carrier and the reference switched with en).
 

@@ -12,7 +12,7 @@ xmcas vb vcas dref vss sg13_lv_nmos w=4.28u l=0.25u ng=1
 
 xcvb vb vss cap_cmim w=30u l=30u
 
-* standby: holds vb, and through rb g1, at vss. a reference left on holds it under 50 mv
+* standby: holds vb, and through rb g1, at vss. a reference left on holds it at 26 to 52 mv
 xmvb_off vb enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 * 31 kohm keeps its own noise and that of the mirror under 0.2 db
