@@ -5,7 +5,7 @@ peggain standby supply current and wake time
 .param edge_at=100n
 .param run=0
 .param en_from={(run == 1) || (run == 3) ? 0 : 1} en_to={(run == 0) || (run == 3) ? 0 : 1}
-.param reference_left_on={run == 3 ? 1 : 0}
+.param reference_from={max(en_from, run == 3)} reference_to={max(en_to, run == 3)}
 xdut rfin rfout hg 0 en iref vdd 0 peggain
 
 * supply wiring of the modem chip, at most 1 nh and 0.2 ohm
@@ -18,7 +18,7 @@ rsupply wiring vdd {wiring_r}
 * stays in standby with the reference left on. otherwise the modem turns the reference off with
 * en, through the same 1 ns edge.
 venable en 0 pwl(0 {en_from*vdd} {edge_at} {en_from*vdd} {edge_at+1n} {en_to*vdd})
-ireference supply iref pwl(0 {max(en_from, reference_left_on)*100u} {edge_at} {max(en_from, reference_left_on)*100u} {edge_at+1n} {max(en_to, reference_left_on)*100u})
+ireference supply iref pwl(0 {reference_from*100u} {edge_at} {reference_from*100u} {edge_at+1n} {reference_to*100u})
 vmode hg 0 {vdd}
 
 * small carrier, -30 dbm available, off while the standby current is taken

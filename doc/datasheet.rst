@@ -74,7 +74,7 @@ The mode pins drive static CMOS gates on the IP's own vdd and draw no DC current
      - 0.3 vdd
      - V
 
-The levels hold at every corner: with hg and en at 0.7 vdd and mg at 0.3 vdd, and hg at 0.3 vdd for low gain, the high-gain S21 is at least 12.86 dB (ss_hot) and the gain step at least 7.02 dB (ss_cold), within 0.01 dB of the figures with the pins at the rails (logic_levels bench, rows gain_hg_logic_levels and gain_step_logic_levels).
+The levels hold at every corner: with hg and en at 0.7 vdd and mg at 0.3 vdd, and hg at 0.3 vdd for low gain, the high-gain S21 is at least 12.86 dB (ss_hot) and the gain step at least 7.02 dB (ss_cold), within 0.01 dB of the figures with the pins at the rails (logic_levels bench on the extracted core in the whole sign-off run, rows gain_hg_logic_levels and gain_step_logic_levels).
 
 Operating conditions
 --------------------
@@ -296,7 +296,7 @@ Every figure comes from the whole sign-off run of ``.ci/run`` on 2026-12-24. The
      - ns
      - 1000 max, aim 300 (own rows)
 
-The power range comes from the 20 fixed mismatch samples at tt. The magnitude of Δ = S11 S22 - S12 S21 is at most 0.976 in high gain and 0.948 in low gain from 0.1 to 20 GHz at every corner. The high-gain S21 holds at least 12.73 dB at ss_hot with any supply wiring from 0.1 to 1 nH (0.05 to 0.2 ohm). Rows marked as own rows are the project's, beyond the specification. The transistor-level IIP3 comes from ``signoff sim benches/crossings.toml two_tone --corner tt``, a run outside CI.
+The power range comes from the 20 fixed mismatch samples at tt. The magnitude of Δ = S11 S22 - S12 S21 is at most 0.976 in high gain and 0.948 in low gain from 0.1 to 20 GHz at every corner. The high-gain S21 holds at least 12.73 dB at ss_hot with any supply wiring from 0.1 to 1 nH (0.05 to 0.2 ohm). Rows marked as own rows are the project's, beyond the specification. The transistor-level IIP3 comes from ``signoff sim benches/crossings.toml two_tone --corner tt`` on the extracted core, a run outside CI.
 
 .. image:: images/s21.png
 
@@ -347,7 +347,7 @@ States
      - no current anywhere
      -
 
-The mode gates buffer hg, form the mid segment's gate as the NOR of mg and the inverse of hg, and invert en into enb for the standby devices. Each segment's gate follows its logic output through about 10 kohm of rppd, so that at RF the large switch gate follows its channel rather than the gate's supply. nsw and vsw sit at vdd in every gain state, so no node has to recharge a large capacitor after a toggle. The output envelope settles within 0.5 dB in at most 5.0 ns after any toggle between neighbouring states, in either direction, at every corner (settle and settle_mid benches, toggles through 1 kohm with 1 ns edges). The figure below shows the toggles between high and low gain at tt.
+The S21 column and the figures of this section come from the extracted core in the same whole sign-off run, unless a run is named. The mode gates buffer hg, form the mid segment's gate as the NOR of mg and the inverse of hg, and invert en into enb for the standby devices. Each segment's gate follows its logic output through about 10 kohm of rppd, so that at RF the large switch gate follows its channel rather than the gate's supply. nsw and vsw sit at vdd in every gain state, so no node has to recharge a large capacitor after a toggle. The output envelope settles within 0.5 dB in at most 5.0 ns after any toggle between neighbouring states, in either direction, at every corner (settle and settle_mid benches, toggles through 1 kohm with 1 ns edges). The figure below shows the toggles between high and low gain at tt.
 
 .. image:: images/settling.png
 

@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each design failure met while building peggain is kept here with its cause and fix. Figures come from the schematic, in the ``signoff sim`` runs named with each note.
+Each design failure met while building peggain is kept here with its cause and fix. Figures come from the schematic, in the ``signoff sim`` runs named with each note, unless a note names the extracted core or a whole sign-off run, which simulates the extracted core.
 
 Mirror reference not connected
 ------------------------------
@@ -191,9 +191,14 @@ The full via stack first drawn on the shunt's source bus would have reached the 
 Model fitted without the shunt's leakage
 ----------------------------------------
 
-After the standby devices were drawn, the model's S21 error grew from 0.018 to 0.117 dB in high gain and from 0.13 to 0.31 dB in low gain, both at fs_hot (whole sign-off run). The fit fixtures left gate_feed open, while in the circuit the off shunt leaks from g1 through Lg, which lowers the gate bias most at the hot fast-NMOS corner. Adding the shunt's capacitance to the model's surroundings made it worse (0.148 dB), which ruled that out. The fixtures now tie gate_feed to g1 through an ideal choke, so the shunt's leakage sets the bias as in the circuit, and the error at fs_hot is 0.011 dB in high gain and 0.094 dB in low gain (model bench at fs_hot).
+After the standby devices were drawn, the model's S21 error grew from 0.018 to 0.117 dB in high gain and from 0.13 to 0.31 dB in low gain, both at fs_hot (whole sign-off run, extracted core). The fit fixtures left gate_feed open, while in the circuit the off shunt leaks from g1 through Lg, which lowers the gate bias most at the hot fast-NMOS corner. Adding the shunt's capacitance to the model's surroundings made it worse (0.148 dB), which ruled that out. The fixtures now tie gate_feed to g1 through an ideal choke, so the shunt's leakage sets the bias as in the circuit, and the error at fs_hot is 0.011 dB in high gain and 0.094 dB in low gain (model bench at fs_hot on the extracted core).
 
 Two fault builds at once
 ------------------------
 
-With a second fault that redraws the core (mid_gate_from_rest beside mirror_units_two_fingers), the first fresh-clone CI run failed: signoff built both faults at once, and one layout script stopped with FileNotFoundError on /tmp/rfnmos_code_pre.py. The PDK's PCell library writes and deletes that one fixed file while it loads, so two loads at once break each other. The layout script now takes an exclusive lock on a file in the temp folder around the import. With the lock, a faults run built both faults and caught each.
+With a second fault that redraws the core (mid_gate_from_rest beside mirror_units_two_fingers), the first fresh-clone CI run failed: signoff built both faults at once, and one layout script stopped with FileNotFoundError on rfnmos_code_pre.py in the temp folder. The PDK's PCell library writes and deletes that one fixed file while it loads, so two loads at once break each other. The layout script now takes an exclusive lock on a file in the temp folder around the import. With the lock, a faults run built both faults and caught each.
+
+The path measure counted an off device
+--------------------------------------
+
+Once the rb bypass was drawn with its drain on g1, layout/paths.py read the g1 path at 2.57 ohm against 2.11 ohm before, within its 3 ohm budget. The measure took every contact of the net as a load along the strap, and the bypass's drain contacts sit at the far end, although the bypass is off in operation and carries no signal. Each strap now names the contacts that carry M1's signal (the gate contacts on g1, the active contacts on src), and g1 reads 2.11 ohm again. A test puts an off device's drain contact on a g1 strap and checks that the figure does not move.

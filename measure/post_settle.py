@@ -3,7 +3,7 @@ import sys
 
 from measure import report
 from measure.report import attributed_to, figure, note
-from measure.settling import envelope, final_envelope, settle_time, toggle_time
+from measure.settling import final_envelope, settled_after_edge
 from measure.wrdata import read_columns
 
 
@@ -16,9 +16,7 @@ def build(frequency):
     with attributed_to(final_path):
         final = final_envelope(final_time, final_rfout, frequency)
     with attributed_to(path):
-        t_toggle = toggle_time(time, hg)
-        centres, amplitudes = envelope(time, rfout, frequency)
-        settled = settle_time(centres, amplitudes, final, t_toggle)
+        settled, t_toggle = settled_after_edge(time, rfout, hg, final, frequency)
 
     name = "to_lg_ns" if hg[0] > hg[-1] else "to_hg_ns"
     return [

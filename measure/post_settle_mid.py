@@ -5,7 +5,7 @@ import numpy as np
 from measure import report
 from measure.errors import MeasureError
 from measure.report import attributed_to, figure, note
-from measure.settling import MIN_SWING_V, envelope, final_envelope, settle_time, toggle_time
+from measure.settling import MIN_SWING_V, final_envelope, settled_after_edge
 from measure.wrdata import read_columns
 
 FREQUENCY = 2.5e9
@@ -45,9 +45,7 @@ def build():
     with attributed_to(path):
         pin = toggled_pin(pins)
         before, after = transition(pins)
-        t_toggle = toggle_time(time, pins[pin])
-        centres, amplitudes = envelope(time, rfout, FREQUENCY)
-        settled = settle_time(centres, amplitudes, final, t_toggle)
+        settled, t_toggle = settled_after_edge(time, rfout, pins[pin], final, FREQUENCY)
 
     return [
         figure(f"{before}_to_{after}_ns", settled * 1e9),

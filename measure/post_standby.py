@@ -6,7 +6,7 @@ from measure import report
 from measure.errors import MeasureError
 from measure.fourier import checked_record
 from measure.report import attributed_to, figure, note
-from measure.settling import envelope, final_envelope, settle_time, toggle_time
+from measure.settling import final_envelope, settled_after_edge, toggle_time
 from measure.wrdata import read_columns
 
 FREQUENCY = 2.5e9
@@ -53,11 +53,9 @@ def build():
     with attributed_to(final_path):
         final = final_envelope(final_time, final_rfout, FREQUENCY)
     with attributed_to(wake_path):
-        t_wake = toggle_time(wake_time, wake_en)
         if wake_en[-1] < wake_en[0]:
             raise MeasureError("en falls in the wake record")
-        centres, amplitudes = envelope(wake_time, rfout, FREQUENCY)
-        woken = settle_time(centres, amplitudes, final, t_wake)
+        woken, t_wake = settled_after_edge(wake_time, rfout, wake_en, final, FREQUENCY)
 
     left_on_path = report.input_file("reference_left_on.txt")
     left_on_time, iref_pin, g1 = read_columns(left_on_path, ["time", "v(iref)", "v(xdut.g1)"])

@@ -64,3 +64,9 @@ def settle_time(times, envelope, final, t_toggle, tolerance_db=0.5):
     # band entry between the last outside cycle and the next
     fraction = (error_db[last] - tolerance_db) / (error_db[last] - error_db[last + 1])
     return float(times[last] + fraction * (times[last + 1] - times[last]) - t_toggle)
+
+
+def settled_after_edge(time, rfout, control, final, frequency, tolerance_db=0.5):
+    edge = toggle_time(time, control)
+    centres, amplitudes = envelope(time, rfout, frequency)
+    return settle_time(centres, amplitudes, final, edge, tolerance_db), edge

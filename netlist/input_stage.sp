@@ -13,6 +13,6 @@ xm1 d1 g1 src vss sg13_lv_nmos w=120.4u l=0.13u ng=140
 xcex g1 src cap_cmim w=13.7u l=13.7u
 
 * standby shunt: with m1 off the input loop is near series resonance. a few ohm here holds
-* m1's gate to about 1.1 v at +5 dbm of transmit leakage, against 2.5 v without it
+* m1's vgs near 0.8 v at +5 dbm of transmit leakage, against about 2.5 v without it
 xmshunt gate_feed enb vss vss sg13_lv_nmos w=80u l=0.13u ng=40
 .ends input_stage

@@ -19,7 +19,8 @@ xmmid_nb gate_mid hgb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xmmid_pa mid_stack mg vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
 xmmid_pb gate_mid hgb mid_stack vdd sg13_lv_pmos w=6u l=0.13u ng=2
 
-* rb bypass: on in standby and until enb, slowed by about 200 ns, crosses the inverter's threshold
+* rb bypass: on in standby, and after en rises until enb, slowed by 156 kohm into 1.2 pf,
+* crosses the inverter's threshold about 100 ns later
 xrwake_a enb wake_mid vss rppd w=0.5u l=150u
 xrwake_b wake_mid wake_delay vss rppd w=0.5u l=150u
 xcwake wake_delay vss cap_cmim w=20u l=40u
