@@ -182,7 +182,7 @@ Figures in this table come from the extracted core (the merged extraction that t
      - Finger by finger, about 290 PSP instances against 6 could make p1db and settle take most of the 30-minute aim.
      - serious
      - Held. On Magic's netlist (347 transistor instances) p1db took 76 to 108 s for each power level at tt, and a settle run had not finished after 10 minutes. p1db now runs 14 levels of 14 ns at 8 ps (the result moved 0.05 dB from 24 ns levels on the schematic). The core is signed off on a merged extraction with m copies of one finger per transistor and Magic's capacitance, which signoff accepts and which gives the same S-parameters at tt to five digits.
-     - Merged extraction at tt: p1db 39 s, the settle pair 125 s. The last fresh-clone CI run, with both configurations, took 12 minutes 58 seconds on 8 cores.
+     - Merged extraction at tt: p1db 39 s, the settle pair 125 s. The last fresh-clone CI run, with both configurations, took 13 minutes 35 seconds on 8 cores.
 
 Review of the drawn core and the model, and of the plan beyond the specification
 --------------------------------------------------------------------------------

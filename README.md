@@ -95,7 +95,7 @@ The core measures 336.7 by 154.6 um, and the lvs check gives an area of 52,054 u
 | `make residue` | runs sparams and noise at tt and ss_hot with the measured resistance of the g1 and src paths in series with M1, beside the same runs without it, outside CI |
 | `make plots` | renders the layout picture and the datasheet's plots from the last whole sign-off run |
 
-The last whole CI run (`.ci/run` in a fresh clone with an empty HOME) took 12 minutes 58 seconds on 8 cores.
+The last whole CI run (`.ci/run` in a fresh clone with an empty HOME) took 13 minutes 35 seconds on 8 cores.
 
 ## Tools
 
