@@ -32,7 +32,7 @@ $(GDS): layout/peggain_core.py $(REQUIREMENTS)
 extracted: $(MERGED)
 
 $(MERGED): $(GDS) layout/merge_fingers.py $(wildcard netlist/*.sp)
-	signoff extract signoff/peggain_core.toml peggain_core
+	signoff extract signoff/peggain_drawn.toml peggain_core
 	$(PYTHON) layout/merge_fingers.py build/extracted/peggain_core.spice $@
 
 model: $(MODEL)

@@ -7,10 +7,11 @@ peggain terminal voltages of the core's transistors at the rated input
 * the level where m1 vgb at ss_cold comes within 6 mv of the limit. the standby input is the modem's
 * own transmit leakage in tdd, +5 dbm available at 2.5 ghz.
 .param pin_hg_dbm=-10
+.param pin_mg_dbm=-6
 .param pin_lg_dbm=-2
 .param pin_sb_dbm=5
-.param hg_on=1 en_on=1
-.param pin_dbm={en_on ? (hg_on ? pin_hg_dbm : pin_lg_dbm) : pin_sb_dbm}
+.param hg_on=1 mg_on=0 en_on=1
+.param pin_dbm={en_on ? (hg_on ? (mg_on ? pin_mg_dbm : pin_hg_dbm) : pin_lg_dbm) : pin_sb_dbm}
 
 * the top is assembled here as in peggain.sp, because signoff maps a schematic probe such as
 * xcore.xcascode.nsw onto the extracted core only where the deck itself instantiates the core
@@ -29,10 +30,10 @@ rsupply wiring vdd {wiring_r}
 ireference supply iref {en_on*100u}
 venable en 0 {en_on*vdd}
 
-* mode pins, mg low in every state
+* mode pins, mg high in mid gain alone
 vmode mode 0 {hg_on*vdd}
 rmode mode hg 1k
-vmid mid 0 0
+vmid mid 0 {mg_on*vdd}
 rmid mid mg 1k
 
 * available power, so the source amplitude is twice the matched port voltage
@@ -41,6 +42,7 @@ rsource source rfin 50
 rload rfout 0 50
 
 .csparam pin_hg = {pin_hg_dbm}
+.csparam pin_mg = {pin_mg_dbm}
 .csparam pin_lg = {pin_lg_dbm}
 .csparam pin_sb = {pin_sb_dbm}
 
@@ -49,8 +51,8 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 
-echo "pin_hg_dbm pin_lg_dbm pin_standby_dbm" > stress_pin.txt
-echo $&pin_hg $&pin_lg $&pin_sb >> stress_pin.txt
+echo "pin_hg_dbm pin_mg_dbm pin_lg_dbm pin_standby_dbm" > stress_pin.txt
+echo $&pin_hg $&pin_mg $&pin_lg $&pin_sb >> stress_pin.txt
 
 * vdb and vsb are printed only. the pdk gives its 3.3 v devices the same 1.6 v vdb_max with a 3.0 v vds_max
 * and sets junction breakdown at 10 v, so 1.6 v is not a junction limit, and m2 passes it early with out near vdd.
@@ -60,13 +62,19 @@ echo $&pin_hg $&pin_lg $&pin_sb >> stress_pin.txt
 * standby starts from its own operating point with en low. the leakage there pumps d1 about 0.1 v
 * below vss, and nsw follows through ccouple and returns through rhold over about 1 us. the record
 * is kept short anyway, because only the switch peaks move (0.21 v at 200 ns, 0.12 v at 1.2 us).
-foreach mode hg lg standby
+foreach mode hg mg lg standby
   strcmp other_than_lg $mode lg
+  strcmp other_than_mg $mode mg
   strcmp other_than_standby $mode standby
   if $other_than_lg = 0
     alterparam hg_on=0
   else
     alterparam hg_on=1
+  end
+  if $other_than_mg = 0
+    alterparam mg_on=1
+  else
+    alterparam mg_on=0
   end
   if $other_than_standby = 0
     alterparam en_on=0

@@ -11,6 +11,9 @@ from measure.wrdata import read_columns
 
 FREQUENCY = 2.5e9
 WINDOW_S = 0.5e-6
+IDLE_WINDOW_S = (200e-9, 300e-9)
+STATES = ("hg", "mid", "lg")
+LEVELS = ("rails", "logic")
 # the last two windows must agree within 10% or 0.01 ua, or the nodes have not settled
 SETTLED_FRACTION = 0.1
 SETTLED_FLOOR_A = 10e-9
@@ -40,11 +43,39 @@ def standby_current(time, current, control):
     return final, t_sleep
 
 
+def idle_current(time, current):
+    time, current = checked_record(time, current)
+    start, stop = IDLE_WINDOW_S
+    if time[-1] < stop:
+        raise MeasureError(f"record ends at {time[-1] * 1e9:.0f} ns, before {stop * 1e9:.0f} ns")
+    return window_mean(time, current, start, stop)
+
+
+def pin_current(time, currents):
+    # largest current into any pin over the last window, where it is gate leakage alone
+    last = time >= time[-1] - WINDOW_S
+    return max(float(np.max(np.abs(current[last]))) for current in currents)
+
+
 def build():
     standby_path = report.input_file("standby.txt")
     time, current, en = read_columns(standby_path, ["time", "isupply", "v(en)"])
     with attributed_to(standby_path):
         idd, t_sleep = standby_current(time, current, en)
+
+    logic_path = report.input_file("standby_logic.txt")
+    columns = read_columns(logic_path, ["time", "isupply", "v(en)", "ien", "ihg", "img"])
+    with attributed_to(logic_path):
+        idd_logic, t_sleep_logic = standby_current(*columns[:3])
+        pins = pin_current(columns[0], columns[3:])
+
+    idle = []
+    for level_index, level in enumerate(LEVELS):
+        for state_index, state in enumerate(STATES):
+            path = report.input_file(f"idle_{level_index}_{state_index}.txt")
+            idle_time, idle_supply = read_columns(path, ["time", "isupply"])
+            with attributed_to(path):
+                idle.append(figure(f"idd_{state}_{level}_ma", idle_current(idle_time, idle_supply) * 1e3))
 
     wake_path = report.input_file("wake.txt")
     wake_time, rfout, wake_en = read_columns(wake_path, ["time", "v(rfout)", "v(en)"])
@@ -68,11 +99,16 @@ def build():
     return [
         figure("idd_standby_ua", idd * 1e6),
         note(f"standby current over the last {WINDOW_S * 1e9:.0f} ns, en fell at {t_sleep * 1e9:.3f} ns"),
+        figure("idd_standby_logic_ua", idd_logic * 1e6),
+        figure("pin_current_logic_na", pins * 1e9),
+        note(f"pins at 0.7 and 0.3 vdd, en fell at {t_sleep_logic * 1e9:.3f} ns"),
         figure("wake_ns", woken * 1e9),
         note(f"en rose at {t_wake * 1e9:.3f} ns, final envelope {final * 1e3:.4g} mV"),
         figure("iref_left_on_v", pin_v),
         figure("g1_left_on_v", gate_v),
         note("standby with the reference left on, over the last 100 ns"),
+        *idle,
+        note("supply current in each gain state, reference included, from 200 to 300 ns"),
     ]
 
 

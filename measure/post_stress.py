@@ -58,7 +58,7 @@ JUDGED = ("vgs", "vgd", "vgb", "vds")
 PRINTED = ("vdb", "vsb")
 TERMINALS = ("drain", "gate", "source", "bulk")
 
-STATES = {"hg": "high gain", "lg": "low gain", "standby": "standby"}
+STATES = {"hg": "high gain", "mg": "mid gain", "lg": "low gain", "standby": "standby"}
 
 
 def settled_start(time, frequency, cycles):

@@ -123,12 +123,34 @@ def test_settle_mid_low_gain_to_low_gain_fails(tmp_path):
 
 # standby current and wake
 
-def write_standby_case(folder, floor_a=2e-9, tau=0.1e-6, stop=3.1e-6):
+# supply current in each gain state, at the rails and at the logic levels, all unequal
+IDLE_MA = {(0, 0): 6.9, (0, 1): 7.1, (0, 2): 7.4, (1, 0): 6.8, (1, 1): 7.2, (1, 2): 7.3}
+
+
+def write_standby_case(folder, floor_a=2e-9, tau=0.1e-6, stop=3.1e-6, logic_floor_a=30e-9):
     time = np.linspace(0.0, stop, 3101)
     sleep = 100e-9
     en = np.where(time < sleep, 1.2, 0.0)
     current = np.where(time < sleep, 7e-3, floor_a + 50e-6 * np.exp(-(time - sleep) / tau))
     write_wrdata(folder / "standby.txt", ["time", "isupply", "v(en)"], time, current, en)
+
+    # logic levels: en falls from 0.84 to 0.36 V, and hg draws the largest pin current
+    logic_en = np.where(time < sleep, 0.84, 0.36)
+    logic_current = np.where(time < sleep, 7e-3, logic_floor_a + 50e-6 * np.exp(-(time - sleep) / tau))
+    pins = [np.full_like(time, value) for value in (-2e-12, 5e-12, 1e-12)]
+    write_wrdata(
+        folder / "standby_logic.txt",
+        ["time", "isupply", "v(en)", "ien", "ihg", "img"],
+        time,
+        logic_current,
+        logic_en,
+        *pins,
+    )
+
+    idle_time = np.linspace(0.0, 300e-9, 301)
+    for (level, state), milliamps in IDLE_MA.items():
+        idle = milliamps * 1e-3 * (1 + 0.5 * np.exp(-idle_time / 20e-9))
+        write_wrdata(folder / f"idle_{level}_{state}.txt", ["time", "isupply"], idle_time, idle)
 
     wake_at, settle_tau = 100e-9, 40e-9
     wake_time = jittered_time(600e-9)
@@ -153,6 +175,11 @@ def test_standby_figures(tmp_path):
 
     # wake: tau ln(1 / (1 - 10^(-0.5/20))), about 2.88 tau from 100 ns, less the half edge to the crossing
     assert result["idd_standby_ua"] == pytest.approx(2e-3, rel=0.02)
+    assert result["idd_standby_logic_ua"] == pytest.approx(30e-3, rel=0.02)
+    assert result["pin_current_logic_na"] == pytest.approx(5e-3, rel=1e-3)
+    for (level, state), milliamps in IDLE_MA.items():
+        name = f"idd_{('hg', 'mid', 'lg')[state]}_{('rails', 'logic')[level]}_ma"
+        assert result[name] == pytest.approx(milliamps, rel=1e-3)
     assert result["iref_left_on_v"] == pytest.approx(0.035, abs=1e-6)
     assert result["g1_left_on_v"] == pytest.approx(0.9 * 0.035, abs=1e-6)
     assert result["wake_ns"] == pytest.approx(40 * np.log(1 / (1 - 10 ** (-0.5 / 20))) - 0.5, abs=0.1)
@@ -173,6 +200,30 @@ def test_standby_without_the_left_on_record_fails(tmp_path):
 
     assert result.returncode != 0
     assert "reference_left_on.txt: file not found" in result.stderr
+
+
+def test_standby_without_an_idle_record_fails(tmp_path):
+    write_standby_case(tmp_path)
+    (tmp_path / "idle_1_2.txt").unlink()
+    result = run_post("post_standby", tmp_path)
+
+    assert result.returncode != 0
+    assert "idle_1_2.txt: file not found" in result.stderr
+
+
+def test_standby_at_the_logic_levels_still_falling_fails(tmp_path):
+    write_standby_case(tmp_path)
+    time = np.linspace(0.0, 3.1e-6, 3101)
+    en = np.where(time < 100e-9, 0.84, 0.36)
+    current = np.where(time < 100e-9, 7e-3, 1e-6 * np.exp(-time / 1.5e-6))
+    zeros = np.zeros_like(time)
+    write_wrdata(
+        tmp_path / "standby_logic.txt", ["time", "isupply", "v(en)", "ien", "ihg", "img"], time, current, en, zeros, zeros, zeros
+    )
+    result = run_post("post_standby", tmp_path)
+
+    assert result.returncode != 0
+    assert "standby_logic.txt: supply current moves from" in result.stderr
 
 
 def test_standby_record_too_short_fails(tmp_path):

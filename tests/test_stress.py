@@ -39,6 +39,13 @@ QUIET = {
 # of 1.1 + 0.8 sin (peak 1.9 V)
 HIGH = {"swings": {"out": 0.8, "d1": -0.1}, "bias": {}}
 
+# mid gain: the mid segment's gate is low and vsw swings, so msw_mid has vgs = -(1.2 + 0.2 sin), peak
+# 1.4 V, above m2's vds of 0.6 + 0.7 sin. m2's vdb peaks at 1.7 V.
+MID = {
+    "swings": {"out": 0.6, "d1": -0.1, "vsw": 0.2},
+    "bias": {"mg": 1.2, "gate_mid": 0.0, "gsw_mid": 0.0},
+}
+
 # low gain: the switch gates are low and vsw swings, so msw_mid has vgs = -(1.2 + 0.3 sin), peak 1.5 V.
 # gsw_rest sits 0.1 V higher to keep msw_rest below it.
 LOW = {
@@ -83,8 +90,9 @@ def write_state(path, state, supply_ma, polarity=1.0, cycles=30):
 
 
 def write_case(folder, high_polarity=1.0, cycles=30):
-    (folder / "stress_pin.txt").write_text("pin_hg_dbm pin_lg_dbm pin_standby_dbm\n-10 -5 5\n")
+    (folder / "stress_pin.txt").write_text("pin_hg_dbm pin_mg_dbm pin_lg_dbm pin_standby_dbm\n-10 -7 -5 5\n")
     write_state(folder / "stress_hg.txt", HIGH, 7.5, high_polarity, cycles)
+    write_state(folder / "stress_mg.txt", MID, 8.5, 1.0, cycles)
     write_state(folder / "stress_lg.txt", LOW, 12.25, 1.0, cycles)
     write_state(folder / "stress_standby.txt", STANDBY, 0.04, 1.0, cycles)
 
@@ -106,6 +114,9 @@ def test_known_peaks(polarity, tmp_path):
         "vmax_hg_v": pytest.approx(1.5, abs=1e-3),
         "vdb_hg_v": pytest.approx(1.9, abs=1e-3),
         "idd_hg_ma": pytest.approx(7.5, abs=1e-3),
+        "vmax_mg_v": pytest.approx(1.4, abs=1e-3),
+        "vdb_mg_v": pytest.approx(1.7, abs=1e-3),
+        "idd_mg_ma": pytest.approx(8.5, abs=1e-3),
         "vmax_lg_v": pytest.approx(1.5, abs=1e-3),
         "vdb_lg_v": pytest.approx(1.2, abs=1e-3),
         "idd_lg_ma": pytest.approx(12.25, abs=1e-3),
@@ -115,6 +126,8 @@ def test_known_peaks(polarity, tmp_path):
     }
     assert "high gain at -10 dBm available: largest vds 1.5000 V on m2" in result.stdout
     assert "high gain: largest junction voltage vdb 1.9000 V on m2" in result.stdout
+    assert "mid gain at -7 dBm available: largest vgs 1.4000 V on msw_mid" in result.stdout
+    assert "mid gain: largest junction voltage vdb 1.7000 V on m2" in result.stdout
     assert "low gain at -5 dBm available: largest vgs 1.5000 V on msw_mid" in result.stdout
     assert "low gain msw_rest: vgs 1.4000" in result.stdout
 
@@ -146,7 +159,7 @@ def test_largest_ignores_order(peaks):
     assert largest(peaks, ("vdb",)) == (2.0, "mcas", "vdb")
 
 
-@pytest.mark.parametrize("missing", ["stress_pin.txt", "stress_hg.txt", "stress_lg.txt", "stress_standby.txt"])
+@pytest.mark.parametrize("missing", ["stress_pin.txt", "stress_hg.txt", "stress_mg.txt", "stress_lg.txt", "stress_standby.txt"])
 def test_missing_file_fails(missing, tmp_path):
     write_case(tmp_path)
     (tmp_path / missing).unlink()
