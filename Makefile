@@ -63,7 +63,7 @@ plots: $(GDS) $(REQUIREMENTS)
 
 # saturation margins from the schematic's device probes, then the same drain voltages
 # read from node voltages on the extracted core
-HEADROOM_CORNERS := tt ss_hot ss_cold ff_cold fs_hot sf_cold_high sf_cold_bcs ff_hot_low ss_cold_high ss_hot_bcs ff_cold_wcs
+HEADROOM_CORNERS := tt ss_hot ss_cold ff_cold fs_hot sf_cold_high sf_cold_bcs ff_hot_low ff_hot_high ss_cold_high ss_hot_bcs ff_cold_wcs
 headroom: $(MERGED) $(MODEL)
 	@for corner in $(HEADROOM_CORNERS); do \
 	    signoff sim benches/crossings.toml headroom --corner $$corner --samples 0 --schematic --out build/headroom/$$corner | grep '^headroom'; \
@@ -79,10 +79,11 @@ clean:
 	rm -rf build
 
 # crossings of the specification's ranges, outside ci; results go on the crossings page
-CROSSINGS := sf_cold_high sf_cold_bcs ff_hot_low ss_cold_high ss_hot_bcs ff_cold_wcs
+CROSSINGS := sf_cold_high sf_cold_bcs ff_hot_low ff_hot_high ss_cold_high ss_hot_bcs ff_cold_wcs
+CROSSING_BENCHES := sparams noise p1db power stress blocker mid_gain standby settle_mid
 crossings: $(MERGED) $(MODEL)
 	@for corner in $(CROSSINGS); do \
-	    signoff sim benches/crossings.toml sparams noise p1db power --corner $$corner --samples 0 --out build/crossings/$$corner | grep -v '^row'; \
+	    signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 --out build/crossings/$$corner | grep -v '^row'; \
 	done
 
 # noise figure and high-gain s21 at tt and ss_hot with the measured resistance of the g1 and
