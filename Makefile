@@ -3,11 +3,12 @@ BENCHES := sparams noise p1db spread power settle zd1 stress blocker mid_gain lo
 PYTHON ?= python3
 
 GDS := build/gds/peggain_core.gds
+LEFS := build/lef/peggain_core.lef build/lef/tuned_load.lef
 MERGED := build/merged/peggain_core.spice
 MODEL := build/model/peggain_lna.osdi
 REQUIREMENTS := build/requirements.stamp
 
-.PHONY: all test unit gds extracted model rules signoff plots typical crossings headroom residue clean
+.PHONY: all test unit gds lef extracted model rules signoff plots typical crossings headroom residue clean
 
 all: test
 
@@ -28,6 +29,12 @@ gds: $(GDS)
 $(GDS): layout/peggain_core.py $(REQUIREMENTS)
 	$(PYTHON) layout/peggain_core.py $@
 
+# abstracts of the drawn blocks, pins in the schematic's port order
+lef: $(LEFS)
+
+build/lef/%.lef: build/gds/%.gds netlist/%.sp layout/write_lef.py
+	$(PYTHON) layout/write_lef.py $< $@ --schematic netlist/$*.sp
+
 # magic's extraction, finger by finger, then one instance per transistor for the benches
 extracted: $(MERGED)
 
@@ -47,7 +54,7 @@ rules: $(GDS)
 	$(PYTHON) layout/paths.py $(GDS)
 
 # each configuration's table of results follows its verdict; a missing table fails
-signoff: $(MERGED) $(MODEL)
+signoff: $(MERGED) $(MODEL) $(LEFS)
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	for config in $(CONFIGS); do \
 	    table=build/signoff/$$(basename $$config .toml)/spec/table.md; \
