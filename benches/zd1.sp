@@ -2,9 +2,10 @@ peggain impedance into the cascode source, tuned load attached
 
 .include ../netlist/peggain.sp
 
-* m1 is replaced by its bias current, so only the cascode, the switch and the load remain at d1
-xcascode d1 out vcas hg vdd 0 cascode_switch
-xdivider vdd vcas 0 cascode_divider
+* m1 is replaced by its bias current, so only the cascode, the switch and the load remain at d1.
+* both switch segments follow the mode pin, as in high and low gain.
+xcascode d1 out vcas hg hg vdd 0 cascode_switch
+xdivider vdd vcas 0 0 cascode_divider
 xoutput out rfout vdd 0 output_network
 
 vsupply supply 0 {vdd}
