@@ -8,10 +8,9 @@ xcout out rfout cap_cmim w=22u l=22u
 * lload returns through csupply on its own rail. about 4 ohm from vdd damps the resonance
 * of csupply with any supply wiring up to 1 nh, at 27 mv of drop.
 xrdamp vdd vload vss rppd w=50u l=0.5u
-xcsupply_1 vload vss cap_cmim w=70u l=70u
-xcsupply_2 vload vss cap_cmim w=70u l=70u
-xcsupply_3 vload vss cap_cmim w=70u l=70u
-xcsupply_4 vload vss cap_cmim w=70u l=70u
 
-xcw_out rfout vss cparasitic c=15f
+* pmos in inversion, gate on vss, 28.5 to 30.7 pf over the corners. a thin nmos would draw
+* 5 times the gate current from vdd in standby. the channel, at 20.8 kohm/sq at ss 125 c and
+* 13.1 at ss -40 c with |vgs| of 1.08 v, puts rsq l^2 / 12a = 0.72 and 0.45 ohm in series.
+xcsupply vload vss vload vload sg13_lv_pmos w=2419.2u l=1u ng=144
 .ends tuned_load
