@@ -2,8 +2,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sparams noise p1db spread power settle zd1 stress blocker mid_gain logic_levels settle_mid standby model
 PYTHON ?= python3
 
-GDS := build/gds/peggain_core.gds
-MERGED := build/merged/peggain_core.spice
+CORE_GDS := build/gds/peggain_core.gds
+CORE_MERGED := build/merged/peggain_core.spice
+GDS := $(CORE_GDS) build/gds/tuned_load.gds
+MERGED := $(CORE_MERGED) build/merged/tuned_load.spice
 MODEL := build/model/peggain_lna.osdi
 REQUIREMENTS := build/requirements.stamp
 
@@ -25,15 +27,18 @@ unit: $(REQUIREMENTS)
 
 gds: $(GDS)
 
-$(GDS): layout/peggain_core.py $(REQUIREMENTS)
+$(CORE_GDS): layout/peggain_core.py $(REQUIREMENTS)
 	$(PYTHON) layout/peggain_core.py $@
+
+build/gds/tuned_load.gds: layout/tuned_load.py layout/drawing.py $(REQUIREMENTS)
+	$(PYTHON) layout/tuned_load.py $@
 
 # magic's extraction, finger by finger, then one instance per transistor for the benches
 extracted: $(MERGED)
 
-$(MERGED): $(GDS) layout/merge_fingers.py $(wildcard netlist/*.sp)
-	signoff extract signoff/peggain_drawn.toml peggain_core
-	$(PYTHON) layout/merge_fingers.py build/extracted/peggain_core.spice $@
+build/merged/%.spice: build/gds/%.gds layout/merge_fingers.py $(wildcard netlist/*.sp)
+	signoff extract signoff/peggain_drawn.toml $*
+	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice $@
 
 model: $(MODEL)
 
@@ -41,10 +46,12 @@ $(MODEL): model/peggain_lna.va
 	mkdir -p $(dir $@)
 	openvaf model/peggain_lna.va -o $@
 
-# lu.b and wide-metal spacing, then the resistance of the g1 and src paths
+# lu.b and wide-metal spacing, then the resistance of the signal paths of each block
 rules: $(GDS)
-	$(PYTHON) layout/rules.py $(GDS)
-	$(PYTHON) layout/paths.py $(GDS)
+	@status=0; for gds in $(GDS); do \
+	    $(PYTHON) layout/rules.py $$gds || status=1; \
+	    $(PYTHON) layout/paths.py $$gds || status=1; \
+	done; exit $$status
 
 # each configuration's table of results follows its verdict; a missing table fails
 signoff: $(MERGED) $(MODEL)
@@ -57,8 +64,8 @@ signoff: $(MERGED) $(MODEL)
 	exit $$status
 
 # pictures for the documents, from the gds and the last whole sign-off run
-plots: $(GDS) $(REQUIREMENTS)
-	$(PYTHON) layout/plot_layout.py $(GDS) doc/images/peggain_core_layout.png --width 1000 --height 470
+plots: $(CORE_GDS) $(REQUIREMENTS)
+	$(PYTHON) layout/plot_layout.py $(CORE_GDS) doc/images/peggain_core_layout.png --width 1000 --height 470
 	$(PYTHON) -m measure.plots build/signoff/peggain/spec doc/images --source "extracted core, signoff run"
 
 # saturation margins from the schematic's device probes, then the same drain voltages
@@ -90,7 +97,7 @@ crossings: $(MERGED) $(MODEL)
 # src paths in series with m1, against the merged netlist without it, outside ci
 RESIDUE_CORNERS := tt,ss_hot
 residue: $(MERGED) $(MODEL)
-	$(PYTHON) layout/residue_netlist.py $(GDS) $(MERGED) build/residue/peggain_core.spice
+	$(PYTHON) layout/residue_netlist.py $(CORE_GDS) $(CORE_MERGED) build/residue/peggain_core.spice
 	@for folder in merged residue; do \
 	    signoff sim signoff/peggain.toml sparams noise --corner $(RESIDUE_CORNERS) --samples 0 \
 	        --at wiring_l=1n --at wiring_r=0.2 -D core_netlists=build/$$folder --out build/residue/run_$$folder \

@@ -15,6 +15,8 @@ from rules import LayoutError, flat, read_layout  # noqa: E402
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
 POLYRES = (128, 0)
+MIM = (36, 0)
+VMIM = (129, 0)
 PIN_DATATYPE = 2
 
 # conductors from the bottom up, cuts between the metals
@@ -50,20 +52,37 @@ SHEET_OHMS = {
     "TopMetal2": 0.011,
 }
 
-Strap = namedtuple("Strap", "layers budget contacts")
+Strap = namedtuple("Strap", "layers contacts")
+Plate = namedtuple("Plate", "layers side")
+Budget = namedtuple("Budget", "nets ohms")
+Paths = namedtuple("Paths", "routes budgets")
 
 # only the contacts that carry m1's signal load the path. g1 also reaches the drain of the rb
 # bypass, which is off in operation, so its active contacts are left out there.
 STRAPS = {
-    "g1": Strap(("Metal2", "Metal3", "Metal4"), 3.0, "gate"),
-    "src": Strap(("Metal2", "Metal3", "Metal4"), 0.5, "active"),
+    "g1": Strap(("Metal2", "Metal3", "Metal4"), "gate"),
+    "src": Strap(("Metal2", "Metal3", "Metal4"), "active"),
+}
+
+# a capacitor is open in the connectivity, so the path through cout is two pieces, each from its
+# landing to a plate. the vmim cuts and the plates themselves belong to the device and its model.
+PLATES = {
+    "out": Plate(("TopMetal1",), "top"),
+    "rfout": Plate(("Metal5",), "bottom"),
+}
+PLATE_METAL = {"top": "TopMetal1", "bottom": "Metal5"}
+
+# the routes of each drawn block, chosen by the gds's top cell
+CELLS = {
+    "peggain_core": Paths(STRAPS, [Budget(("g1",), 3.0), Budget(("src",), 0.5)]),
+    "tuned_load": Paths(PLATES, [Budget(("out", "rfout"), 0.5)]),
 }
 
 # step of the strap integral, in um
 GRID = 0.1
 
 Level = namedtuple("Level", "name cuts ohms")
-Route = namedtuple("Route", "net levels strap_layers strap budget")
+Route = namedtuple("Route", "net levels strap_layers strap")
 
 
 def flat_texts(layout, cell, layer):
@@ -77,7 +96,8 @@ def flat_texts(layout, cell, layer):
 
 class Extraction:
     # source and drain are the active less the gate, and a poly resistor body is cut out of
-    # gatpoly so that it does not join its two heads. mim and vmim are left out, as a capacitor is open.
+    # gatpoly so that it does not join its two heads. a mim joins its top plate's topmetal1
+    # through vmim and never its metal5, so a capacitor stays open.
 
     def __init__(self, layout, cell):
         self.dbu = layout.dbu
@@ -88,6 +108,8 @@ class Extraction:
         self.gate_poly = self.poly.merged().interacting(activ)
         self.layers = {name: flat(layout, cell, layer) for name, layer in STACK.items()}
         self.labels = {metal: flat_texts(layout, cell, (STACK[metal][0], PIN_DATATYPE)) for metal in METALS}
+        self.mim = flat(layout, cell, MIM)
+        self.vmim = flat(layout, cell, VMIM)
 
         self.netlist = db.LayoutToNetlist(cell.name, layout.dbu)
         self.netlist.register(self.source_drain, "source_drain")
@@ -96,6 +118,8 @@ class Extraction:
             self.netlist.register(region, name)
         for metal, texts in self.labels.items():
             self.netlist.register(texts, metal + "_label")
+        self.netlist.register(self.mim, "MIM")
+        self.netlist.register(self.vmim, "Vmim")
 
         conductors = [self.source_drain, self.poly, *(self.layers[name] for name in STACK)]
         for region in conductors:
@@ -107,6 +131,10 @@ class Extraction:
             self.netlist.connect(self.layers[lower], self.layers[upper])
         for metal, texts in self.labels.items():
             self.netlist.connect(self.layers[metal], texts)
+        self.netlist.connect(self.mim)
+        self.netlist.connect(self.vmim)
+        self.netlist.connect(self.layers["TopMetal1"], self.vmim)
+        self.netlist.connect(self.vmim, self.mim)
         self.netlist.extract_netlist()
 
     def shapes(self, net, name):
@@ -145,6 +173,11 @@ def levels_below(metal):
     return [name for name in reversed(names[:names.index(metal)]) if name not in METALS]
 
 
+def levels_between(upper, lower):
+    names = list(STACK)
+    return [name for name in reversed(names[names.index(lower) + 1:names.index(upper)]) if name not in METALS]
+
+
 def device_contacts(extraction, net):
     contacts = extraction.shapes(net, "Cont")
     gate = contacts.interacting(extraction.gate_poly)
@@ -152,9 +185,9 @@ def device_contacts(extraction, net):
     return gate, active
 
 
-def cut_levels(extraction, net_name, net, metal, gate, active):
+def cut_levels(extraction, net_name, net, names, gate=None, active=None):
     levels = []
-    for name in levels_below(metal):
+    for name in names:
         if name == "Cont":
             cuts = gate.count() + active.count()
             conductance = gate.count() / GATE_CONTACT_OHMS + active.count() / ACTIVE_CONTACT_OHMS
@@ -165,6 +198,18 @@ def cut_levels(extraction, net_name, net, metal, gate, active):
             raise LayoutError(f"{net_name}: broken path, no {name} cut of the net")
         levels.append(Level(name, cuts, 1 / conductance))
     return levels
+
+
+def plate_cuts(extraction, net_name, net, side):
+    # the vmim cuts stand for the plate's load, spread as the displacement current is
+    if side == "top":
+        plates = extraction.netlist.shapes_of_net(net, extraction.mim, True)
+    else:
+        plates = extraction.mim & extraction.shapes(net, "Metal5")
+    cuts = extraction.vmim.interacting(plates)
+    if cuts.is_empty():
+        raise LayoutError(f"{net_name}: no capacitor with its {side} plate on the net")
+    return cuts
 
 
 # strap
@@ -214,9 +259,7 @@ def strap_resistance(positions, feed, conductance):
     return left + right
 
 
-def strap(extraction, net_name, net, pad, contacts, layers):
-    extent = contacts.bbox()
-    vertical = extent.height() > extent.width()
+def strap(extraction, net_name, net, pad, contacts, layers, vertical):
     metals = {}
     for name in layers:
         shapes = extraction.shapes(net, name)
@@ -240,35 +283,63 @@ def strap(extraction, net_name, net, pad, contacts, layers):
 
 # measure
 
-# the cut levels from the landing down to the device contacts are in series, each with its cuts
-# in parallel, and the strap adds the power-equivalent resistance of the contacts' load along it
+# the cut levels from the landing down to the device contacts or the plate are in series, each
+# with its cuts in parallel, and the strap adds the power-equivalent resistance of the load along it
 def measure(extraction, net_name, spec):
+    if isinstance(spec, Plate):
+        return measure_plate(extraction, net_name, spec)
     net, metal, pad = landing(extraction, net_name)
     gate, active = device_contacts(extraction, net)
     if spec.contacts == "gate":
         active = db.Region()
     elif spec.contacts == "active":
         gate = db.Region()
-    levels = cut_levels(extraction, net_name, net, metal, gate, active)
-    ohms = strap(extraction, net_name, net, pad, gate + active, spec.layers)
-    return Route(net_name, levels, spec.layers, ohms, spec.budget)
+    levels = cut_levels(extraction, net_name, net, levels_below(metal), gate, active)
+    extent = (gate + active).bbox()
+    vertical = extent.height() > extent.width()
+    ohms = strap(extraction, net_name, net, pad, gate + active, spec.layers, vertical)
+    return Route(net_name, levels, spec.layers, ohms)
+
+
+def measure_plate(extraction, net_name, spec):
+    net, metal, pad = landing(extraction, net_name)
+    plate_metal = PLATE_METAL[spec.side]
+    if METALS.index(metal) < METALS.index(plate_metal):
+        raise LayoutError(f"{net_name}: landing on {metal} lies below the {spec.side} plate's {plate_metal}")
+    levels = cut_levels(extraction, net_name, net, levels_between(metal, plate_metal))
+    load = plate_cuts(extraction, net_name, net, spec.side)
+
+    # the strap runs along the axis from the landing to the plate
+    offset = load.bbox().center() - pad.bbox().center()
+    vertical = abs(offset.y) > abs(offset.x)
+    ohms = strap(extraction, net_name, net, pad, load, spec.layers, vertical)
+    return Route(net_name, levels, spec.layers, ohms)
 
 
 def total(route):
     return sum(level.ohms for level in route.levels) + route.strap
 
 
-def over(route):
-    return total(route) > route.budget
+def spent(routes, budget):
+    return sum(total(routes[net]) for net in budget.nets)
+
+
+def over(routes, budget):
+    return spent(routes, budget) > budget.ohms
 
 
 # reporting
 
-def report_lines(route):
+def route_lines(route):
     lines = [f"{route.net} {level.name}: {level.cuts} cuts, {level.ohms:.3f} ohm" for level in route.levels]
     lines.append(f"{route.net} strap {'+'.join(route.strap_layers)}: {route.strap:.3f} ohm")
-    verdict = "over budget" if over(route) else "within"
-    lines.append(f"{route.net}: {total(route):.2f} ohm, budget {route.budget} ohm, {verdict}")
+    return lines
+
+
+def report_lines(routes, budget):
+    lines = [line for net in budget.nets for line in route_lines(routes[net])]
+    verdict = "over budget" if over(routes, budget) else "within"
+    lines.append(f"{'+'.join(budget.nets)}: {spent(routes, budget):.2f} ohm, budget {budget.ohms} ohm, {verdict}")
     return lines
 
 
@@ -280,15 +351,19 @@ def main(argv=None):
 
     try:
         layout, cell = read_layout(arguments.gds, arguments.top)
+        if cell.name not in CELLS:
+            known = ", ".join(CELLS)
+            raise LayoutError(f"{arguments.gds}: no paths are known for cell {cell.name} (only {known})")
+        paths = CELLS[cell.name]
         extraction = Extraction(layout, cell)
-        routes = [measure(extraction, net_name, spec) for net_name, spec in STRAPS.items()]
+        routes = {net_name: measure(extraction, net_name, spec) for net_name, spec in paths.routes.items()}
     except LayoutError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
 
-    for route in routes:
-        print("\n".join(report_lines(route)))
-    return 1 if any(over(route) for route in routes) else 0
+    for budget in paths.budgets:
+        print("\n".join(report_lines(routes, budget)))
+    return 1 if any(over(routes, budget) for budget in paths.budgets) else 0
 
 
 if __name__ == "__main__":

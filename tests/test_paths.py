@@ -11,7 +11,8 @@ from helpers import ROOT
 from layout import paths
 
 TOP = "peggain_core"
-LAYERS = {**paths.STACK, "Activ": paths.ACTIV, "GatPoly": paths.GATPOLY, "PolyRes": paths.POLYRES}
+LAYERS = {**paths.STACK, "Activ": paths.ACTIV, "GatPoly": paths.GATPOLY, "PolyRes": paths.POLYRES,
+          "MIM": paths.MIM, "Vmim": paths.VMIM}
 CUT_SIZE = {"Via1": (0.19, 0.48), "Via2": (0.19, 0.48), "Via3": (0.19, 0.48), "Via4": (0.19, 0.48),
             "TopVia1": (0.42, 0.84), "TopVia2": (0.9, 1.8)}
 TOWER = {"Via3": 4, "Via4": 4, "TopVia1": 3, "TopVia2": 2}
@@ -144,7 +145,7 @@ def test_uniform_strap(feed, fraction, tmp_path):
     path = draw(tmp_path / "uniform.gds", shapes, texts)
     end_to_end = 100.0 * paths.SHEET_OHMS["Metal2"] / 1.0
 
-    route = measured(path, "g1", paths.Strap(("Metal2",), 3.0, "gate"))
+    route = measured(path, "g1", paths.Strap(("Metal2",), "gate"))
 
     assert route.strap == pytest.approx(fraction * end_to_end, rel=0.03)
 
@@ -156,7 +157,7 @@ def test_strap_along_y(tmp_path):
     texts = [(metal, net, -y, x) for metal, net, x, y in texts]
     path = draw(tmp_path / "turned.gds", turned, texts)
 
-    route = measured(path, "g1", paths.Strap(("Metal2",), 3.0, "gate"))
+    route = measured(path, "g1", paths.Strap(("Metal2",), "gate"))
 
     assert route.strap == pytest.approx(8.8 / 3, rel=0.03)
 
@@ -296,6 +297,125 @@ def test_missing_gds_from_the_command_line(tmp_path):
     assert "file not found" in result.stderr
 
 
+# tuned load: out and rfout through cout
+
+def grid(cut, x1, y1, x2, y2, count):
+    # count by count cuts spread evenly over the box
+    size = CUT_SIZE[cut][0]
+    xs = [x1 + (i + 0.5) * (x2 - x1) / count for i in range(count)]
+    ys = [y1 + (j + 0.5) * (y2 - y1) / count for j in range(count)]
+    return [(cut, square(x, y, size)) for x in xs for y in ys]
+
+
+def capacitor(out_cuts=5, rfout_cuts=(5, 11), extension=20.0, labels=("out", "rfout")):
+    # a 20 by 20 um mim with 10 by 10 vmim cuts at a 2 um pitch. out lands on a topmetal2 pad
+    # left of it over the top plate's topmetal1, and rfout on a pad at x 40 to 50, fed from the
+    # bottom plate by a metal5 extension of the given width.
+    shapes = [
+        ("MIM", (0.0, 0.0, 20.0, 20.0)),
+        ("TopMetal1", (-10.0, 0.0, 20.0, 20.0)),
+        ("TopMetal2", (-10.0, 0.0, 0.0, 20.0)),
+        ("Metal5", (-0.6, -0.6, 20.6, 20.6)),
+        ("Metal5", (20.0, 10.0 - extension / 2, 40.0, 10.0 + extension / 2)),
+        ("Metal5", (40.0, 5.0, 50.0, 15.0)),
+        ("TopMetal1", (40.0, 5.0, 50.0, 15.0)),
+        ("TopMetal2", (40.0, 5.0, 50.0, 15.0)),
+    ]
+    shapes += [("Vmim", square(x, y, 0.42)) for x in range(1, 20, 2) for y in range(1, 20, 2)]
+    shapes += grid("TopVia2", -10.0, 0.0, 0.0, 20.0, out_cuts)
+    shapes += grid("TopVia2", 40.0, 5.0, 50.0, 15.0, rfout_cuts[0])
+    shapes += grid("TopVia1", 40.0, 5.0, 50.0, 15.0, rfout_cuts[1])
+    places = {"out": (-5.0, 10.0), "rfout": (45.0, 10.0)}
+    texts = [("TopMetal2", net, *places[net]) for net in labels]
+    return shapes, texts
+
+
+def test_capacitor_matches_hand_figure(tmp_path):
+    path = draw(tmp_path / "load.gds", *capacitor(out_cuts=2, rfout_cuts=(2, 3), extension=2.0), tops=("tuned_load",))
+    layout, cell = paths.read_layout(path)
+    extraction = paths.Extraction(layout, cell)
+
+    # out: 4 topvia2 at 1.1 ohm. the topmetal1 strap, 20 um wide, carries the shares of the
+    # ten vmim columns from the pad edge at x 0: 1 over 1 um, then 0.9 ... 0.1 over 2 um each,
+    # 6.7 um in all, over 20/0.018 = 1111 per ohm um.
+    out = paths.measure(extraction, "out", paths.PLATES["out"])
+    assert [(level.name, level.cuts) for level in out.levels] == [("TopVia2", 4)]
+    assert out.strap == pytest.approx(6.7 / (20 / 0.018), rel=0.02)
+    assert paths.total(out) == pytest.approx(0.275 + 0.00603, rel=0.01)
+
+    # rfout: 4 topvia2 and 9 topvia1, then the whole current along the 2 um extension from x 40
+    # to the plate's edge at 20.6 (0.8536 ohm) and on to the last vmim column at 19 over the
+    # plate's 21.2 um (0.0066), and the shares over the plate as above, 5.7 um over 21.2/0.088
+    # (0.0237)
+    rfout = paths.measure(extraction, "rfout", paths.PLATES["rfout"])
+    assert [(level.name, level.cuts) for level in rfout.levels] == [("TopVia2", 4), ("TopVia1", 9)]
+    assert rfout.strap == pytest.approx(0.8536 + 0.0066 + 0.0237, rel=0.01)
+    assert paths.total(rfout) == pytest.approx(0.275 + 2.2 / 9 + 0.8839, rel=0.01)
+
+
+def test_capacitor_stays_open(tmp_path):
+    path = draw(tmp_path / "load.gds", *capacitor(), tops=("tuned_load",))
+    layout, cell = paths.read_layout(path)
+    extraction = paths.Extraction(layout, cell)
+
+    out, _, _ = paths.landing(extraction, "out")
+    rfout, _, _ = paths.landing(extraction, "rfout")
+    assert out.cluster_id != rfout.cluster_id
+    assert paths.plate_cuts(extraction, "out", out, "top").count() == 100
+    assert paths.plate_cuts(extraction, "rfout", rfout, "bottom").count() == 100
+
+
+def test_capacitor_within_budget(tmp_path):
+    path = draw(tmp_path / "load.gds", *capacitor(), tops=("tuned_load",))
+
+    result = run(path)
+
+    # out 0.044 + 0.006, rfout 0.044 + 0.018 + 0.116
+    assert result.returncode == 0, result.stdout + result.stderr
+    lines = result.stdout.splitlines()
+    assert lines[-1] == "out+rfout: 0.23 ohm, budget 0.5 ohm, within"
+    assert "out TopVia2: 25 cuts, 0.044 ohm" in lines
+    assert "rfout TopVia1: 121 cuts, 0.018 ohm" in lines
+
+
+def test_one_cut_on_out_is_over_budget(tmp_path):
+    path = draw(tmp_path / "load.gds", *capacitor(out_cuts=1), tops=("tuned_load",))
+
+    result = run(path)
+
+    assert result.returncode == 1, result.stdout + result.stderr
+    assert result.stdout.splitlines()[-1] == "out+rfout: 1.28 ohm, budget 0.5 ohm, over budget"
+
+
+@pytest.mark.parametrize(
+    "shapes, labels, reason",
+    [
+        ("whole", ("out",), "rfout: no label on any metal"),
+        ("no_mim", ("out", "rfout"), "out: no capacitor with its top plate on the net"),
+        ("no_topvia1", ("out", "rfout"), "rfout: broken path, no TopVia1 cut of the net"),
+    ],
+)
+def test_unusable_capacitor_is_an_error(shapes, labels, reason, tmp_path, capsys):
+    drawn, texts = capacitor(labels=labels)
+    if shapes == "no_mim":
+        drawn = [(layer, box) for layer, box in drawn if layer not in ("MIM", "Vmim")]
+    elif shapes == "no_topvia1":
+        drawn = [(layer, box) for layer, box in drawn if layer != "TopVia1"]
+    path = draw(tmp_path / "load.gds", drawn, texts, tops=("tuned_load",))
+
+    assert paths.main([str(path)]) == 2
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert captured.err == f"error: {reason}\n"
+
+
+def test_unknown_cell_is_an_error(tmp_path, capsys):
+    path = draw(tmp_path / "other.gds", *capacitor(), tops=("other_block",))
+
+    assert paths.main([str(path)]) == 2
+    assert "no paths are known for cell other_block" in capsys.readouterr().err
+
+
 # agreement with the kit
 
 def test_values_match_kit():
@@ -322,6 +442,7 @@ def test_values_match_kit():
 
     drawn = layers(drc)
     assert paths.POLYRES == layers(lvs)["polyres_drw"]
+    assert (paths.MIM, paths.VMIM) == (drawn["mim_drw"], drawn["vmim_drw"])
     assert (paths.ACTIV, paths.GATPOLY) == (drawn["activ_drw"], drawn["gatpoly_drw"])
     for name, layer in paths.STACK.items():
         assert layer == drawn[name.lower() + "_drw"]
