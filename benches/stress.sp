@@ -116,8 +116,28 @@ foreach mode hg mg lg standby
   let wake_b = v(xcore.wake_b)
   let wake_delay = v(xcore.xmode.wake_delay)
 
+  * input stages of the pins
+  let hg_in_b = v(xcore.xmode.hg_in_b)
+  let hg_in = v(xcore.xmode.hg_in)
+  let hg_tail_n1 = v(xcore.xmode.hg_tail_n1)
+  let hg_tail_n2 = v(xcore.xmode.hg_tail_n2)
+  let hg_tail_p1 = v(xcore.xmode.hg_tail_p1)
+  let hg_tail_p2 = v(xcore.xmode.hg_tail_p2)
+  let en_in_b = v(xcore.xmode.en_in_b)
+  let en_in = v(xcore.xmode.en_in)
+  let en_tail_n1 = v(xcore.xmode.en_tail_n1)
+  let en_tail_n2 = v(xcore.xmode.en_tail_n2)
+  let en_tail_p1 = v(xcore.xmode.en_tail_p1)
+  let en_tail_p2 = v(xcore.xmode.en_tail_p2)
+  let mg_in_b = v(xcore.xmode.mg_in_b)
+  let mg_in = v(xcore.xmode.mg_in)
+  let mg_tail_n1 = v(xcore.xmode.mg_tail_n1)
+  let mg_tail_n2 = v(xcore.xmode.mg_tail_n2)
+  let mg_tail_p1 = v(xcore.xmode.mg_tail_p1)
+  let mg_tail_p2 = v(xcore.xmode.mg_tail_p2)
+
   let isupply = -i(vsupply)
-  wrdata stress_{$mode}.txt d1 g1 src out vcas gate_feed vb dref divider_top nsw gsw_mid gsw_rest vsw vdd hg mg en enb hgb mid_stack gate_mid gate_rest wake_b wake_delay isupply
+  wrdata stress_{$mode}.txt d1 g1 src out vcas gate_feed vb dref divider_top nsw gsw_mid gsw_rest vsw vdd hg mg en enb hgb mid_stack gate_mid gate_rest wake_b wake_delay hg_in_b hg_in hg_tail_n1 hg_tail_n2 hg_tail_p1 hg_tail_p2 en_in_b en_in en_tail_n1 en_tail_n2 en_tail_p1 en_tail_p2 mg_in_b mg_in mg_tail_n1 mg_tail_n2 mg_tail_p1 mg_tail_p2 isupply
 end
 .endc
 

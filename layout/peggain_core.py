@@ -168,22 +168,27 @@ FAR_BUS = -1.0
 
 
 class Row:
-    # a multi-finger pcell in its own frame, active from v = 0 to v = finger and the gate
+    # a multi-finger pcell in its own frame, active from v = 0 to v = height and the gate
     # bar at negative v. a flipped row has its gate bar above the active in the layout.
+    # the pcell draws a finger under 0.3 um as a dog bone, with 0.3 um of active at the
+    # contacts, a wider pitch and poly that ends 0.105 um past the active.
 
     def __init__(self, device, x, y, finger, length, fingers, flip=False):
-        self.x, self.y, self.finger, self.flip = x, y, finger, flip
+        self.x, self.y, self.flip = x, y, flip
         self.length, self.fingers = length, fingers
-        self.pitch = 0.38 + length
+        narrow = finger < 0.3
+        self.height = max(finger, 0.3)
+        self.pitch = (0.44 if narrow else 0.38) + length
+        self.reach = -0.105 if narrow else GATE_BAR[1]
         params = {"w": f"{finger * fingers:.2f}u", "l": f"{length}u", "ng": fingers}
         if flip:
-            place(device, x, y + finger, mirror=True, **params)
+            place(device, x, y + self.height, mirror=True, **params)
         else:
             place(device, x, y, **params)
 
     def box(self, u1, v1, u2, v2):
         if self.flip:
-            v1, v2 = self.finger - v1, self.finger - v2
+            v1, v2 = self.height - v1, self.height - v2
         return self.x + u1, self.y + min(v1, v2), self.x + u2, self.y + max(v1, v2)
 
     def rect(self, layer, u1, v1, u2, v2):
@@ -195,12 +200,12 @@ class Row:
     def gate_bar(self, pads, fingers=None, vias=True):
         # the pcell leaves its fingers uncontacted
         fingers = fingers or range(self.fingers)
-        first = 0.34 + fingers[0] * self.pitch
-        last = 0.34 + fingers[-1] * self.pitch + self.length
+        first = self.column(fingers[0]) + (self.pitch - self.length) / 2
+        last = self.column(fingers[-1]) + (self.pitch + self.length) / 2
         for index in pads:
             first = min(first, self.column(index) - 0.15)
             last = max(last, self.column(index) + 0.15)
-        self.rect("GatPoly", first, GATE_BAR[0], last, GATE_BAR[1])
+        self.rect("GatPoly", first, GATE_BAR[0], last, self.reach)
         for index in pads:
             center = self.column(index)
             self.rect("Metal1", center - 0.15, GATE_PAD[0], center + 0.15, GATE_PAD[1])
@@ -652,10 +657,20 @@ def draw_capacitors():
 
 LOGIC = (4.0, 70.0)
 HG_X, EN_X, REST_X, NOR_A_X, NOR_B_X, WAKE_X = (0.0, 2.0, 4.0, 6.0, 8.5, 10.5)
-LOGIC_WIDTH = 12.1
+LOGIC_WIDTH = 32.7
 N_ROW = 2.0
 P_ROW = 6.6
 TRACKS = [3.25 + 0.6 * row for row in range(5)]
+
+# input stages of hg, en and mg on the same strips, right of the wake_delay riser: the three
+# buffers, then the three stacks. every pin riser then stands right of every buffer riser, and
+# the metal3 lines above the pmos rows cross none of them.
+BUFFER_X = (20.6, 22.2, 23.8)
+STACK_X = (25.4, 27.9, 30.4)
+RETURN_LINES = [6.4 + 0.6 * row for row in range(3)]
+PIN_LINES = [8.2 + 0.6 * row for row in range(3)]
+DROPS = (-1.0, -1.6, -2.2)
+RISER_Y = 5.8
 
 
 def track(row, x1, x2, *drops):
@@ -696,11 +711,11 @@ def draw_mode_control():
             one_cut("Via1", x, P_ROW + 3.35)
         rect("Metal2", NOR_A_X + 0.02, P_ROW + 3.2, NOR_B_X + 0.79, P_ROW + 3.5)
 
-        # inputs from the core's left edge, hgb, and the outputs
-        edge = -LOGIC[0]
-        track(0, edge, HG_X + 0.81, HG_X + 0.66)
-        track(1, edge, EN_X + 0.81, EN_X + 0.66)
-        track(2, edge, NOR_A_X + 0.81, NOR_A_X + 0.66)
+        # buffered pins down from their lines at the left end, hgb, and the outputs
+        for row, x in enumerate((HG_X, EN_X, NOR_A_X)):
+            track(row, DROPS[row] - 0.15, x + 0.81, x + 0.66)
+            one_cut("Via2", DROPS[row], TRACKS[row] + 0.15)
+            rect("Metal3", DROPS[row] - 0.15, TRACKS[row], DROPS[row] + 0.15, RETURN_LINES[row] + 0.3)
         track(4, HG_X, NOR_B_X + 0.81, HG_X + 0.15, REST_X + 0.66, NOR_B_X + 0.66)
         track(3, 1.2, EN_X + 0.3, EN_X + 0.15)
         track(1, REST_X, 12.7, REST_X + 0.15)
@@ -726,6 +741,51 @@ def draw_mode_control():
         rect("NWell", -0.6, P_ROW - 0.31, LOGIC_WIDTH + 0.3, P_ROW + 5.24)
         via_stack(3.0, P_ROW + 4.1, 3.6, P_ROW + 4.9, "Metal1", "Metal4")
         rect("Metal4", 3.0, SUPPLY_Y - LOGIC[1], 3.6, P_ROW + 4.9)
+
+
+def riser(x, line):
+    # from a metal1 link above the wake_delay line up to a metal3 line
+    for layer in ("Metal2", "Metal3"):
+        rect(layer, x - 0.2, RISER_Y - 0.2, x + 0.2, RISER_Y + 0.2)
+    one_cut("Via1", x, RISER_Y)
+    one_cut("Via2", x, RISER_Y)
+    rect("Metal3", x - 0.15, RISER_Y, x + 0.15, line + 0.3)
+
+
+def draw_input_stages():
+    with frame(*LOGIC):
+        for row, (buffer_x, stack_x) in enumerate(zip(BUFFER_X, STACK_X)):
+            # three fingers in series on either side. the inner columns are wired to nothing,
+            # and their metal1 is lengthened to the minimum area.
+            nmos = Row("nmos", stack_x, N_ROW, 0.15, 0.13, 3, flip=True)
+            nmos.gate_bar([1], vias=False)
+            nmos.extend([1, 2], 0.0, 0.7)
+            nmos.extend([3], 0.1, 1.1)
+            pmos = Row("pmos", stack_x, P_ROW, 0.3, 0.13, 3)
+            pmos.gate_bar([1], vias=False)
+            pmos.extend([1, 2], 0.0, 0.7)
+            pmos.extend([3], 0.2, 4.0)
+            rect("Metal1", stack_x, N_ROW + 0.1, stack_x + 0.3, P_ROW + 0.1)
+            rect("Metal1", stack_x + 0.54, N_ROW + 0.49, stack_x + 0.84, P_ROW - 0.19)
+
+            # buffer back to the pin's sense
+            nmos = Row("nmos", buffer_x, N_ROW, 0.3, 0.13, 1, flip=True)
+            nmos.gate_bar([1], vias=False)
+            nmos.extend([1], 0.2, 1.1)
+            pmos = Row("pmos", buffer_x, P_ROW, 0.9, 0.13, 1)
+            pmos.gate_bar([1], vias=False)
+            pmos.extend([1], 0.8, 4.0)
+            rect("Metal1", buffer_x, N_ROW + 0.1, buffer_x + 0.3, P_ROW + 0.1)
+            rect("Metal1", buffer_x + 0.51, N_ROW + 0.49, buffer_x + 0.81, P_ROW - 0.19)
+            track(row, buffer_x + 0.51, stack_x + 0.3, buffer_x + 0.66, stack_x + 0.15)
+
+            # the pin in from metal2 at the core's left edge, the buffered pin back to its drop
+            riser(stack_x + 0.69, PIN_LINES[row])
+            rect("Metal3", -LOGIC[0], PIN_LINES[row], stack_x + 0.84, PIN_LINES[row] + 0.3)
+            rect("Metal2", -LOGIC[0], PIN_LINES[row], 0.6 - LOGIC[0], PIN_LINES[row] + 0.3)
+            one_cut("Via2", 0.4 - LOGIC[0], PIN_LINES[row] + 0.15)
+            riser(buffer_x + 0.15, RETURN_LINES[row])
+            rect("Metal3", DROPS[row] - 0.15, RETURN_LINES[row], buffer_x + 0.3, RETURN_LINES[row] + 0.3)
 
 
 def draw_mode_lines():
@@ -811,19 +871,36 @@ def draw_standby_shunt():
     one_cut("Via2", x - 0.25, y + 2.0 - sum(GATE_STRAP) / 2)
 
 
+# out lands on topmetal2 at the core's top edge, for the tuned load placed above the core. the
+# via stack stands on the middle of m2's drain bus, clear of the d1 risers at its ends, and a
+# narrow strap crosses the ccouple row, to keep out's added capacitance small.
+
+OUT_STACK = (149.5, 84.66, 155.5, 87.5)
+OUT_STRAP = (151.0, 154.0)
+OUT_LANDING = (148.5, 148.6, 156.5, 154.6)
+
+
+def draw_out_landing():
+    x1, y1, x2, y2 = OUT_STACK
+    via_stack(x1, y1, x2, y2, "Metal3", "TopMetal2")
+    left, right = OUT_STRAP
+    rect("TopMetal2", left, y1, right, OUT_LANDING[3])
+    rect("TopMetal2", *OUT_LANDING)
+
+
 def draw_labels():
     label("rfin", "TopMetal1", SIDE_X + 25.0, 25.6)
     label("gate_feed", "TopMetal2", *centre(GATE_FEED_LANDING))
+    label("out", "TopMetal2", *centre(OUT_LANDING))
     with frame(*STACK):
         label("g1", "TopMetal2", *centre(G1_LANDING))
         label("src", "TopMetal2", *centre(SRC_LANDING))
-        label("out", "Metal3", 0.0, 7.47)
         label("iref", "Metal2", 90.0, -5.15)
         label("vdd", "Metal1", DIVIDER_X + 41.5, 7.78)
         label("vss", "Metal1", 0.0, -3.65)
     with frame(*LOGIC):
         for row, net in enumerate(("hg", "en", "mg")):
-            label(net, "Metal2", 0.2 - LOGIC[0], TRACKS[row] + 0.15)
+            label(net, "Metal2", 0.2 - LOGIC[0], PIN_LINES[row] + 0.15)
 
 
 def main():
@@ -837,9 +914,11 @@ def main():
         draw_wake_bypass()
     draw_capacitors()
     draw_mode_control()
+    draw_input_stages()
     draw_mode_lines()
     draw_wake_delay()
     draw_standby_shunt()
+    draw_out_landing()
     draw_labels()
     output.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(output))

@@ -11,6 +11,22 @@ from measure.wrdata import read_columns
 
 CYCLES = 20
 
+
+def input_stage(pin):
+    # three devices in series on either side from the pin, then the buffer
+    devices = {}
+    for side, rail in (("n", "vss"), ("p", "vdd")):
+        nodes = [f"{pin}_in_b", f"{pin}_tail_{side}1", f"{pin}_tail_{side}2", rail]
+        for index in range(3):
+            devices[f"m{pin}_in_{side}{index + 1}"] = (nodes[index], pin, nodes[index + 1], rail)
+        devices[f"m{pin}_buf_{side}"] = (f"{pin}_in", f"{pin}_in_b", rail, rail)
+    return devices
+
+
+def input_nets(pin):
+    return [f"{pin}_in_b", f"{pin}_in", *(f"{pin}_tail_{side}{index}" for side in "np" for index in (1, 2))]
+
+
 # drain, gate, source and bulk of each transistor of the core. mref stands for both
 # mirror units, which share every net. the dummy fingers sit wholly on vss and are left out.
 DEVICES = {
@@ -24,15 +40,18 @@ DEVICES = {
     "mvb_off": ("vb", "enb", "vss", "vss"),
     "mwake": ("g1", "wake_b", "vb", "vdd"),
     "mheader": ("divider_top", "enb", "vdd", "vdd"),
-    "mhg_n": ("hgb", "hg", "vss", "vss"),
-    "mhg_p": ("hgb", "hg", "vdd", "vdd"),
-    "men_n": ("enb", "en", "vss", "vss"),
-    "men_p": ("enb", "en", "vdd", "vdd"),
+    **input_stage("hg"),
+    **input_stage("en"),
+    **input_stage("mg"),
+    "mhg_n": ("hgb", "hg_in", "vss", "vss"),
+    "mhg_p": ("hgb", "hg_in", "vdd", "vdd"),
+    "men_n": ("enb", "en_in", "vss", "vss"),
+    "men_p": ("enb", "en_in", "vdd", "vdd"),
     "mrest_n": ("gate_rest", "hgb", "vss", "vss"),
     "mrest_p": ("gate_rest", "hgb", "vdd", "vdd"),
-    "mmid_na": ("gate_mid", "mg", "vss", "vss"),
+    "mmid_na": ("gate_mid", "mg_in", "vss", "vss"),
     "mmid_nb": ("gate_mid", "hgb", "vss", "vss"),
-    "mmid_pa": ("mid_stack", "mg", "vdd", "vdd"),
+    "mmid_pa": ("mid_stack", "mg_in", "vdd", "vdd"),
     "mmid_pb": ("gate_mid", "hgb", "mid_stack", "vdd"),
     "mwake_n": ("wake_b", "wake_delay", "vss", "vss"),
     "mwake_p": ("wake_b", "wake_delay", "vdd", "vdd"),
@@ -42,6 +61,7 @@ NETS = [
     "nsw", "gsw_mid", "gsw_rest", "vsw",
     "vdd", "hg", "mg", "en", "enb", "hgb", "mid_stack", "gate_mid", "gate_rest",
     "wake_b", "wake_delay",
+    *input_nets("hg"), *input_nets("en"), *input_nets("mg"),
 ]
 COLUMNS = ["time", *NETS, "isupply"]
 

@@ -33,6 +33,24 @@ QUIET = {
     "gate_rest": 1.2,
     "wake_b": 1.2,
     "wake_delay": 0.0,
+    "hg_in_b": 0.0,
+    "hg_in": 1.2,
+    "hg_tail_n1": 0.0,
+    "hg_tail_n2": 0.0,
+    "hg_tail_p1": 1.2,
+    "hg_tail_p2": 1.2,
+    "en_in_b": 0.0,
+    "en_in": 1.2,
+    "en_tail_n1": 0.0,
+    "en_tail_n2": 0.0,
+    "en_tail_p1": 1.2,
+    "en_tail_p2": 1.2,
+    "mg_in_b": 1.2,
+    "mg_in": 0.0,
+    "mg_tail_n1": 0.0,
+    "mg_tail_n2": 0.0,
+    "mg_tail_p1": 1.2,
+    "mg_tail_p2": 1.2,
 }
 
 # high gain: out and d1 in opposite phase give m2 a vds of 0.6 + 0.9 sin (peak 1.5 V) and a vdb
@@ -43,14 +61,23 @@ HIGH = {"swings": {"out": 0.8, "d1": -0.1}, "bias": {}}
 # 1.4 V, above m2's vds of 0.6 + 0.7 sin. m2's vdb peaks at 1.7 V.
 MID = {
     "swings": {"out": 0.6, "d1": -0.1, "vsw": 0.2},
-    "bias": {"mg": 1.2, "gate_mid": 0.0, "gsw_mid": 0.0},
+    "bias": {"mg": 1.2, "mg_in_b": 0.0, "mg_in": 1.2, "gate_mid": 0.0, "gsw_mid": 0.0},
 }
 
 # low gain: the switch gates are low and vsw swings, so msw_mid has vgs = -(1.2 + 0.3 sin), peak 1.5 V.
 # gsw_rest sits 0.1 V higher to keep msw_rest below it.
 LOW = {
     "swings": {"vsw": 0.3},
-    "bias": {"hg": 0.0, "hgb": 1.2, "gate_mid": 0.0, "gate_rest": 0.0, "gsw_mid": 0.0, "gsw_rest": 0.1},
+    "bias": {
+        "hg": 0.0,
+        "hg_in_b": 1.2,
+        "hg_in": 0.0,
+        "hgb": 1.2,
+        "gate_mid": 0.0,
+        "gate_rest": 0.0,
+        "gsw_mid": 0.0,
+        "gsw_rest": 0.1,
+    },
 }
 
 # standby: the bias is off and g1 rings, while wake_b keeps its quiet 1.2 V, so mwake has vgd = 1.2 - 0.8 sin
@@ -67,6 +94,8 @@ STANDBY = {
         "dref": 0.0,
         "divider_top": 0.0,
         "en": 0.0,
+        "en_in_b": 1.2,
+        "en_in": 0.0,
         "enb": 1.2,
         "wake_delay": 1.2,
     },
