@@ -2,11 +2,11 @@ peggain terminal voltages of the core's transistors at the rated input
 
 .include ../netlist/peggain.sp
 
-* rated inputs. high gain is the highest whole dbm at which no vgs, vgd, vgb or vds of the core passes
-* 1.6 v at any corner of the limits, set by m2 vds at ff_cold. low gain stays at -2 dbm, a db under
-* the level where m1 vgb at ss_cold comes within 6 mv of the limit. the standby input is the modem's
+* rated inputs: in each state the highest whole dbm at which no vgs, vgd, vgb or vds of the core
+* passes 1.6 v at any corner or crossing. high gain is set by m2 vds at the sf, 1.32 v, -40 c
+* crossing with bcs passives, which reaches 1.62 v at -10 dbm. the standby input is the modem's
 * own transmit leakage in tdd, +5 dbm available at 2.5 ghz.
-.param pin_hg_dbm=-10
+.param pin_hg_dbm=-11
 .param pin_mg_dbm=-6
 .param pin_lg_dbm=-2
 .param pin_sb_dbm=5

@@ -46,7 +46,7 @@ COLOURS = {
     "fs_hot": "tab:brown",
 }
 MODE_COLOURS = {"hg": "tab:blue", "lg": "tab:orange"}
-STANDBY_CORNERS = ("tt", "ss_cold", "fs_hot", "ff_cold")
+STANDBY_CORNERS = ("tt", "ss_hot", "ss_cold", "fs_hot", "ff_cold")
 STATE_WORDS = {"hg": "high gain", "mid": "mid gain", "lg": "low gain"}
 STATE_COLOURS = {"hg": "tab:blue", "mid": "tab:green", "lg": "tab:orange"}
 LIMIT_STYLE = {"color": "0.25", "linestyle": ":", "linewidth": 1.2}
