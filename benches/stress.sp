@@ -3,9 +3,10 @@ peggain terminal voltages of the core's transistors at the rated input
 .include ../netlist/peggain.sp
 
 * rated inputs: in each state the highest whole dbm at which no vgs, vgd, vgb or vds of the core
-* passes 1.6 v at any corner or crossing. high gain is set by m2 vds at the sf, 1.32 v, -40 c
-* crossing with bcs passives, which reaches 1.62 v at -10 dbm, and so is mid gain, at 1.61 v at -3 dbm. the standby input is the modem's
-* own transmit leakage in tdd, +5 dbm available at 2.5 ghz.
+* passes 1.6 v at any corner or crossing. high and mid gain are set by m2 vds at the sf, 1.32 v,
+* -40 c crossing with bcs passives, which reaches 1.62 v at -10 dbm in high gain and 1.61 v at
+* -3 dbm in mid gain, and low gain by m1 vgb there, at 1.63 v at -1 dbm. the standby input is the
+* modem's own transmit leakage in tdd, +5 dbm available at 2.5 ghz.
 .param pin_hg_dbm=-11
 .param pin_mg_dbm=-4
 .param pin_lg_dbm=-2
