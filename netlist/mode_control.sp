@@ -4,8 +4,9 @@
 
 * input stages. a pin at 0.3 or 0.7 vdd holds one device of its gate near threshold, so each pin
 * sees three minimum devices in series on either side, which pass about 13 nA there at tt against
-* 0.5 to 1.5 uA in a plain inverter. a long channel would not help the nmos: the halo implant gives
-* it a lower threshold, and a 0.15 by 8 um device passes more at 0.3 vdd than a 0.15 by 0.13 um one.
+* 0.5 to 1.5 uA in a plain inverter. a long channel would not help the nmos at tt: the halo implant
+* gives it a lower threshold, and a 0.15 by 8 um device passes 113 nA at 0.3 vdd there against 75 nA
+* in a 0.15 by 0.13 um one.
 * pmos twice the nmos width puts the threshold near vdd/2.
 xmhg_in_n1 hg_in_b hg hg_tail_n1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 xmhg_in_n2 hg_tail_n1 hg hg_tail_n2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1
