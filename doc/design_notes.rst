@@ -202,3 +202,28 @@ The path measure counted an off device
 --------------------------------------
 
 Once the rb bypass was drawn with its drain on g1, layout/paths.py read the g1 path at 2.57 ohm against 2.11 ohm before, within its 3 ohm budget. The measure took every contact of the net as a load along the strap, and the bypass's drain contacts sit at the far end, although the bypass is off in operation and carries no signal. Each strap now names the contacts that carry M1's signal (the gate contacts on g1, the active contacts on src), and g1 reads 2.11 ohm again. A test puts an off device's drain contact on a g1 strap and checks that the figure does not move.
+
+The typical run took a small current for a unit slip
+-----------------------------------------------------
+
+``make typical`` in a fresh clone ended with exit 2 after every bench had run. At tt alone the standby current of 0.007 uA lay so far under its 10 uA row that signoff took it for a unit slip and marked the row not measured, while the whole run passed because its worst corner read 0.28 uA. The standby bench now declares its two standby currents as printed, and ``.ci/run`` runs ``make typical`` before ``make test``, in the order the README gives.
+
+The zd1 bench left behind by the gain states
+--------------------------------------------
+
+The zd1 bench still instantiated the cascode switch and the divider with the ports they had before mid gain and standby were added, so it had failed since the states landed, and no row depends on it. It now wires both switch segments and the divider's enable as the blocks have them.
+
+Mode pins at the logic levels
+-----------------------------
+
+With en at 0.3 vdd, hg at 0.7 vdd and mg at 0.3 vdd, standby drew 2.47 uA at tt, against 0.007 uA with the pins at the rails (standby bench on the extracted core), and 51 uA at ff, 1.32 V, 125 C. Each pin drove a plain inverter, and a pin at 0.3 or 0.7 vdd holds one of its devices near threshold, so the inverter conducts between the rails. A long, narrow input device does not help the NMOS at tt, because the halo implant gives the long channel the lower threshold: at 0.3 vdd a 0.15 by 8 um NMOS passes 113 nA against 75 nA in a 0.15 by 0.13 um one (single-device operating point at tt). Each pin now drives three minimum devices in series on either side, then a small buffer, and the standby current with the pins at the logic levels is 0.24 uA at tt and 4.2 uA at ff, 1.32 V, 125 C (standby bench, extracted core).
+
+Ratings at a crossing
+---------------------
+
+At the sf, 1.32 V, -40 C crossing with bcs passives, M2's VDS reached 1.623 V at the high-gain rating of -10 dBm, while the worst of the five corners was 1.543 V at ff_cold (stress bench on the extracted core). That crossing binds every gain state. High gain gives 1.561 V at -11 dBm, mid gain 1.566 V at -4 dBm and 1.608 V at -3 dBm, and low gain 1.536 V at -2 dBm and 1.628 V on M1's VGB at -1 dBm (``signoff sim benches/crossings.toml stress --corner sf_cold_bcs --at pin_mg_dbm=...``). The ratings are -11, -4 and -2 dBm.
+
+Csupply as a MOS capacitor
+--------------------------
+
+As four MIM units, Csupply would have brought the IP to about 72,000 um², over its area goal. A thin NMOS in inversion would sit at vdd in standby, and at the kit's gate current of 4.9 nA/um² it would draw about 11 uA at ff, 1.32 V, 125 C (a figure of the review, not simulated here), so Csupply is a PMOS in inversion with its gate on vss, in 1 um fingers that put 0.72 ohm of channel in series at ss_hot (channel sheet resistance from benches/mos_capacitor.sp). Its gate current raised the standby current at the rails from 0.007 to 0.20 uA at tt and to 2.3 uA at ff, 1.32 V, 125 C (standby bench, extracted core). The extracted device carries its drawn junction areas with pre_layout=0 in place of the kit's pre-layout estimate, and gives 27.9 to 30.1 pF into vload against 28.5 to 30.7 pF on the schematic (load_rail bench). signoff's LVS compares the capacitor: with its fingers halved in the layout alone, the tuned load fails LVS on the width of xcsupply, so the row on vload's capacitance guards the netlist and layout together.
