@@ -71,8 +71,9 @@ signoff: $(MERGED) $(MODEL) $(LEFS)
 	exit $$status
 
 # pictures for the documents, from the gds and the last whole sign-off run
-plots: $(CORE_GDS) $(REQUIREMENTS)
+plots: $(GDS) $(REQUIREMENTS)
 	$(PYTHON) layout/plot_layout.py $(CORE_GDS) doc/images/peggain_core_layout.png --width 1000 --height 470
+	$(PYTHON) layout/plot_layout.py build/gds/tuned_load.gds doc/images/tuned_load_layout.png --width 800 --height 340
 	$(PYTHON) -m measure.plots build/signoff/peggain/spec doc/images --source "extracted core, signoff run"
 
 # saturation margins from the schematic's device probes, then the same drain voltages
