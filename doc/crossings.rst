@@ -1,7 +1,10 @@
 Crossings
 =========
 
-The five corners of the locked limits hold the process, supply and temperature extremes that the specification binds. Before the corners are closed, the short benches (sparams, noise, p1db and power) are run once more, outside CI, at the crossings of the ranges that those corners leave out. The crossings are defined in benches/crossings.toml and run with ``make crossings``. Every figure below comes from the extracted core (the merged extraction that the sign-off uses, with Magic's capacitance) with the coils and the tuned load as schematics, in the run of 2026-12-24 after the coil landings were drawn and the input was re-centred (Lg of 8.7 nH). The sparams figures are the worst over the ten supply-wiring cases of the project's own rows (0.1 to 1 nH, 0.05 and 0.2 ohm).
+The five corners of the locked limits hold the process, supply and temperature extremes that the specification binds. The benches that a gain state, a pin level or a rating depends on are run once more, outside CI, at the crossings of the ranges that those corners leave out. The crossings are defined in benches/crossings.toml and run with ``make crossings``. Every figure below comes from the extracted core and the extracted tuned load (the merged extractions that the sign-off uses, with Magic's capacitance) with the coils as schematics, in the run of 2026-12-24 after the tuned load was drawn, with the ratings of -11 dBm in high gain, -4 dBm in mid gain and -2 dBm in low gain. The sparams figures are the worst over the ten supply-wiring cases of the project's own rows (0.1 to 1 nH, 0.05 and 0.2 ohm).
+
+Small signals
+-------------
 
 .. list-table::
    :header-rows: 1
@@ -15,60 +18,198 @@ The five corners of the locked limits hold the process, supply and temperature e
      - Input P1dB, low gain (dBm)
      - Power (mW)
    * - sf, 1.32 V, -40 C
-     - 15.61
-     - 9.37 to 9.42
-     - -12.0 / -11.5
-     - 3.5 / 30
-     - 1.29
+     - 15.55
+     - 9.37 to 9.43
+     - -11.7 / -11.5
+     - 2.9 / 57
+     - 1.35
      - -4.5
      - 9.07
    * - sf, 1.32 V, -40 C, passives bcs
-     - 16.22
-     - 9.44 to 9.51
-     - -12.0 / -9.3
-     - 3.5 / 30
-     - 1.27
+     - 16.36
+     - 9.47 to 9.54
+     - -12.1 / -9.3
+     - 3.1 / 50
+     - 1.34
      - -5.7
      - 9.07
    * - ff, 1.08 V, 125 C
-     - 13.94
-     - 9.54 to 9.59
-     - -10.9 / -11.7
-     - 4.6 / 31
-     - 2.18
-     - -6.9
-     - 7.54
+     - 13.64
+     - 9.70 to 9.76
+     - -10.6 / -11.7
+     - 4.6 / 57
+     - 2.29
+     - -6.2
+     - 7.02
+   * - ff, 1.32 V, 125 C
+     - 14.02
+     - 10.60 to 10.67
+     - -10.9 / -11.3
+     - 4.6 / 69
+     - 2.25
+     - -3.8
+     - 8.94
    * - ss, 1.32 V, -40 C, passives wcs
-     - 14.79
-     - 8.31 to 8.34
-     - -10.3 / -12.8
-     - 3.3 / 22
-     - 1.32
-     - -4.0
+     - 14.68
+     - 8.30 to 8.35
+     - -10.1 / -12.5
+     - 2.3 / 53
+     - 1.38
+     - -3.9
      - 9.06
    * - ss, 1.08 V, 125 C, passives bcs
-     - 14.39
-     - 7.79 to 7.86
-     - -11.7 / -9.3
-     - 4.7 / 18
-     - 2.22
+     - 14.36
+     - 7.81 to 7.88
+     - -12.0 / -9.4
+     - 4.6 / 32
+     - 2.31
      - -8.5
-     - 7.46
+     - 7.44
    * - ff, 1.32 V, -40 C, passives wcs
-     - 14.97
-     - 9.68 to 9.72
-     - -10.2 / -13.0
-     - 3.9 / 37
-     - 1.30
-     - -3.9
+     - 14.87
+     - 9.68 to 9.73
+     - -10.0 / -12.7
+     - 3.8 / 64
+     - 1.36
+     - -3.8
      - 9.19
 
-Every row of the specification holds at every crossing. The closest figure is the low-gain S11 of sf at 1.32 V and -40 C with bcs passives and of ss at 1.08 V and 125 C with bcs passives (-9.3 dB against -7 dB), where the smaller MIM capacitances and the low-gain Miller shift move the input resonance up. The settle bench was not run at the crossings, because it settles in under 8 ns at every corner of the whole run, against a limit of 1000 ns.
+Every row of the specification holds at every crossing. The closest figure is the low-gain S11 of sf at 1.32 V and -40 C with bcs passives (-9.3 dB against -7 dB), where the smaller MIM capacitances and the low-gain Miller shift move the input resonance up. The settle bench was not run at the crossings, because it settles in under 8 ns at every corner of the whole run, against a limit of 1000 ns.
+
+Mid gain and standby
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Step high to mid / mid to low (dB)
+     - Mid-gain S11 (dB)
+     - Mid-gain K min
+     - Mid-gain NF (dB)
+     - Slowest toggle to a neighbouring state (ns)
+     - Standby, pins at the rails / logic levels (uA)
+     - Wake (ns)
+   * - sf, 1.32 V, -40 C
+     - 4.99 / 4.44
+     - -12.6
+     - 18.2
+     - 2.74
+     - 4.08
+     - 0.33 / 0.36
+     - 106
+   * - sf, 1.32 V, -40 C, passives bcs
+     - 5.21 / 4.32
+     - -10.1
+     - 17.6
+     - 2.67
+     - 3.72
+     - 0.33 / 0.36
+     - 87
+   * - ff, 1.08 V, 125 C
+     - 4.89 / 4.87
+     - -12.6
+     - 17.4
+     - 4.20
+     - 4.72
+     - 1.41 / 2.11
+     - 108
+   * - ff, 1.32 V, 125 C
+     - 5.69 / 4.98
+     - -12.6
+     - 21.1
+     - 4.46
+     - 4.04
+     - 2.27 / 4.18
+     - 100
+   * - ss, 1.32 V, -40 C, passives wcs
+     - 4.01 / 4.34
+     - -11.4
+     - 13.5
+     - 2.56
+     - 4.75
+     - 0.07 / 0.07
+     - 139
+   * - ss, 1.08 V, 125 C, passives bcs
+     - 3.58 / 4.29
+     - -10.3
+     - 11.9
+     - 3.58
+     - 5.02
+     - 0.09 / 0.11
+     - 99
+   * - ff, 1.32 V, -40 C, passives wcs
+     - 5.20 / 4.52
+     - -11.6
+     - 21.7
+     - 2.93
+     - 4.28
+     - 0.55 / 0.79
+     - 129
+
+Every own row of mid gain and standby holds at every crossing. The high-to-mid step is largest where the fast process meets high supply and heat (5.69 dB against 6 dB at ff, 1.32 V, 125 C), and the mid-gain noise figure comes closest there too (4.46 dB against 4.5 dB). Standby current is largest at the same crossing, 2.27 uA with the pins at the rails and 4.18 uA at the logic levels (en and mg at 0.3 vdd, hg at 0.7 vdd), mostly the gate current of Csupply and the crossover of the mode pins' input stages, against 10 uA. The rows on standby current at tt alone (1 uA) are not judged at the crossings.
+
+Large signals
+-------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - High gain at -11 dBm (V)
+     - Mid gain at -4 dBm (V)
+     - Low gain at -2 dBm (V)
+     - Standby at +5 dBm (V)
+     - Blocker at 1.9 / 3.5 GHz (dBm)
+   * - sf, 1.32 V, -40 C
+     - 1.419
+     - 1.468
+     - 1.518
+     - 1.486
+     - -13.8 / -6.5
+   * - sf, 1.32 V, -40 C, passives bcs
+     - 1.561
+     - 1.566
+     - 1.536
+     - 1.501
+     - -13.3 / -7.5
+   * - ff, 1.08 V, 125 C
+     - 1.122
+     - 1.187
+     - 1.333
+     - 1.191
+     - -16.1 / -7.9
+   * - ff, 1.32 V, 125 C
+     - 1.364
+     - 1.440
+     - 1.389
+     - 1.424
+     - -15.2 / -7.1
+   * - ss, 1.32 V, -40 C, passives wcs
+     - 1.365
+     - 1.451
+     - 1.518
+     - 1.461
+     - -13.7 / -5.3
+   * - ss, 1.08 V, 125 C, passives bcs
+     - 1.244
+     - 1.381
+     - 1.497
+     - 1.258
+     - -14.9 / -8.3
+   * - ff, 1.32 V, -40 C, passives wcs
+     - 1.364
+     - 1.436
+     - 1.403
+     - 1.457
+     - -15.2 / -6.4
+
+The voltages are the largest VGS, VGD, VGB or VDS of any transistor of the core at each state's rated input (stress bench), against 1.6 V. The sf, 1.32 V, -40 C crossing with bcs passives binds every gain state. There, M2's VDS reaches 1.623 V at -10 dBm in high gain and 1.608 V at -3 dBm in mid gain, and M1's VGB 1.628 V at -1 dBm in low gain (stress bench at that crossing with the input raised, ``signoff sim benches/crossings.toml stress --corner sf_cold_bcs --at pin_mg_dbm=-3``), so each rating is one dB under those levels. The blocker levels take 1 dB of high-gain desensitisation with a -40 dBm wanted tone, against -20 dBm.
 
 Headroom
 --------
 
-``make headroom`` reads the drain-source voltage and the PSP saturation voltage (vdss) of M1 and M2 at the end of a 200 ns transient in high gain, from the schematic's device probes. The same drain voltages, read from node voltages on the extracted core (drain_voltages bench), agree with the schematic to the fifth digit at every corner and crossing, since the extraction adds only capacitance. The plan asks for vdss + 0.1 V.
+``make headroom`` reads the drain-source voltage and the PSP saturation voltage (vdss) of M1 and M2 at the end of a 200 ns transient in high gain, from the schematic's device probes. The same drain voltages, read from node voltages on the extracted core (drain_voltages bench), agree with the schematic to the fifth digit at every corner and crossing, since the extraction adds only capacitance. The plan asks for vdss + 0.1 V. The row of ff, 1.32 V, 125 C comes from the two benches run at that crossing alone, in the run of the crossings above. The other rows come from an earlier ``make headroom`` run, before the mode pins' input stages and the drawn tuned load, neither of which is on the bias path of M1 or M2.
 
 .. list-table::
    :header-rows: 1
@@ -118,6 +259,11 @@ Headroom
      - 0.213
      - 0.496 / 0.250
      - 0.247
+   * - ff, 1.32 V, 125 C
+     - 0.717 / 0.282
+     - 0.435
+     - 0.528 / 0.247
+     - 0.282
    * - ss, 1.32 V, -40 C, passives wcs
      - 0.581 / 0.240
      - 0.341
