@@ -74,7 +74,7 @@ signoff: $(MERGED) $(MODEL) $(LEFS)
 plots: $(GDS) $(REQUIREMENTS)
 	$(PYTHON) layout/plot_layout.py $(CORE_GDS) doc/images/peggain_core_layout.png --width 1000 --height 470
 	$(PYTHON) layout/plot_layout.py build/gds/tuned_load.gds doc/images/tuned_load_layout.png --width 800 --height 340
-	$(PYTHON) -m measure.plots build/signoff/peggain/spec doc/images --source "extracted core, signoff run"
+	$(PYTHON) -m measure.plots build/signoff/peggain/spec doc/images --source "extracted core and tuned load, signoff run"
 
 # saturation margins from the schematic's device probes, then the same drain voltages
 # read from node voltages on the extracted core

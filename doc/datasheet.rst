@@ -1,23 +1,23 @@
 peggain datasheet
 =================
 
-peggain is a low-noise amplifier with three gain states and a standby state for the 2.3 to 2.7 GHz receive path of a TDD modem, built in IHP SG13G2 with the 1.2 V sg13_lv devices. An inductively degenerated common-source device (M1) drives an NMOS cascode (M2) into a tuned load, and an L-match brings the output to 50 ohm. Two static CMOS pins (hg and mg) select high, mid or low gain, and a third (en) puts the IP into standby. In the lower gain states a PMOS switch in triode, AC-coupled from the cascode source, takes part of the signal current while the cascode stays on. The switch is split into a mid segment (Msw_mid) and the rest (Msw_rest), so every state shares one input match and the input device does not see the state change. The IP works from 1.08 to 1.32 V and from -40 to 125 C, and draws 8.3 mW in high gain and 7 nA in standby at the typical corner.
+peggain is a low-noise amplifier with three gain states and a standby state for the 2.3 to 2.7 GHz receive path of a TDD modem, built in IHP SG13G2 with the 1.2 V sg13_lv devices. An inductively degenerated common-source device (M1) drives an NMOS cascode (M2) into a tuned load, and an L-match brings the output to 50 ohm. Two static CMOS pins (hg and mg) select high, mid or low gain, and a third (en) puts the IP into standby. In the lower gain states a PMOS switch in triode, AC-coupled from the cascode source, takes part of the signal current while the cascode stays on. The switch is split into a mid segment (Msw_mid) and the rest (Msw_rest), so every state shares one input match and the input device does not see the state change. The IP works from 1.08 to 1.32 V and from -40 to 125 C, and draws 8.3 mW in high gain and 0.20 uA in standby at the typical corner.
 
 Block diagram
 -------------
 
 ::
 
-   rfin ─ Cin ─ Lg ─┬─ M1 ── d1 ── M2 ── out ─┬─ Cout ─┬─ rfout
-                    │ g1   │src    │ vcas     │        │
-                 rb ┤     Ls       │       Lload      Lout
-                    │              │      to vload   to vss
-          bias mirror ◄ iref   cascode divider
-                            d1 ─ Ccouple ─ nsw ─┬─ Msw_mid ──┬─ vsw ─ Creturn to vss
-                                                └─ Msw_rest ─┘ rfeed to vdd
-                    hg, mg, en ─ mode gates ─ rgate_mid, rgate_rest; enb to the standby devices
+   peggain_core (drawn)                                                tuned_load (drawn)
+   rfin ─ Cin ─ gate_feed ═Lg═ g1 ─┬─ M1 ── d1 ── M2 ── out ── strap ── out ─┬─ Cout ── rfout ─┬─ rfout
+                                   │ src═Ls═vss     │ vcas                 Lload             Lout
+                                rb ┤                │                      vload ─ Csupply   to vss
+          bias mirror ◄ iref      cascode divider                           rdamp to vdd
+          d1 ─ Ccouple ─ nsw ─┬─ Msw_mid ──┬─ vsw ─ Creturn to vss
+                              └─ Msw_rest ─┘ rfeed to vdd
+          hg, mg, en ─ mode gates ─ rgate_mid, rgate_rest; enb to the standby devices
 
-The drawn core holds Cin, M1, Cex, the cascode and switch with Ccouple and Creturn, the bias mirror, the cascode divider, the mode gates and the standby devices. The coils Lg, Ls, Lload and Lout and the tuned load's capacitors (Cout, Csupply) and rdamp stand outside the core, beside it. The switch returns its signal current to vss through Creturn on a local rail (vsw), and Lload returns through Csupply on a second local rail (vload), so neither the gain step nor the tank depends on the supply wiring.
+Two blocks are drawn. The core (peggain_core) holds Cin, M1, Cex, the cascode and switch with Ccouple and Creturn, the bias mirror, the cascode divider, the mode gates and the standby devices. The tuned load (tuned_load) holds Cout, Csupply and rdamp. The coils Lg, Ls, Lload and Lout (═ above) stand outside both blocks and land on their TopMetal2 pads, and a TopMetal2 strap joins the two out pads (Layout). The switch returns its signal current to vss through Creturn on a local rail (vsw), and Lload returns through Csupply on a second local rail (vload), so neither the gain step nor the tank depends on the supply wiring.
 
 Ports
 -----
@@ -75,6 +75,44 @@ The mode pins drive static CMOS gates on the IP's own vdd and draw no DC current
      - V
 
 The levels hold at every corner: with hg and en at 0.7 vdd and mg at 0.3 vdd, and hg at 0.3 vdd for low gain, the high-gain S21 is at least 12.86 dB (ss_hot) and the gain step at least 7.02 dB (ss_cold), within 0.01 dB of the figures with the pins at the rails (logic_levels bench on the extracted core in the whole sign-off run, rows gain_hg_logic_levels and gain_step_logic_levels).
+
+Each pin drives three minimum devices in series on either side, so a pin held at a logic level costs little. With en and mg at 0.3 vdd and hg at 0.7 vdd in standby, no pin draws more than 0.007 nA (ff_cold), and the supply draws 0.24 uA at tt and at most 0.78 uA at the corners (ff_cold), against 0.20 and 0.55 uA with the pins at the rails (standby bench, rows standby_current_logic_levels_typical and standby_current_logic_levels). In the gain states the logic levels add under 0.3 uA to the supply current. The table gives the supply current without signal, with the pins at the rails and at the logic levels (standby bench, after 200 ns in each gain state and 3 us in standby). The switch carries no DC current, so the three gain states draw the same current to the fourth digit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Any gain state, rails (mA)
+     - Any gain state, logic levels (mA)
+     - Standby, rails (uA)
+     - Standby, logic levels (uA)
+   * - tt
+     - 6.889
+     - 6.889
+     - 0.20
+     - 0.24
+   * - ss_hot
+     - 6.884
+     - 6.884
+     - 0.088
+     - 0.110
+   * - ss_cold
+     - 6.829
+     - 6.829
+     - 0.033
+     - 0.033
+   * - ff_cold
+     - 6.965
+     - 6.965
+     - 0.55
+     - 0.78
+   * - fs_hot
+     - 6.671
+     - 6.672
+     - 0.39
+     - 0.63
+
+The reference is on in the gain states and off in standby. At the crossing of ff, 1.32 V and 125 C, where leakage is largest, standby draws 2.27 uA with the pins at the rails and 4.18 uA at the logic levels (Crossings page). Most of the standby current at the rails is the gate current of Csupply, a PMOS in inversion at vdd.
 
 Operating conditions
 --------------------
@@ -152,7 +190,7 @@ The characteristics hold over the five corners below, with the supply fed throug
 Electrical characteristics
 --------------------------
 
-Every figure comes from the whole sign-off run of ``.ci/run`` on 2026-12-24. The core is simulated as extracted from its layout (Magic's capacitance, one instance per transistor), and the coils and the tuned load as schematics. Min and max are over the five corners, and the corner that sets each is named. Typ is at tt.
+Every figure comes from the whole sign-off run of ``.ci/run`` on 2026-12-24 that the README names. The core and the tuned load are simulated as extracted from their layouts (Magic's capacitance, one instance per transistor), and the coils as schematics. Min and max are over the five corners, and the corner that sets each is named. Typ is at tt.
 
 .. list-table::
    :header-rows: 1
@@ -177,12 +215,12 @@ Every figure comes from the whole sign-off run of ``.ci/run`` on 2026-12-24. The
      - 6 to 12
    * - High-gain noise figure at 2.5 GHz, 290 K source
      - 1.32 (ff_cold)
-     - 1.70
-     - 2.38 (ss_hot)
+     - 1.71
+     - 2.39 (ss_hot)
      - dB
      - 4.5 max
    * - High-gain S11, worst over the band
-     - -12.5 (ff_cold)
+     - -12.6 (ff_cold)
      - -11.4
      - -9.1 (fs_hot)
      - dB
@@ -200,39 +238,39 @@ Every figure comes from the whole sign-off run of ``.ci/run`` on 2026-12-24. The
      - dBm
      - -20 min
    * - High-gain S21 spread over 1.08 to 1.32 V and -40 to 125 C
-     - 1.77 (tt)
-     - 1.77
+     - 1.78 (tt)
+     - 1.78
      - 1.88 (ss_hot)
      - dB
      - 3 max
    * - Supply power in high gain, reference included
-     - 7.01 (mismatch)
+     - 7.45 (mismatch)
      - 8.27
-     - 9.45 (mismatch)
+     - 9.31 (mismatch)
      - mW
      - 13 max at tt
    * - Rollett K, 0.1 to 20 GHz, high gain
-     - 4.08 (ff_cold)
-     - 4.64
+     - 2.09 (ss_cold)
+     - 4.39
      - 
      - 
      - above 1
    * - Rollett K, 0.1 to 20 GHz, low gain
-     - 37.2 (ss_cold)
-     - 46.8
+     - 30.7 (ss_cold)
+     - 46.2
      - 
      - 
      - above 1
    * - Settling after a toggle to low gain, within 0.5 dB
-     - 3.2 (ff_cold)
-     - 4.0
-     - 5.0 (ss_cold)
+     - 3.7 (ff_cold)
+     - 4.7
+     - 6.0 (ss_cold)
      - ns
      - 1000 max
    * - Settling after a toggle to high gain, within 0.5 dB
-     - 1.9 (ss_cold)
-     - 2.3
-     - 2.4 (ff_cold)
+     - 2.5 (ss_cold)
+     - 2.7
+     - 2.9 (ss_hot)
      - ns
      - 1000 max
    * - Low-gain IIP3, two tones 10 MHz apart at 2.5 GHz
@@ -248,15 +286,15 @@ Every figure comes from the whole sign-off run of ``.ci/run`` on 2026-12-24. The
      - dB
      - 
    * - Step from high gain to mid gain at 2.5 GHz
-     - 3.11 (ss_cold)
-     - 4.23
-     - 5.62 (ff_cold)
+     - 3.12 (ss_cold)
+     - 4.24
+     - 5.64 (ff_cold)
      - dB
      - 3 to 6 (own row)
    * - Step from mid gain to low gain at 2.5 GHz
      - 3.90 (ss_cold)
-     - 4.46
-     - 4.46 (tt)
+     - 4.47
+     - 4.47 (tt)
      - dB
      - 2 min (own row)
    * - Mid-gain S11, worst over the band
@@ -266,37 +304,43 @@ Every figure comes from the whole sign-off run of ``.ci/run`` on 2026-12-24. The
      - dB
      - -7 max (own row)
    * - Mid-gain noise figure at 2.5 GHz, 290 K source
-     - 2.32 (ss_cold)
-     - 3.02
-     - 3.80 (fs_hot)
+     - 2.33 (ss_cold)
+     - 3.03
+     - 3.82 (fs_hot)
      - dB
      - 4.5 max (own row)
    * - Rollett K, 0.1 to 20 GHz, mid gain
-     - 12.3 (ss_cold)
-     - 15.3
+     - 8.66 (ss_cold)
+     - 14.9
      - 
      - 
      - above 1 (own row)
    * - Settling after a toggle between neighbouring states, within 0.5 dB
-     - 1.13 (ss_cold, mid to high)
-     - 1.22 to 3.91
-     - 4.87 (ss_cold, mid to low)
+     - 1.91 (ff_cold, mid to high)
+     - 2.00 to 4.56
+     - 5.86 (ss_cold, mid to low)
      - ns
      - 1000 max (own rows)
-   * - Supply current in standby, reference off
-     - 0.002 (ss_cold)
-     - 0.007
-     - 0.28 (fs_hot)
+   * - Supply current in standby, reference off, pins at the rails
+     - 0.033 (ss_cold)
+     - 0.20
+     - 0.55 (ff_cold)
+     - uA
+     - 1 max at tt, 10 max (own rows)
+   * - Supply current in standby, reference off, pins at the logic levels
+     - 0.033 (ss_cold)
+     - 0.24
+     - 0.78 (ff_cold)
      - uA
      - 1 max at tt, 10 max (own rows)
    * - Wake time, en rising to within 0.5 dB of the final output
-     - 87.7 (ff_cold)
+     - 88.0 (ff_cold)
      - 114
-     - 149 (ss_cold)
+     - 150 (ss_cold)
      - ns
      - 1000 max, aim 300 (own rows)
 
-The power range comes from the 20 fixed mismatch samples at tt. The magnitude of Δ = S11 S22 - S12 S21 is at most 0.976 in high gain and 0.948 in low gain from 0.1 to 20 GHz at every corner. The high-gain S21 holds at least 12.73 dB at ss_hot with any supply wiring from 0.1 to 1 nH (0.05 to 0.2 ohm). Rows marked as own rows are the project's, beyond the specification. The transistor-level IIP3 comes from ``signoff sim benches/crossings.toml two_tone --corner tt`` on the extracted core, a run outside CI.
+The power range comes from the 20 fixed mismatch samples at tt. The magnitude of Δ = S11 S22 - S12 S21 is at most 0.988 in high gain and 0.959 in low gain from 0.1 to 20 GHz at every corner. The high-gain S21 holds at least 12.69 dB at ss_hot with any supply wiring from 0.1 to 1 nH (0.05 to 0.2 ohm). Rows marked as own rows are the project's, beyond the specification. The transistor-level IIP3 comes from ``signoff sim benches/crossings.toml two_tone --corner tt`` on the extracted core, a run outside CI.
 
 .. image:: images/s21.png
 
@@ -327,7 +371,7 @@ States
      - 0
      - high gain
      - both off
-     - 16.2 dB
+     - 16.1 dB
    * - 1
      - 1
      - 1
@@ -339,7 +383,7 @@ States
      - x
      - low gain
      - both on
-     - 7.5 dB
+     - 7.4 dB
    * - 0
      - x
      - x
@@ -347,18 +391,18 @@ States
      - no current anywhere
      -
 
-The S21 column and the figures of this section come from the extracted core in the same whole sign-off run, unless a run is named. The mode gates buffer hg, form the mid segment's gate as the NOR of mg and the inverse of hg, and invert en into enb for the standby devices. Each segment's gate follows its logic output through about 10 kohm of rppd, so that at RF the large switch gate follows its channel rather than the gate's supply. nsw and vsw sit at vdd in every gain state, so no node has to recharge a large capacitor after a toggle. The output envelope settles within 0.5 dB in at most 5.0 ns after any toggle between neighbouring states, in either direction, at every corner (settle and settle_mid benches, toggles through 1 kohm with 1 ns edges). The figure below shows the toggles between high and low gain at tt.
+The S21 column and the figures of this section come from the extracted core in the same whole sign-off run, unless a run is named. Each pin enters through a stacked input stage and a buffer (Logic levels). The mode gates then form the mid segment's gate as the NOR of mg and the inverse of hg, and invert en into enb for the standby devices. Each segment's gate follows its logic output through about 10 kohm of rppd, so that at RF the large switch gate follows its channel rather than the gate's supply. nsw and vsw sit at vdd in every gain state, so no node has to recharge a large capacitor after a toggle. The output envelope settles within 0.5 dB in at most 6.0 ns after any toggle between neighbouring states, in either direction, at every corner (settle and settle_mid benches, toggles through 1 kohm with 1 ns edges). The figure below shows the toggles between high and low gain at tt.
 
 .. image:: images/settling.png
 
 Standby
 ~~~~~~~
 
-With en low, an NMOS holds the iref node, and through rb M1's gate, at vss, a PMOS header opens the cascode divider so that vcas and M2 turn off, and an 80 um NMOS from gate_feed to vss shunts the input. The shunt keeps a transmit leakage in a TDD modem off M1's gate: at +5 dBm available at rfin, M1's peak VGS is 0.80 V at tt and 0.81 V at ss_cold (stress bench), against about 2.5 V that the design review estimated without the shunt. The shunt's off capacitance at gate_feed is part of the input match, which was centred once more with it (Lg of 8.8 nH). The supply then draws leakage only: 7 nA at tt and 0.28 uA at fs_hot (standby bench, after 3 us in standby).
+With en low, an NMOS holds the iref node, and through rb M1's gate, at vss, a PMOS header opens the cascode divider so that vcas and M2 turn off, and an 80 um NMOS from gate_feed to vss shunts the input. The shunt keeps a transmit leakage in a TDD modem off M1's gate: at +5 dBm available at rfin, M1's peak VGS is 0.80 V at tt and at most 0.89 V at ss_hot (stress bench), against about 2.5 V that the design review estimated without the shunt. The shunt's off capacitance at gate_feed is part of the input match, which was centred once more with it (Lg of 8.8 nH). The supply then draws leakage only, mostly the gate current of Csupply: 0.20 uA at tt and at most 0.55 uA at ff_cold with the pins at the rails, and 0.24 and 0.78 uA with the pins at the logic levels (standby bench, after 3 us in standby).
 
 The modem must turn the reference off with en. A reference left on flows into the pull-down on the iref node, which then sits at 34 mV at tt and at most 52 mV at ss_hot while M1's gate stays at vss (standby bench), so the reference current is the only cost.
 
-On waking, rb is bypassed by a PMOS until enb, delayed through 156 kohm into 1.2 pF, crosses an inverter's threshold about 100 ns later. The reference then charges the mirror's capacitor and M1's gate together instead of through rb, whose time constant is about 140 ns. The bypass is off in operation, and it stays on in standby, where it carries no DC. The output comes within 0.5 dB of its final value in 88 to 149 ns after en rises with a 1 ns edge (standby bench, with a -30 dBm carrier and the reference switched with en).
+On waking, rb is bypassed by a PMOS until enb, delayed through 156 kohm into 1.2 pF, crosses an inverter's threshold about 100 ns later. The reference then charges the mirror's capacitor and M1's gate together instead of through rb, whose time constant is about 140 ns. The bypass is off in operation, and it stays on in standby, where it carries no DC. The output comes within 0.5 dB of its final value in 88 to 150 ns after en rises with a 1 ns edge (standby bench, with a -30 dBm carrier and the reference switched with en).
 
 .. image:: images/standby.png
 
@@ -377,23 +421,23 @@ model/peggain_lna.va is a Verilog-A model of the core together with its source c
    * - Input
      - rgs in series with cgs from in to gnd
      - rgs_hg, cgs_hg, rgs_lg, cgs_lg
-     - 34.9 ohm, 575 fF; 37.1 ohm, 525 fF
+     - 34.8 ohm, 575 fF; 37.1 ohm, 525 fF
    * - Transconductance
      - i = gm1 v + gm3 v³ on the voltage v across cgs
      - gm1, gm3
-     - 44.2 mS, -47.9 mA/V³
+     - 44.2 mS, -48.2 mA/V³
    * - Current split
      - share · i flows into out
      - share_hg, share_lg
-     - 0.969, 0.425
+     - 0.968, 0.425
    * - Output
      - rout in parallel with cout from out to gnd
      - rout_hg, cout_hg, rout_lg, cout_lg
-     - 5.03 kohm, 266 fF; 417 ohm, 275 fF
+     - 5.68 kohm, 270 fF; 420 ohm, 284 fF
    * - Noise
      - white voltage noise in series with cgs
      - noise_density
-     - 3.28e-19 V²/Hz
+     - 3.29e-19 V²/Hz
 
 The model bench (``python3 -m measure.model_bench``, the bench model of the sign-off) fits every parameter at each corner from runs of the extracted core with Ls: the input impedance at g1 with the tuned load attached, the output short-circuit current and the current through Ls (each with gate_feed on g1 through an ideal choke, so that the standby shunt's leakage sets the gate bias as in the circuit), the output admittance with g1 at AC ground, a 10 ns transient at six drive amplitudes from 40 to 240 mV at g1 with the tuned load on out (gm3), and the input-referred noise of ``.noise``. It then places the model in the same Cin, gate coil, tuned load and L-match as the transistors and compares the two at 2.5 GHz. The fit never sees the whole circuit's S21. Over the five corners the model's S21 lies within 0.024 dB of the transistors' in high gain and within 0.18 dB in low gain (limit 0.5 dB). The figure compares the two over the band at tt.
 
@@ -404,40 +448,76 @@ An instance is written as ``nlna g1 out 0 peggain_fit mode=1`` with a ``.model p
 Layout
 ------
 
+Two blocks are drawn, and the coils stand outside both. peggain_core holds everything but the coils and the tuned load, and tuned_load holds Cout, Csupply and rdamp. The tuned load is placed above the core with its bottom edge 5 um above the core's top edge and its lower left corner at x = 98.87 um from the core's lower left corner, so that the two out pads face each other, centred at x = 152.5 um. A TopMetal2 strap 8 um wide joins them across the gap. At 0.011 ohm/sq it adds under 0.01 ohm, and neither its resistance nor its capacitance is in the simulated netlists, which join the two out nets directly. The IP's area is the sum of the two blocks' areas by the lvs check, 52,054 + 4,828 = 56,882 um² (goal ip_area_um2 of the drawn blocks' configuration, at most 60,000 um²). The bounding box of this placement is 336.7 by 204.6 um, and the space beside the tuned load is free for the coils' leads and other blocks.
+
 .. image:: images/peggain_core_layout.png
 
-The core measures 336.7 by 154.6 um, and the lvs check gives an area of 52,054 um², of which the MIM capacitors take 83%. Ccouple and Creturn form two rows of four 65 by 65 um units, with the active band between them. M1 is drawn in two halves of 70 fingers with the two mirror fingers at its centroid and a shorted dummy at each end, so the mirror is common centroid. The mirror is one two-finger device on a shared drain, with floating dummy poly 0.54 um beside each outer finger, as close to M1's 0.51 um pitch as the poly-to-active spacing allows. M2 sits above M1 on a straight d1 bus, and a substrate-tie ring surrounds them. The switch stands on the left in its own NWell, one row of 100 fingers whose left 33 form the mid segment, each segment with its own gate strap and gate resistor. The mode gates sit at the left end of the active band, with hg, mg and en reaching the core's left edge on Metal2, and the wake capacitor lies over them. Cex, the divider with its header and the bias devices with the pull-down and the rb bypass sit on the right, beside Cin, Cvb and the vcas decap, and the standby shunt stands on the Cin bottom plate above the gate_feed landing with its own vss plate. The wake resistors and the enb and wake_b lines run under the Creturn row. layout/peggain_core.py draws the core with the PDK's PCells. It passes the PDK's DRC decks with no error and matches netlist/peggain_core.sp in LVS, and layout/rules.py finds no LU.b or wide-metal spacing violation. The extraction adds 68.0 fF on g1, 88.3 fF on src, 121.1 fF on d1, 60.5 fF on out and 56.8 fF on gate_feed, where the shunt's wiring accounts for most of the rise from 37.5 fF.
+The core measures 336.7 by 154.6 um, and the lvs check gives an area of 52,054 um², of which the MIM capacitors take 83%. Ccouple and Creturn form two rows of four 65 by 65 um units, with the active band between them. M1 is drawn in two halves of 70 fingers with the two mirror fingers at its centroid and a shorted dummy at each end, so the mirror is common centroid. The mirror is one two-finger device on a shared drain, with floating dummy poly 0.54 um beside each outer finger, as close to M1's 0.51 um pitch as the poly-to-active spacing allows. M2 sits above M1 on a straight d1 bus, and a substrate-tie ring surrounds them. The switch stands on the left in its own NWell, one row of 100 fingers whose left 33 form the mid segment, each segment with its own gate strap and gate resistor. The mode gates sit at the left end of the active band, with the pins' input stages and buffers to their right, hg, mg and en reaching the core's left edge on Metal2, and the wake capacitor over them. Cex, the divider with its header and the bias devices with the pull-down and the rb bypass sit on the right, beside Cin, Cvb and the vcas decap, and the standby shunt stands on the Cin bottom plate above the gate_feed landing with its own vss plate. The wake resistors and the enb and wake_b lines run under the Creturn row. out rises from the middle of M2's drain bus through a via stack to TopMetal2 and runs on a 3 um strap across the Ccouple row to its pad at the top edge. The extraction adds 68.0 fF on g1, 88.3 fF on src, 128.7 fF on d1, 72.7 fF on out and 56.8 fF on gate_feed (sum of the extracted capacitances on each net).
 
-Coil landings
-~~~~~~~~~~~~~
+.. image:: images/tuned_load_layout.png
 
-The three coils of the input loop connect to drawn landing pads on TopMetal2, which carry the port labels. TopMetal2 over the core holds nothing else, so the coils' leads may cross the MIM rows on it. The resistance from each pad to M1 comes from layout/paths.py, which counts the cuts of the net on every via level between the pad and the device at the PDK's typical via resistances and adds the strap along M1 as a distributed load. Positions are from the core's lower left corner.
+The tuned load measures 107.26 by 45.01 um (4,828 um²). Csupply is a PMOS capacitor in inversion with its gate on vss and its source, drain and NWell on vload: two rows of 72 fingers, 16.8 by 1 um, with the well tie between the rows. vload sits at vdd in standby, and the PMOS draws about a fifth of the gate current that an NMOS of the same area would. Its 1 um fingers put Rsq L² / (12 A) of channel in series, 0.72 ohm at ss_hot and 0.45 ohm at ss_cold from the channel sheet resistance of the mos_capacitor bench (``signoff sim benches/crossings.toml mos_capacitor``, outside CI). The kit's quasi-static model leaves that resistance out: at 2.5 GHz and tt it gives one 16.8 by 1 um finger 0.055 ohm of series resistance, where Rsq L² / (12 A) gives tens of ohms (single-finger AC run, outside CI). So the channel is not in the simulated tank, where it costs about 0.15 dB of high-gain S21 at ss_hot by hand estimate. The extracted tuned load gives 27.9 to 30.1 pF into vload at 100 MHz over the three corners of its configuration (row c_vload, 26 to 34 pF). Cout is a 22 by 22 um MIM unit at the middle of the bottom edge, and rdamp (rppd, 50 by 0.5 um) runs along the top edge. The extraction adds 7.1 fF on out and 30.5 fF on rfout.
+
+layout/peggain_core.py and layout/tuned_load.py draw the blocks with the PDK's PCells, and layout/write_lef.py writes a LEF abstract of each from its GDS, with the pins on their labelled shapes and the rest as obstructions. Both blocks pass the PDK's DRC decks with no error and match their netlists in LVS, signoff's lef check passes on both abstracts, and layout/rules.py finds no LU.b or wide-metal spacing violation.
+
+Landing pads
+~~~~~~~~~~~~
+
+The coils connect to drawn landing pads on TopMetal2, which carry the port labels. TopMetal2 over the core holds nothing else but the out strap, so the coils' leads may cross the MIM rows on it. The resistance from each pad to the device comes from layout/paths.py, which counts the cuts of the net on every via level between the pad and the device at the PDK's typical via resistances and adds the strap along the device as a distributed load. Positions are from each block's lower left corner.
 
 .. list-table::
    :header-rows: 1
 
-   * - Pad
-     - Coil end
+   * - Block
+     - Pad
+     - Connects
      - Centre (um)
      - Size (um)
-     - Path to M1
-   * - gate_feed
+     - Path
+   * - peggain_core
+     - gate_feed
      - Lg, at the Cin side
      - 324.0, 25.5
      - 12.0 by 15.0
      - Cin bottom plate
-   * - g1
+   * - peggain_core
+     - g1
      - Lg, at the gate side
      - 158.0, 70.2
      - 8.5 by 6.0
      - 2.11 ohm to M1's gate (budget 3 ohm)
-   * - src
+   * - peggain_core
+     - src
      - Ls
      - 143.9, 71.3
      - 14.8 by 6.2
      - 0.38 ohm to M1's source (budget 0.5 ohm)
+   * - peggain_core
+     - out
+     - the strap to the tuned load
+     - 152.5, 151.6
+     - 8.0 by 6.0
+     - M2's drain bus
+   * - tuned_load
+     - out
+     - the strap to the core, Lload at the out side
+     - 53.63, 5.0
+     - 10.0 by 10.0
+     - Cout top plate
+   * - tuned_load
+     - vload
+     - Lload, at the supply side
+     - 36.23, 5.0
+     - 10.0 by 10.0
+     - Csupply and rdamp
+   * - tuned_load
+     - rfout
+     - Lout and the 50 ohm output
+     - 71.03, 5.0
+     - 10.0 by 10.0
+     - Cout bottom plate, 0.16 ohm from the out pad through Cout's cuts (budget 0.5 ohm)
 
-The g1 pad feeds M1's gate strap near its middle, and each plate of Cex has its own TopMetal1 bar from the g1 and src pads, because Cex carries a share of the input current like the gate. The figures above include the landing pads and nothing of the coils' own leads, which the integrator adds. Capacitance-only extraction does not see these resistances. Inserted in series with M1 in a copy of the merged netlist (``make residue``), they move the noise figure from 1.64 to 1.68 dB at tt and from 2.30 to 2.36 dB at ss_hot, and the worst high-gain S21 from 15.23 to 15.07 dB at tt and from 12.94 to 12.80 dB at ss_hot.
+The core's rfin is its Cin top plate on TopMetal1 at the right end, hg, mg and en reach its left edge on Metal2 at y = 78.35, 79.55 and 78.95 um, and vdd and vss are on its Metal1 rails. The tuned load's vdd is the Metal2 head of rdamp at its top edge, and its vss the Metal1 to Metal4 ring around it. The LEF abstracts give every pin shape. The g1 pad feeds M1's gate strap near its middle, and each plate of Cex has its own TopMetal1 bar from the g1 and src pads, because Cex carries a share of the input current like the gate. The figures above include the landing pads and nothing of the coils' own leads, which the integrator adds. Capacitance-only extraction does not see these resistances. Inserted in series with M1 in a copy of the merged netlist (``make residue``), the g1 and src paths move the noise figure from 1.64 to 1.68 dB at tt and from 2.30 to 2.36 dB at ss_hot, and the worst high-gain S21 from 15.23 to 15.07 dB at tt and from 12.94 to 12.80 dB at ss_hot, in the run before the tuned load was drawn.
 
 Large signals
 -------------
@@ -451,27 +531,37 @@ Absolute maximum ratings
    * - Parameter
      - Max
      - Unit
-     - Set by
+     - Worst corner
+     - Worst crossing, and one dB higher
    * - Available input power at rfin, high gain
-     - -10
+     - -11
      - dBm
-     - VDS of M2 at ff_cold: 1.543 V at -10 dBm, 1.604 V at -9 dBm
+     - 1.479 V, VDS of M2 at ff_cold
+     - 1.561 V, VDS of M2 at sf, 1.32 V, -40 C, bcs; 1.623 V at -10 dBm
+   * - Available input power at rfin, mid gain
+     - -4
+     - dBm
+     - 1.452 V, VGS of Msw_mid at ff_cold
+     - 1.566 V, VDS of M2 at sf, 1.32 V, -40 C, bcs; 1.608 V at -3 dBm
    * - Available input power at rfin, low gain
      - -2
      - dBm
-     - VGB of M1 at ss_cold: 1.532 V at -2 dBm, 1.594 V at -1 dBm
+     - 1.533 V, VGB of M1 at ss_cold
+     - 1.536 V, VGB of M1 at sf, 1.32 V, -40 C, bcs; 1.628 V at -1 dBm
    * - Available input power at rfin, standby
      - +5
      - dBm
-     - VDS of M2 at ff_cold: 1.495 V at +5 dBm, 1.502 V at +6 dBm
+     - 1.494 V, VDS of M2 at ff_cold
+     - 1.501 V, VDS of M2 at sf, 1.32 V, -40 C, bcs
    * - Supply voltage vdd
      - 1.32
      - V
      - the top of the operating range; no run goes above it
+     -
 
-The limit is 1.6 V of VGS, VGD, VGB or VDS on any transistor of the core at any of the five corners, which is the safe-operating limit that the PDK's MOS parameter library gives the sg13_lv devices. The figures at the ratings come from the stress bench on the extracted core in the whole sign-off run of ``.ci/run`` (benches/stress.sp: a 2.5 GHz tone at the rated input, 1 nH and 0.2 ohm of supply wiring, peaks over 20 settled periods), whose rows stress_hg, stress_lg and stress_standby hold every corner at 1.6 V or less. The figures one dB higher come from the same bench at every corner, outside CI (``signoff sim signoff/peggain.toml stress --at pin_hg_dbm=-9 --at pin_lg_dbm=-1 --at pin_sb_dbm=6``). High gain is rated at the highest whole dBm that every corner allows. Low gain stays at -2 dBm although -1 dBm passes, by 6 mV at ss_cold, to keep a margin for mismatch and the crossings of the ranges, which the stress bench does not run. In low gain the steered current leaves M1's gate swing as in high gain, and M1's gate rises highest at ss_cold. The standby rating is the transmit leakage that a TDD modem puts on rfin. In standby the largest voltage is M2's VDS, with out near vdd, and M1's gate stays under 0.81 V of VGS.
+The limit is 1.6 V of VGS, VGD, VGB or VDS on any transistor of the core, which is the safe-operating limit that the PDK's MOS parameter library gives the sg13_lv devices. Each gain state's rating is the highest whole dBm at which every corner and every crossing of the ranges stays within it. The corner figures come from the stress bench on the extracted core in the whole sign-off run (benches/stress.sp: a 2.5 GHz tone at the rated input, 1 nH and 0.2 ohm of supply wiring, peaks over 20 settled periods), whose rows stress_hg, stress_mg, stress_lg and stress_standby hold every corner at 1.6 V or less. The crossing figures come from ``make crossings``, and the figures one dB higher from the same bench at the binding crossing with the input raised (``signoff sim benches/crossings.toml stress --corner sf_cold_bcs --at pin_mg_dbm=-3``), both outside CI and recorded on the Crossings page. In low gain the steered current leaves M1's gate swing as in high gain, and M1's gate rises highest where the slow NMOS or the cold corner holds g1 high. The standby rating is the transmit leakage that a TDD modem puts on rfin. In standby the largest voltage is M2's VDS, with out near vdd, and M1's gate stays under 0.89 V of VGS.
 
-VDB and VSB are printed beside the rows but do not set a rating. The output sits near vdd, so M2's VDB reaches 2.42 V in high gain at ff_cold at -10 dBm and 2.06 V at tt, and the bypass of rb, whose well sits at vdd, reaches 2.07 V of VDB in standby at ff_cold. The PDK gives its 3.3 V devices the same 1.6 V VDB limit while their VDS limit is 3.0 V, and its junction breakdown parameters are 10 V, so 1.6 V of VDB is not a junction limit. Taken as one, it would bind M2 near -20 dBm in high gain at ff_cold.
+VDB and VSB are printed beside the rows but do not set a rating. The output sits near vdd, so M2's VDB reaches 2.34 V in high gain at ff_cold at -11 dBm and 2.00 V at tt, and the bypass of rb, whose well sits at vdd, reaches 2.07 V of VDB in standby at ff_cold. The PDK gives its 3.3 V devices the same 1.6 V VDB limit while their VDS limit is 3.0 V, and its junction breakdown parameters are 10 V, so 1.6 V of VDB is not a junction limit. Taken as one, it would bind M2 near -20 dBm in high gain at ff_cold.
 
 Supply current under drive
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -482,27 +572,33 @@ The current drawn from the supply, reference included, rises with drive because 
    :header-rows: 1
 
    * - Corner
-     - High gain at -10 dBm (mA)
+     - High gain at -11 dBm (mA)
+     - Mid gain at -4 dBm (mA)
      - Low gain at -2 dBm (mA)
      - Standby at +5 dBm (mA)
    * - tt
-     - 7.86
+     - 7.74
+     - 11.44
      - 14.63
-     - 0.016
+     - 0.015
    * - ss_hot
-     - 7.33
-     - 10.77
+     - 7.28
+     - 9.20
+     - 10.79
      - 0.035
    * - ss_cold
-     - 7.57
-     - 12.36
+     - 7.51
+     - 10.01
+     - 12.37
      - 0.011
    * - ff_cold
-     - 8.14
-     - 17.59
-     - 0.010
+     - 7.99
+     - 13.62
+     - 17.60
+     - 0.011
    * - fs_hot
-     - 7.34
+     - 7.25
+     - 9.68
      - 11.94
      - 0.078
 
@@ -520,14 +616,14 @@ With a -40 dBm wanted tone at 2.5 GHz in high gain, a blocker below or above the
      - Unit
    * - 1.9 GHz
      - -14.7
-     - -16.0 (fs_hot)
+     - -15.9 (fs_hot)
      - dBm
    * - 3.5 GHz
      - -7.1
-     - -8.4 (ff_cold)
+     - -8.5 (ff_cold)
      - dBm
 
-The pre-selection filter ahead of rfin must hold a blocker at 1.9 GHz below -16.0 dBm and one at 3.5 GHz below -8.4 dBm at rfin, less the desensitisation margin of the receiver's own budget. The ratings above were found with a tone at 2.5 GHz and were not run with tones outside the band.
+At the crossings of the ranges the 1.9 GHz level falls to -16.1 dBm (ff, 1.08 V, 125 C), and the 3.5 GHz level stays above -8.5 dBm (Crossings page). The pre-selection filter ahead of rfin must hold a blocker at 1.9 GHz below -16.1 dBm and one at 3.5 GHz below -8.5 dBm at rfin, less the desensitisation margin of the receiver's own budget. The ratings above were found with a tone at 2.5 GHz and were not run with tones outside the band.
 
 Bias reference
 ~~~~~~~~~~~~~~
@@ -537,4 +633,4 @@ The iref pin sinks the 100 uA reference into Mref through the replica cascode. W
 Open items
 ----------
 
-Every row of the specification is met on the extracted core at every corner, and both sign-off configurations end SIGNOFF PASS. The pending list of the sign-off is empty. The plan's budget of gm2 ro2 of 40 was not reached (19 at tt and 16 to 21 at ss_hot and ff_cold, from the schematic's device probes at the operating point), and the wiring on g1 is 68.0 fF against the plan's 25 fF, of which about 20 fF is the poly of M1's gate and about 17 fF lies between the landings and src. Neither moves a row of the specification out of its limits. The behavioural model holds S21 at 2.5 GHz only in high and low gain. It has no mid-gain or standby state, and its noise figure, compression, phase and reverse transmission are not fitted.
+Every row of the specification and every own row is met on the extracted core and tuned load at every corner, and both sign-off configurations end SIGNOFF PASS. The pending list of the sign-off holds one row: the whole CI run took 44 minutes 33 seconds on 8 cores against the specification's aim of 30 minutes, most of it in the stress bench, which runs its four states in one simulation at each corner. The plan's budget of gm2 ro2 of 40 was not reached (19 at tt and 16 to 21 at ss_hot and ff_cold, from the schematic's device probes at the operating point), and the wiring on g1 is 68.0 fF against the plan's 25 fF, of which about 20 fF is the poly of M1's gate and about 17 fF lies between the landings and src. Neither moves a row of the specification out of its limits. The behavioural model holds S21 at 2.5 GHz only in high and low gain. It has no mid-gain or standby state, and its noise figure, compression, phase and reverse transmission are not fitted. There are no xschem symbols of the two blocks yet, and the strap between them is not in the simulated netlists.

@@ -269,6 +269,76 @@ The landed core and model were measured at the limits (overdrive, blockers, the 
      - Held. The stress bench measures all six quantities. The rows hold VGS, VGD, VGB and VDS at 1.6 V, and VDB and VSB are printed beside them. The datasheet states the basis: the PDK's 3.3 V devices carry the same 1.6 V VDB limit with a VDS limit of 3.0 V, and its junction breakdown parameters are 10 V.
      - Stress bench: M2's VDB 2.42 V in high gain at ff_cold and 2.07 V at tt, at -10 dBm (printed, not judged).
 
+Review of the modes, and of the plan for the whole IP
+-----------------------------------------------------
+
+The landed gain states were measured at the corners, at the crossings of the ranges and with the mode pins at the logic levels, and the plan's section on the whole IP drawn was worked through by hand calculation. G labels are findings on the landed modes, H labels on the plan. Figures come from the extracted core and the extracted tuned load with the coils as schematics, in the whole ``signoff run`` of both configurations by ``.ci/run`` on 2026-12-24 (44 minutes 33 seconds on 8 cores), unless a row names another run. Crossing figures come from the ``make crossings`` run recorded on the Crossings page. H4 and H5 stay open: they belong to the second model and the integrator's views, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Label
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Run or test
+   * - G1
+     - With en at 0.3 vdd, hg at 0.7 vdd and mg at 0.3 vdd, standby drew 2.47 uA at tt and 6.9 uA at fs_hot, because the mode gates' inputs conduct between the rails at those levels.
+     - serious
+     - Held. Each pin drives three minimum devices in series on either side, then a small buffer. Long, narrow input NMOS did not help at tt, where the halo implant gives the long channel the lower threshold (design notes). The standby bench runs the pins at the rails and at the logic levels, and prints the pins' own current and the supply current in each gain state at both.
+     - Rows standby_current_logic_levels_typical and standby_current_logic_levels: 0.24 uA at tt and at most 0.78 uA at ff_cold, against 2.47 uA at tt before the fix, and 4.18 uA at ff, 1.32 V, 125 C, the worst crossing. tests/test_modes.py.
+   * - G2
+     - At the sf, 1.32 V, -40 C crossing with bcs passives, M2's VDS reached 1.623 V at the high-gain rating of -10 dBm. The stress, blocker, mid-gain, standby and settle_mid benches had not been run at the crossings.
+     - serious
+     - Held by the ratings. Those five benches run at every crossing, ff at 1.32 V and 125 C among them (``make crossings``). Each rating is the highest whole dBm that every corner and crossing allows: -11 dBm in high gain, -4 dBm in mid gain, -2 dBm in low gain and +5 dBm in standby. No design change was made to restore -10 dBm.
+     - Row stress_hg: 1.28 V at tt and at most 1.479 V (ff_cold) at the corners, 1.561 V at the binding crossing, and 1.623 V there at -10 dBm (stress bench with the input raised, design notes). Crossings page.
+   * - G3
+     - The stress bench held mg low in every state, so no rating covered mid gain.
+     - minor
+     - Held. The stress bench has a mid-gain case at its own rated input, -4 dBm, with row stress_mg at 1.6 V.
+     - Row stress_mg: 1.37 V at tt and at most 1.452 V (ff_cold) at the corners, 1.566 V at sf, 1.32 V, -40 C with bcs passives, 1.608 V there at -3 dBm. tests/test_stress.py.
+   * - G4
+     - The high-to-mid step came within 0.38 dB of its 6 dB bound at ff_cold, and the mid-gain bench had not been run where the fast process meets high supply.
+     - minor
+     - Held. The mid-gain bench runs at every crossing. No crossing misses, so none is kept as a row.
+     - Row step_hg_mid: 3.12 dB at ss_cold to 5.64 dB at ff_cold at the corners, 5.69 dB at ff, 1.32 V, 125 C, the largest of the crossings, where mid-gain NF is also closest at 4.46 dB against 4.5 dB. Crossings page.
+   * - G5
+     - ``make typical`` in a fresh clone ended with exit 2: at tt alone the standby current of 0.007 uA lay so far under its 10 uA row that signoff took it for a unit slip.
+     - serious
+     - Held. The standby bench declares both standby currents as printed, and ``.ci/run`` runs ``make typical`` and then ``make test``, in the README's order.
+     - ``.ci/run`` in a fresh clone with an empty HOME: ``make typical`` and ``make test`` both pass.
+   * - G6
+     - The lock's reason for no Liberty said that the IP has no logic pins.
+     - minor
+     - Held. signoff/peggain.limits.toml is the locked copy, unchanged, whose reason names the three static CMOS mode pins.
+     - signoff's lock check in the whole run: 2 of 2 items passed.
+   * - H1
+     - As thin NMOS in inversion, Csupply and Creturn would sit at vdd in standby and draw 1.72 uA at tt against the 1 uA row, and Csupply alone about 11 uA at ff, 1.32 V, 125 C.
+     - serious
+     - Held. Csupply is a PMOS in inversion with its gate on vss. Creturn, the vcas decap and Cvb stay MIM, since the IP meets its area goal without them.
+     - Rows standby_current_typical and standby_current: 0.20 uA at tt and at most 0.55 uA (ff_cold) with the pins at the rails, and 2.27 uA at ff, 1.32 V, 125 C. Gate current and crossover together: 0.24 uA at tt with the pins at the logic levels (aim 0.5 uA).
+   * - H2
+     - In a configuration of kind models, an area goal over both blocks ends SIGNOFF FAIL and a LEF there is never judged.
+     - serious
+     - Held. The drawn blocks' configuration, of kind analog, lists peggain_core and tuned_load, each with its own row (c_g1_hg and c_g1_lg on the core, c_vload on the tuned load), names both LEF abstracts and holds the goal ip_area_um2 at 60,000 um².
+     - Whole run of the drawn blocks' configuration: lef 6 of 6 items, lvs 2 of 2, drc 2 of 2, goal ip_area_um2 = 56,882 um². Faults csupply_halved (row c_vload) and out_landing_one_cut (path measure, 1.20 ohm against 0.5 ohm).
+   * - H3
+     - Long MOS fingers put Rsq L² / (12 A) of channel in series: with 10 um NMOS fingers about 17 ohm in Csupply at ss_hot and 8.5 ohm in Creturn at ss_cold.
+     - serious
+     - Held. Csupply's PMOS fingers are 1 um long, 0.72 ohm at ss_hot and 0.45 ohm at ss_cold from the channel sheet resistance of benches/mos_capacitor.sp. Creturn stays MIM. The kit's quasi-static model leaves the channel resistance out of the simulated tank, and it costs about 0.15 dB of high-gain S21 at ss_hot by hand estimate.
+     - Row gain_hg: 12.86 dB at ss_hot, against 12.9 dB with Csupply as MIM. Row c_vload: 27.9 to 30.1 pF.
+   * - H4
+     - One feedback capacitance cannot give S12 in every state, and with the input fitted with the load attached its Miller part is counted twice.
+     - minor
+     - Open. It belongs to the second model, which is not built yet.
+     - None yet.
+   * - H5
+     - A symbol of the subcircuit peggain would hold the coils as ideal elements and hide the landings that the integrator wires.
+     - minor
+     - Open. The symbols of the two drawn blocks and the testbench belong to the integrator's views, which are not built yet. The README labels peggain a simulation wrapper, and the datasheet gives the landing pads of both blocks.
+     - None yet.
+
 Departures from the plan in the standby and mid-gain states
 -----------------------------------------------------------
 
