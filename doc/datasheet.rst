@@ -628,7 +628,7 @@ At the crossings of the ranges the 1.9 GHz level falls to -16.1 dBm (ff, 1.08 V,
 Bias reference
 ~~~~~~~~~~~~~~
 
-The iref pin sinks the 100 uA reference into Mref through the replica cascode. With a 1.08 V supply the pin sits at 0.838 V at ss_cold, 0.753 V at tt and 0.715 V at ff_cold, so the reference source must work with 0.24 V across it at ss_cold. If the reference drops out and returns with a 10 ns edge while en stays high, the high-gain output comes within 0.5 dB of its final value in 541 ns at ss_cold, 486 ns at tt and 379 ns at ff_cold, because g1 then recharges through rb into Cin and M1's gate with a time constant of about 130 ns. The rb bypass acts only when en rises, which is why the reference should be switched with en. These figures come from the reference bench on the extracted core (``signoff sim signoff/peggain.toml reference --corner ss_cold,tt,ff_cold --at vdd=1.08``), a run outside CI.
+The iref pin sinks the 100 uA reference into Mref through the replica cascode. With a 1.08 V supply the pin sits at 0.838 V at ss_cold, 0.753 V at tt and 0.715 V at ff_cold, so the reference source must work with 0.24 V across it at ss_cold. If the reference drops out and returns with a 10 ns edge while en stays high, the high-gain output comes within 0.5 dB of its final value in 541 ns at ss_cold, 486 ns at tt and 378 ns at ff_cold, because g1 then recharges through rb into Cin and M1's gate with a time constant of about 130 ns. The rb bypass acts only when en rises, which is why the reference should be switched with en. These figures come from the reference bench on the extracted core and tuned load (``signoff sim signoff/peggain.toml reference --corner ss_cold,tt,ff_cold --at vdd=1.08``), a run outside CI after the tuned load was drawn.
 
 Open items
 ----------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of peggain was worked through by hand calculation against the requirements before any design work. Later, more sets of cases were worked through it: a second reading of the plan, a reading of the changed plan (the switch on its own rail vsw, the supply decap of the tuned load and the supply wiring in the benches) that started from the requirements and the changed plan alone, and a reading of the first cut together with the drawing and model plan. Each finding is listed with its failing case, its severity, the fix or the reason for none, and the run or test that covers it.
+The plan of peggain was worked through by hand calculation against the requirements before any design work. Later, more sets of cases were worked through it: a second reading of the plan, a reading of the changed plan (the switch on its own rail vsw, the supply decap of the tuned load and the supply wiring in the benches) that started from the requirements and the changed plan alone, a reading of the first cut together with the drawing and model plan, a measured review of the drawn core and the model, and a measured review of the gain states together with the plan for the whole IP drawn. Each finding is listed with its failing case, its severity, the fix or the reason for none, and the run or test that covers it.
 
 In the first three tables, unless a row says otherwise, figures come from the schematic (transistor netlists with junction areas and estimated wire loads) in ``signoff sim signoff/peggain.toml BENCH --corner CORNER --samples 0`` runs of the final first cut. A corner named alone is one of the five corners of the locked limits.
 
