@@ -53,6 +53,8 @@ Ports
      - ground
      - substrate and return
 
+These are the ports of the IP with its coils. An integrator places the two drawn blocks and wires the coils and the strap to their landing pads, which are listed with their positions under Layout.
+
 Logic levels
 ~~~~~~~~~~~~
 
