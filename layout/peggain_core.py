@@ -1,54 +1,9 @@
 #!/usr/bin/env python3
-import fcntl
-import math
-import os
 import sys
-import tempfile
-from contextlib import contextmanager
 from pathlib import Path
 
-KIT_PYTHON = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/python"
-sys.path[:0] = [str(KIT_PYTHON), str(KIT_PYTHON / "pycell4klayout-api/source/python")]
-
-import klayout.db as db  # noqa: E402
-
-# the kit's pcell library writes and deletes one fixed file in the temp folder while it loads,
-# so two builds at once (parallel fault builds) break each other without this lock
-with open(Path(tempfile.gettempdir()) / "sg13g2_pycell_lib.lock", "w") as pcell_lock:
-    fcntl.flock(pcell_lock, fcntl.LOCK_EX)
-    import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev pcells
-
-LAYERS = {
-    "Activ": (1, 0),
-    "GatPoly": (5, 0),
-    "Cont": (6, 0),
-    "Metal1": (8, 0),
-    "Metal2": (10, 0),
-    "Via1": (19, 0),
-    "Via2": (29, 0),
-    "Metal3": (30, 0),
-    "NWell": (31, 0),
-    "Via3": (49, 0),
-    "Metal4": (50, 0),
-    "Via4": (66, 0),
-    "Metal5": (67, 0),
-    "TopVia1": (125, 0),
-    "TopMetal1": (126, 0),
-    "TopVia2": (133, 0),
-    "TopMetal2": (134, 0),
-}
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
-
-# cut to the next metal up: name, size, space, enclosure
-CUTS = {
-    "Metal1": ("Via1", 0.19, 0.29, 0.05),
-    "Metal2": ("Via2", 0.19, 0.29, 0.05),
-    "Metal3": ("Via3", 0.19, 0.29, 0.05),
-    "Metal4": ("Via4", 0.19, 0.29, 0.05),
-    "Metal5": ("TopVia1", 0.42, 0.42, 0.42),
-    "TopMetal1": ("TopVia2", 0.9, 1.06, 0.5),
-}
-GRID = 0.005
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from drawing import Drawing, centre, levels, load_kit  # noqa: E402
 
 # creturn row at the bottom, ccouple row on top, the active band between them, drawn
 # around the centre of m1. cin, cvb and cdecap stack up on the right, cin beside creturn
@@ -66,94 +21,11 @@ ENABLE_Y = 56.0
 SUPPLY_Y = 58.0
 WAKE_LINE_Y = 54.0
 
-layout = db.Layout()
-layout.dbu = 0.001
-layout.technology_name = "sg13g2"
-top = layout.create_cell("peggain_core")
-origin = db.DVector(0, 0)
-
-
-# drawing primitives
-
-@contextmanager
-def frame(x, y):
-    global origin
-    saved = origin
-    origin = saved + db.DVector(x, y)
-    yield
-    origin = saved
-
-
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-def rect(layer, x1, y1, x2, y2):
-    x1, x2 = sorted((x1 + origin.x, x2 + origin.x))
-    y1, y2 = sorted((y1 + origin.y, y2 + origin.y))
-    top.shapes(layout.layer(*LAYERS[layer])).insert(db.DBox(snap(x1), snap(y1), snap(x2), snap(y2)))
-
-
-def place(device, x, y, rotation=0, mirror=False, **params):
-    cell = layout.create_cell(device, "SG13_dev", {key: str(value) for key, value in params.items()})
-    trans = db.DTrans(rotation, mirror, db.DVector(snap(x + origin.x), snap(y + origin.y)))
-    top.insert(db.DCellInstArray(cell.cell_index(), trans))
-
-
-def cut_array(cut, x1, y1, x2, y2, size, space):
-    columns = max(1, math.floor((x2 - x1 + space) / (size + space) + 1e-6))
-    rows = max(1, math.floor((y2 - y1 + space) / (size + space) + 1e-6))
-    left = snap((x1 + x2 - columns * size - (columns - 1) * space) / 2)
-    bottom = snap((y1 + y2 - rows * size - (rows - 1) * space) / 2)
-    for column in range(columns):
-        for row in range(rows):
-            x = left + column * (size + space)
-            y = bottom + row * (size + space)
-            rect(cut, x, y, x + size, y + size)
-
-
-def levels(low, high):
-    return METALS[METALS.index(low):METALS.index(high) + 1]
-
-
-def vias(x1, y1, x2, y2, low, high):
-    for metal in levels(low, high)[:-1]:
-        cut, size, space, margin = CUTS[metal]
-        cut_array(cut, x1 + margin, y1 + margin, x2 - margin, y2 - margin, size, space)
-
-
-def via_stack(x1, y1, x2, y2, low, high):
-    for metal in levels(low, high):
-        rect(metal, x1, y1, x2, y2)
-    vias(x1, y1, x2, y2, low, high)
-
-
-def one_cut(layer, x, y, size=0.19):
-    rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
-def centre(box):
-    x1, y1, x2, y2 = box
-    return (x1 + x2) / 2, (y1 + y2) / 2
-
-
-def label(net, metal, x, y):
-    x, y = snap(x + origin.x), snap(y + origin.y)
-    pin = layout.layer(LAYERS[metal][0], 2)
-    top.shapes(pin).insert(db.DBox(x - 0.1, y - 0.1, x + 0.1, y + 0.1))
-    top.shapes(pin).insert(db.DText(net, db.DTrans(db.DVector(x, y))))
-
-
-def tie(x1, y1, x2, y2):
-    place("ptap1", x1, y1, w=f"{x2 - x1:.2f}u", l=f"{y2 - y1:.2f}u")
-    rect("Metal1", x1, y1, x2, y2)
-
-
-def tie_ring(x1, y1, x2, y2, width=0.8):
-    tie(x1, y1, x2, y1 + width)
-    tie(x1, y2 - width, x2, y2)
-    tie(x1, y1 + width, x1 + width, y2 - width)
-    tie(x2 - width, y1 + width, x2, y2 - width)
+load_kit()
+drawing = Drawing.new("peggain_core")
+frame, rect, place, cut_array = drawing.frame, drawing.rect, drawing.place, drawing.cut_array
+vias, via_stack, one_cut = drawing.vias, drawing.via_stack, drawing.one_cut
+label, tie, tie_ring = drawing.label, drawing.tie, drawing.tie_ring
 
 
 # transistor rows
@@ -920,8 +792,7 @@ def main():
     draw_standby_shunt()
     draw_out_landing()
     draw_labels()
-    output.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(output))
+    drawing.write(output)
 
 
 if __name__ == "__main__":
