@@ -28,11 +28,8 @@ unit: $(REQUIREMENTS)
 
 gds: $(GDS)
 
-$(CORE_GDS): layout/peggain_core.py $(REQUIREMENTS)
-	$(PYTHON) layout/peggain_core.py $@
-
-build/gds/tuned_load.gds: layout/tuned_load.py layout/drawing.py $(REQUIREMENTS)
-	$(PYTHON) layout/tuned_load.py $@
+build/gds/%.gds: layout/%.py layout/drawing.py $(REQUIREMENTS)
+	$(PYTHON) layout/$*.py $@
 
 # abstracts of the drawn blocks, pins in the schematic's port order
 lef: $(LEFS)

@@ -454,11 +454,11 @@ Two blocks are drawn, and the coils stand outside both. peggain_core holds every
 
 .. image:: images/peggain_core_layout.png
 
-The core measures 336.7 by 154.6 um, and the lvs check gives an area of 52,054 um², of which the MIM capacitors take 83%. Ccouple and Creturn form two rows of four 65 by 65 um units, with the active band between them. M1 is drawn in two halves of 70 fingers with the two mirror fingers at its centroid and a shorted dummy at each end, so the mirror is common centroid. The mirror is one two-finger device on a shared drain, with floating dummy poly 0.54 um beside each outer finger, as close to M1's 0.51 um pitch as the poly-to-active spacing allows. M2 sits above M1 on a straight d1 bus, and a substrate-tie ring surrounds them. The switch stands on the left in its own NWell, one row of 100 fingers whose left 33 form the mid segment, each segment with its own gate strap and gate resistor. The mode gates sit at the left end of the active band, with the pins' input stages and buffers to their right, hg, mg and en reaching the core's left edge on Metal2, and the wake capacitor over them. Cex, the divider with its header and the bias devices with the pull-down and the rb bypass sit on the right, beside Cin, Cvb and the vcas decap, and the standby shunt stands on the Cin bottom plate above the gate_feed landing with its own vss plate. The wake resistors and the enb and wake_b lines run under the Creturn row. out rises from the middle of M2's drain bus through a via stack to TopMetal2 and runs on a 3 um strap across the Ccouple row to its pad at the top edge. The extraction adds 68.0 fF on g1, 88.3 fF on src, 128.7 fF on d1, 72.7 fF on out and 56.8 fF on gate_feed (sum of the extracted capacitances on each net).
+The core measures 336.7 by 154.6 um, and the lvs check gives an area of 52,054 um², of which the MIM capacitors take 83%. Ccouple and Creturn form two rows of four 65 by 65 um units, with the active band between them. M1 is drawn in two halves of 70 fingers with the two mirror fingers at its centroid and a shorted dummy at each end, so the mirror is common centroid. The mirror is one two-finger device on a shared drain, with floating dummy poly 0.54 um beside each outer finger, as close to M1's 0.51 um pitch as the poly-to-active spacing allows. M2 sits above M1 on a straight d1 bus, and a substrate-tie ring surrounds them. The switch stands on the left in its own NWell, one row of 100 fingers whose left 33 form the mid segment, each segment with its own gate strap and gate resistor. The mode gates sit at the left end of the active band, with the pins' input stages and buffers to their right, hg, mg and en reaching the core's left edge on Metal2, and the wake capacitor over them. Cex, the divider with its header and the bias devices with the pull-down and the rb bypass sit on the right, beside Cin, Cvb and the vcas decap, and the standby shunt stands on the Cin bottom plate above the gate_feed landing with its own vss plate. The wake resistors and the enb and wake_b lines run under the Creturn row. out rises from the middle of M2's drain bus through a via stack to TopMetal2 and runs on a 3 um strap across the Ccouple row to its pad at the top edge. The extraction adds 68.0 fF on g1, 88.3 fF on src, 128.7 fF on d1, 72.7 fF on out and 56.8 fF on gate_feed (sum of the capacitances on each net in Magic's extraction by ``make extracted``).
 
 .. image:: images/tuned_load_layout.png
 
-The tuned load measures 107.26 by 45.01 um (4,828 um²). Csupply is a PMOS capacitor in inversion with its gate on vss and its source, drain and NWell on vload: two rows of 72 fingers, 16.8 by 1 um, with the well tie between the rows. vload sits at vdd in standby, and the PMOS draws about a fifth of the gate current that an NMOS of the same area would. Its 1 um fingers put Rsq L² / (12 A) of channel in series, 0.72 ohm at ss_hot and 0.45 ohm at ss_cold from the channel sheet resistance of the mos_capacitor bench (``signoff sim benches/crossings.toml mos_capacitor``, outside CI). The kit's quasi-static model leaves that resistance out: at 2.5 GHz and tt it gives one 16.8 by 1 um finger 0.055 ohm of series resistance, where Rsq L² / (12 A) gives tens of ohms (single-finger AC run, outside CI). So the channel is not in the simulated tank, where it costs about 0.15 dB of high-gain S21 at ss_hot by hand estimate. The extracted tuned load gives 27.9 to 30.1 pF into vload at 100 MHz over the three corners of its configuration (row c_vload, 26 to 34 pF). Cout is a 22 by 22 um MIM unit at the middle of the bottom edge, and rdamp (rppd, 50 by 0.5 um) runs along the top edge. The extraction adds 7.1 fF on out and 30.5 fF on rfout.
+The tuned load measures 107.26 by 45.01 um (4,828 um²). Csupply is a PMOS capacitor in inversion with its gate on vss and its source, drain and NWell on vload: two rows of 72 fingers, 16.8 by 1 um, with the well tie between the rows. vload sits at vdd in standby, and the PMOS draws about a fifth of the gate current that an NMOS of the same area would. Its 1 um fingers put Rsq L² / (12 A) of channel in series, 0.72 ohm at ss_hot and 0.45 ohm at ss_cold from the channel sheet resistance of the mos_capacitor bench (``signoff sim benches/crossings.toml mos_capacitor``, outside CI). The kit's quasi-static model leaves that resistance out: at 2.5 GHz and tt it gives one 16.8 by 1 um finger 0.055 ohm of series resistance, where Rsq L² / (12 A) gives tens of ohms (single-finger AC run, outside CI). So the channel is not in the simulated tank, where it costs about 0.15 dB of high-gain S21 at ss_hot by hand estimate. The extracted tuned load gives 27.9 to 30.1 pF into vload at 100 MHz over the three corners of its configuration (row c_vload, 26 to 34 pF). Cout is a 22 by 22 um MIM unit at the middle of the bottom edge, and rdamp (rppd, 50 by 0.5 um) runs along the top edge. The same extraction adds 7.1 fF on out and 30.5 fF on rfout.
 
 layout/peggain_core.py and layout/tuned_load.py draw the blocks with the PDK's PCells, and layout/write_lef.py writes a LEF abstract of each from its GDS, with the pins on their labelled shapes and the rest as obstructions. Both blocks pass the PDK's DRC decks with no error and match their netlists in LVS, signoff's lef check passes on both abstracts, and layout/rules.py finds no LU.b or wide-metal spacing violation.
 

@@ -227,3 +227,8 @@ Csupply as a MOS capacitor
 --------------------------
 
 As four MIM units, Csupply would have brought the IP to about 72,000 um², over its area goal. A thin NMOS in inversion would sit at vdd in standby, and at the kit's gate current of 4.9 nA/um² it would draw about 11 uA at ff, 1.32 V, 125 C (a figure of the review, not simulated here), so Csupply is a PMOS in inversion with its gate on vss, in 1 um fingers that put 0.72 ohm of channel in series at ss_hot (channel sheet resistance from benches/mos_capacitor.sp). Its gate current raised the standby current at the rails from 0.007 to 0.20 uA at tt and to 2.3 uA at ff, 1.32 V, 125 C (standby bench, extracted core). The extracted device carries its drawn junction areas with pre_layout=0 in place of the kit's pre-layout estimate, and gives 27.9 to 30.1 pF into vload against 28.5 to 30.7 pF on the schematic (load_rail bench). signoff's LVS compares the capacitor: with its fingers halved in the layout alone, the tuned load fails LVS on the width of xcsupply, so the row on vload's capacitance guards the netlist and layout together.
+
+A planted fault that leaned on the core's own copies
+----------------------------------------------------
+
+Once layout/peggain_core.py drew with the shared primitives of layout/drawing.py, in place of its own copies of them, the build of fault g1_stack_one_cut stopped with NameError on CUTS, and signoff's faults check reported the fault as not caught (``signoff run signoff/peggain_drawn.toml``). The patch draws its single cuts from the kit's cut table, which the core's script no longer imports. The patch now adds the import itself, and the path measure catches the fault again at 31.65 ohm against 3.0 ohm.

@@ -9,32 +9,23 @@ import klayout.db as db
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+from drawing import LAYERS, PIN_DATATYPE  # noqa: E402
 from rules import LayoutError, flat, read_layout  # noqa: E402
 
-# layer numbers as in the kit's drc layer definitions, the poly resistor marker as in its lvs ones
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
+# the poly resistor marker as in the kit's lvs layer definitions, the mim layers as in its drc ones
+ACTIV = LAYERS["Activ"]
+GATPOLY = LAYERS["GatPoly"]
 POLYRES = (128, 0)
 MIM = (36, 0)
 VMIM = (129, 0)
-PIN_DATATYPE = 2
 
 # conductors from the bottom up, cuts between the metals
 STACK = {
-    "Cont": (6, 0),
-    "Metal1": (8, 0),
-    "Via1": (19, 0),
-    "Metal2": (10, 0),
-    "Via2": (29, 0),
-    "Metal3": (30, 0),
-    "Via3": (49, 0),
-    "Metal4": (50, 0),
-    "Via4": (66, 0),
-    "Metal5": (67, 0),
-    "TopVia1": (125, 0),
-    "TopMetal1": (126, 0),
-    "TopVia2": (133, 0),
-    "TopMetal2": (134, 0),
+    name: LAYERS[name]
+    for name in (
+        "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4",
+        "Via4", "Metal5", "TopVia1", "TopMetal1", "TopVia2", "TopMetal2",
+    )
 }
 METALS = [name for name in STACK if "Metal" in name]
 
