@@ -272,7 +272,7 @@ The landed core and model were measured at the limits (overdrive, blockers, the 
 Review of the modes, and of the plan for the whole IP
 -----------------------------------------------------
 
-The landed gain states were measured at the corners, at the crossings of the ranges and with the mode pins at the logic levels, and the plan's section on the whole IP drawn was worked through by hand calculation. G labels are findings on the landed modes, H labels on the plan. Figures come from the extracted core and the extracted tuned load with the coils as schematics, in the whole ``signoff run`` of both configurations by ``.ci/run`` on 2026-12-24 (44 minutes 33 seconds on 8 cores), unless a row names another run. Crossing figures come from the ``make crossings`` run recorded on the Crossings page. H4 and H5 stay open: they belong to the second model and the integrator's views, which are not built yet.
+The landed gain states were measured at the corners, at the crossings of the ranges and with the mode pins at the logic levels, and the plan's section on the whole IP drawn was worked through by hand calculation. G labels are findings on the landed modes, H labels on the plan. Figures come from the extracted core and the extracted tuned load with the coils as schematics, in the whole ``signoff run`` of both configurations by ``.ci/run`` on 2026-12-24 (47 minutes 41 seconds on 8 cores), unless a row names another run. Crossing figures come from the ``make crossings`` run recorded on the Crossings page. H4 and H5 stay open: they belong to the second model and the integrator's views, which are not built yet.
 
 .. list-table::
    :header-rows: 1

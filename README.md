@@ -20,13 +20,13 @@ Two blocks are drawn: peggain_core holds everything but the coils and the tuned 
 On a machine that has the tools listed under Tools, two commands cover the work, in this order. Each sets itself up: it installs the Python packages of requirements.txt, draws both blocks, extracts them and compiles the model before it simulates.
 
 1. `make typical` runs every bench of the sign-off at the typical corner, without mismatch, in about 12 minutes on 8 cores from a fresh clone, and ends by printing the table of results (build/typical/spec/table.md).
-2. `make test` runs what CI runs: the pytest suite, the rule and path scripts on the GDS, and `signoff run` on both configurations at every corner and mismatch sample, in about 33 minutes on 8 cores. It ends by printing each configuration's table of results and the pending list, which reads "none" when it is empty. Only a SIGNOFF PASS line from `signoff` is a sign-off.
+2. `make test` runs what CI runs: the pytest suite, the rule and path scripts on the GDS, and `signoff run` on both configurations at every corner and mismatch sample, in about 36 minutes on 8 cores. It ends by printing each configuration's table of results and the pending list, which reads "none" when it is empty. Only a SIGNOFF PASS line from `signoff` is a sign-off.
 
 A clone that stands alone shows signoff's lock check as not applicable, with the words "there is no ../shared/lock". That check compares signoff/peggain.limits.toml with the locked copy of the limits kept beside the project, which CI has and a plain clone does not.
 
 ## Results
 
-Every figure below comes from the whole sign-off run of `.ci/run` in a fresh clone with an empty HOME on 2026-12-24, which took 44 minutes 33 seconds on 8 cores (`make typical` 11 min 36 s, `make test` 32 min 57 s). It covers the five corners of the locked limits and 20 mismatch samples at tt. The core and the tuned load are simulated as extracted from their layouts (one instance per transistor with Magic's capacitance), and the coils as schematics. signoff's table labels these rows "met on the schematic", although its netlists folder holds both blocks as the project's extracted netlists. The model rows compare the behavioural model with the same extracted blocks. The worst corner is named. Only a SIGNOFF PASS from `signoff` is a sign-off, and both configurations, the whole circuit's and the drawn blocks', end SIGNOFF PASS. The pending list (signoff/pending) holds one row: CI takes longer than its aim of 30 minutes. The datasheet is doc/datasheet.rst.
+Every figure below comes from the whole sign-off run of `.ci/run` in a fresh clone with an empty HOME on 2026-12-24, which took 47 minutes 41 seconds on 8 cores (`make typical` 11 min 32 s, `make test` 36 min 9 s). It covers the five corners of the locked limits and 20 mismatch samples at tt. The core and the tuned load are simulated as extracted from their layouts (one instance per transistor with Magic's capacitance), and the coils as schematics. signoff's table labels these rows "met on the schematic", although its netlists folder holds both blocks as the project's extracted netlists. The model rows compare the behavioural model with the same extracted blocks. The worst corner is named. Only a SIGNOFF PASS from `signoff` is a sign-off, and both configurations, the whole circuit's and the drawn blocks', end SIGNOFF PASS. The pending list (signoff/pending) holds one row: CI takes longer than its aim of 30 minutes. The datasheet is doc/datasheet.rst.
 
 | figure | limit | tt | worst | worst corner |
 |---|---|---|---|---|
@@ -105,7 +105,7 @@ layout/peggain_core.py and layout/tuned_load.py draw the blocks with the PDK's P
 | `make residue` | runs sparams and noise at tt and ss_hot with the measured resistance of the g1 and src paths in series with M1, beside the same runs without it, outside CI |
 | `make plots` | renders the layout pictures and the datasheet's plots from the last whole sign-off run |
 
-The last whole CI run (`.ci/run` in a fresh clone with an empty HOME) took 44 minutes 33 seconds on 8 cores, against the aim of 30 minutes, which stays on the pending list.
+The last whole CI run (`.ci/run` in a fresh clone with an empty HOME) took 47 minutes 41 seconds on 8 cores, against the aim of 30 minutes, which stays on the pending list.
 
 ## Tools
 
