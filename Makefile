@@ -10,12 +10,12 @@ MERGED := $(CORE_MERGED) build/merged/tuned_load.spice
 MODEL := build/model/peggain_lna.osdi
 REQUIREMENTS := build/requirements.stamp
 
-.PHONY: all test unit gds lef extracted model rules signoff plots typical crossings headroom residue clean
+.PHONY: all test unit views gds lef extracted model cards rules signoff plots typical crossings headroom residue clean
 
 all: test
 
 # every configuration, whole, as ci runs it
-test: unit rules signoff
+test: unit views rules signoff
 
 # the python packages, installed again only when the list changes
 $(REQUIREMENTS): requirements.txt
@@ -25,6 +25,12 @@ $(REQUIREMENTS): requirements.txt
 
 unit: $(REQUIREMENTS)
 	$(PYTHON) -m pytest -q tests
+
+# the xschem testbench of the drawn blocks against its plain deck, and the model's example
+# deck with the committed tt card, both at tt
+views: $(MODEL) $(REQUIREMENTS)
+	$(PYTHON) views/run_testbench.py
+	$(PYTHON) views/run_example.py
 
 gds: $(GDS)
 
@@ -49,6 +55,10 @@ model: $(MODEL)
 $(MODEL): model/peggain_lna.va
 	mkdir -p $(dir $@)
 	openvaf model/peggain_lna.va -o $@
+
+# the model bench's fitted card of each corner in the last whole sign-off run, to commit
+cards:
+	$(PYTHON) -m measure.model_cards build/signoff/peggain/spec/model model
 
 # lu.b and wide-metal spacing, then the resistance of the signal paths of each block
 rules: $(GDS)

@@ -53,7 +53,7 @@ Ports
      - ground
      - substrate and return
 
-These are the ports of the IP with its coils. An integrator places the two drawn blocks and wires the coils and the strap to their landing pads, which are listed with their positions under Layout.
+These are the ports of the IP with its coils. An integrator places the two drawn blocks and wires the coils and the strap to their landing pads, which are listed with their positions under Integration.
 
 Logic levels
 ~~~~~~~~~~~~
@@ -411,7 +411,7 @@ On waking, rb is bypassed by a PMOS until enb, delayed through 156 kohm into 1.2
 Behavioural model
 -----------------
 
-model/peggain_lna.va is a Verilog-A model of the core together with its source coil Ls. It is compiled by OpenVAF (``make model`` writes build/model/peggain_lna.osdi) and has the ports in (g1), out and gnd (vss) and the instance parameter mode (1 for high gain, 0 for low gain). It has no mid-gain or standby state.
+model/peggain_lna.va is a Verilog-A model of the core together with its source coil Ls, for system simulation at and near 2.5 GHz. It is compiled by OpenVAF (``make model`` writes build/model/peggain_lna.osdi). Its terminals are feed (gate_feed), in (g1), out and gnd (vss), and its instance parameter mode selects the state: 1 high gain, 2 mid gain, 0 low gain. Any other value prints a message and stops the simulation. The integrator's deck places Cin as the kit's MIM capacitor from rfin to gate_feed, the gate coil from gate_feed to g1, and the tuned load with its coils on out, as the drawn blocks are placed.
 
 .. list-table::
    :header-rows: 1
@@ -419,48 +419,207 @@ model/peggain_lna.va is a Verilog-A model of the core together with its source c
    * - Part
      - Form
      - Parameters
-     - Fitted at tt
+   * - Feed
+     - cfeed from feed to gnd, the off standby shunt and the wiring beside Cin
+     - cfeed
    * - Input
-     - rgs in series with cgs from in to gnd
-     - rgs_hg, cgs_hg, rgs_lg, cgs_lg
-     - 34.8 ohm, 575 fF; 37.1 ohm, 525 fF
-   * - Transconductance
-     - i = gm1 v + gm3 v³ on the voltage v across cgs
-     - gm1, gm3
-     - 44.2 mS, -48.2 mA/V³
-   * - Current split
-     - share · i flows into out
-     - share_hg, share_lg
-     - 0.968, 0.425
+     - rgs in series with cgs from in to gnd, and 1 Gohm from in to gnd for the operating point
+     - rgs, cgs
+   * - Reverse path
+     - cf from out to in
+     - cf
+   * - Forward path
+     - limit · tanh(share · gm1 · v / limit) into out, where v is the voltage across cgs through the all-pass (1 - s·lag) / (1 + s·lag)
+     - gm1, share, lag, limit
    * - Output
      - rout in parallel with cout from out to gnd
-     - rout_hg, cout_hg, rout_lg, cout_lg
-     - 5.68 kohm, 270 fF; 420 ohm, 284 fF
+     - rout, cout
    * - Noise
-     - white voltage noise in series with cgs
-     - noise_density
-     - 3.29e-19 V²/Hz
+     - M1's drain noise, into out scaled by share and in series with cgs through the degeneration (rgs · cgs / gm1 times its derivative); an input noise current at in; an output noise current at out for the switch and its feed
+     - drain_noise, input_noise, output_noise
 
-The model bench (``python3 -m measure.model_bench``, the bench model of the sign-off) fits every parameter at each corner from runs of the extracted core with Ls: the input impedance at g1 with the tuned load attached, the output short-circuit current and the current through Ls (each with gate_feed on g1 through an ideal choke, so that the standby shunt's leakage sets the gate bias as in the circuit), the output admittance with g1 at AC ground, a 10 ns transient at six drive amplitudes from 40 to 240 mV at g1 with the tuned load on out (gm3), and the input-referred noise of ``.noise``. It then places the model in the same Cin, gate coil, tuned load and L-match as the transistors and compares the two at 2.5 GHz. The fit never sees the whole circuit's S21. Over the five corners the model's S21 lies within 0.024 dB of the transistors' in high gain and within 0.18 dB in low gain (limit 0.5 dB). The figure compares the two over the band at tt.
+Every parameter but gm1, cfeed and drain_noise is fitted in each state and carries the state's suffix (rgs_hg, rgs_mg, rgs_lg, and so on). The table gives the committed card at tt and the range over the five corners' cards.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - High gain
+     - Mid gain
+     - Low gain
+     - Range over the corners
+   * - gm1, cfeed
+     - 44.1 mS, 100 fF
+     -
+     -
+     - 36.7 to 48.1 mS, 99.6 to 100.4 fF
+   * - rgs
+     - 36.1 ohm
+     - 36.2 ohm
+     - 37.2 ohm
+     - 29.3 (ss_hot) to 42.7 ohm (ff_cold)
+   * - cgs
+     - 546 fF
+     - 530 fF
+     - 519 fF
+     - 488 to 582 fF
+   * - cf
+     - 4.53 fF
+     - 3.10 fF
+     - 2.05 fF
+     - 1.88 to 5.12 fF
+   * - share
+     - 0.967
+     - 0.656
+     - 0.425
+     - 0.958 to 0.971, 0.600 to 0.722, 0.404 to 0.492
+   * - lag
+     - 11.2 ps
+     - 11.3 ps
+     - 16.8 ps
+     - 10.6 to 21.8 ps
+   * - limit
+     - 9.74 mA
+     - 10.0 mA
+     - 10.5 mA
+     - 8.91 to 10.8 mA
+   * - rout
+     - 5.68 kohm
+     - 703 ohm
+     - 420 ohm
+     - 4.00 to 6.80 kohm, 549 to 918 ohm, 356 to 508 ohm
+   * - cout
+     - 266 fF
+     - 264 fF
+     - 282 fF
+     - 262 to 299 fF
+   * - drain_noise
+     - 4.56e-22 A²/Hz
+     -
+     -
+     - 3.62e-22 (ff_cold) to 5.78e-22 A²/Hz (ss_hot)
+   * - input_noise
+     - 2.76e-24 A²/Hz
+     - 2.18e-24 A²/Hz
+     - 1.11e-24 A²/Hz
+     - 2.7e-26 (ff_cold, low gain) to 4.22e-24 A²/Hz
+   * - output_noise
+     - 0
+     - 4.93e-22 A²/Hz
+     - 7.12e-22 A²/Hz
+     - 3.53e-22 to 7.68e-22 A²/Hz
+
+The model bench (``python3 -m measure.model_bench``, the bench model of the sign-off) fits every parameter at each corner from runs of the extracted core with Ls, in each state. The two-port from g1 to out, each port at AC ground while the other is driven, gives the input branch from y11 + y12, cf from y12, the output from y22 + y12, and share and lag from (y21 - y12) over the gate voltage, so that the Miller part of cf is counted once. gm1 comes from the current through Ls less the current into g1 in high gain, and cfeed from the admittance at gate_feed with rfin at AC ground, less that of the kit's Cin alone. The noise densities come from ``.noise`` of the core with the tuned load on out, driven from a matched source (the conjugate of the loaded input, noiseless) and from an open one, against the model's own output noise per unit density in the same two fixtures. M1's drain noise and the input noise are fitted in high gain, the output and input noise of the other states with M1's drain noise held, by a least-squares fit that holds no density below zero. The limit puts the model's 1 dB point at the core's, from the loaded output at seven drives behind the matched source. The fit never sees the whole circuit.
+
+The bench then places the model and the transistors in the same Cin, gate coil, tuned load and L-match between 50 ohm ports and compares them in each state. The table gives the largest error over the five corners, from the model bench in ``signoff sim signoff/peggain.toml model --samples 0`` at the five corners, a run outside CI on the extracted core before the whole sign-off run, whose figures it matches. Own rows hold S21 over the band, the noise figure and the P1dB of each state, and the committed cards.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Model less transistors, largest over the corners
+     - High gain
+     - Mid gain
+     - Low gain
+     - Row
+   * - S21 at 2.5 GHz
+     - 0.043 dB (fs_hot)
+     - 0.089 dB (ff_cold)
+     - 0.14 dB (ff_cold)
+     - model_hg, model_mg, model_lg, 0.5 dB
+   * - S21 over 2.3 to 2.7 GHz
+     - 0.079 dB (fs_hot)
+     - 0.096 dB (ff_cold)
+     - 0.31 dB (ff_cold)
+     - model_s21_band_hg, _mg, _lg, 0.5 dB
+   * - Noise figure at 2.5 GHz
+     - 0.035 dB (fs_hot)
+     - 0.063 dB (ff_cold)
+     - 0.093 dB (ff_cold)
+     - model_nf_hg, _mg, _lg, 0.3 dB
+   * - Noise figure over 2.3 to 2.7 GHz
+     - 0.11 dB (fs_hot)
+     - 0.094 dB (tt)
+     - 0.11 dB (fs_hot)
+     - printed
+   * - Input P1dB
+     - 0.46 dB (ss_hot)
+     - 0.61 dB (ss_hot)
+     - 0.90 dB (ss_hot)
+     - model_p1db_hg, _mg, _lg, 1 dB
+   * - S21 phase at 2.5 GHz
+     - 0.96° (fs_hot)
+     - 0.68° (fs_hot)
+     - 0.47° (fs_hot)
+     - printed
+
+At tt the S11, S12 and S22 at 2.5 GHz are these (model bench, same run).
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - S11, transistors / model
+     - S12, transistors / model
+     - S22, transistors / model
+   * - High gain
+     - -22.4 / -22.1 dB
+     - -38.6 / -39.1 dB
+     - -6.57 / -6.54 dB
+   * - Mid gain
+     - -33.0 / -31.3 dB
+     - -42.8 / -43.2 dB
+     - -10.1 / -9.86 dB
+   * - Low gain
+     - -25.9 / -26.0 dB
+     - -47.1 / -47.4 dB
+     - -13.96 / -13.32 dB
+
+The figure compares the S21 of the model and the transistors over the band at tt.
 
 .. image:: images/model.png
 
-An instance is written as ``nlna g1 out 0 peggain_fit mode=1`` with a ``.model peggain_fit peggain_lna`` card, which the model bench writes for each corner (model_card.spice in its run folder), and ``osdi build/model/peggain_lna.osdi`` in the simulator's start-up file. The model holds at 2.5 GHz and close to it, since every part is fitted there. The cubic holds only over the fitted drive range, and the current folds back above about 0.55 V across cgs. The noise source is fitted in high gain and serves both modes. The model has no supply, bias or mode-switch transient, and ngspice makes its noise source silent in a transient.
+The committed cards model/peggain_lna_<corner>.spice hold the ``.model peggain peggain_lna`` card of each corner. ``make cards`` writes them from the model bench's folders of the last whole sign-off run, and each says so in its first line. At every corner the bench reads the committed card and compares it with the card it has just fitted: S21 at 2.5 GHz in each state within 0.05 dB (row model_card) and every parameter within 1% (row model_card_parameters). A change to the core therefore fails the sign-off until the cards are written again. The planted fault cex_undersized, Cex drawn at 12 by 12 um, moves the committed card's S21 away from the fitted one by 0.68 dB at tt, where the model still follows the transistors within 0.12 dB, and is caught by model_card.
 
-Layout
-------
+The model holds at and near 2.5 GHz, since every part is fitted there. Its limit is fitted in the IP's own load, so with a load of another impedance at rfout the model's compression will not follow the transistors'. Its third-order intercept follows from the same limit and lies 9 dB above its P1dB. The model has no standby state, draws no supply current, has no bias or mode-switch transient, and ngspice makes its noise sources silent in a transient. Its low-gain IIP3 at tt is +3.58 dBm (stretch row iip3_lg_model), against +4.1 dBm from a two-tone run of the transistors before the tuned load was drawn.
 
-Two blocks are drawn, and the coils stand outside both. peggain_core holds everything but the coils and the tuned load, and tuned_load holds Cout, Csupply and rdamp. The tuned load is placed above the core with its bottom edge 5 um above the core's top edge and its lower left corner at x = 98.87 um from the core's lower left corner, so that the two out pads face each other, centred at x = 152.5 um. A TopMetal2 strap 8 um wide joins them across the gap. At 0.011 ohm/sq it adds under 0.01 ohm, and neither its resistance nor its capacitance is in the simulated netlists, which join the two out nets directly. The IP's area is the sum of the two blocks' areas by the lvs check, 52,054 + 4,828 = 56,882 um² (goal ip_area_um2 of the drawn blocks' configuration, at most 60,000 um²). The bounding box of this placement is 336.7 by 204.6 um, and the space beside the tuned load is free for the coils' leads and other blocks.
+Integration
+-----------
 
-.. image:: images/peggain_core_layout.png
+An integrator places the two drawn blocks, peggain_core and tuned_load, joins their out pads with a strap, and wires four coils to the landing pads. The subcircuit peggain (netlist/peggain.sp) holds the same coils as ideal elements and is a simulation wrapper for the benches, not a block to place.
 
-The core measures 336.7 by 154.6 um, and the lvs check gives an area of 52,054 um², of which the MIM capacitors take 83%. Ccouple and Creturn form two rows of four 65 by 65 um units, with the active band between them. M1 is drawn in two halves of 70 fingers with the two mirror fingers at its centroid and a shorted dummy at each end, so the mirror is common centroid. The mirror is one two-finger device on a shared drain, with floating dummy poly 0.54 um beside each outer finger, as close to M1's 0.51 um pitch as the poly-to-active spacing allows. M2 sits above M1 on a straight d1 bus, and a substrate-tie ring surrounds them. The switch stands on the left in its own NWell, one row of 100 fingers whose left 33 form the mid segment, each segment with its own gate strap and gate resistor. The mode gates sit at the left end of the active band, with the pins' input stages and buffers to their right, hg, mg and en reaching the core's left edge on Metal2, and the wake capacitor over them. Cex, the divider with its header and the bias devices with the pull-down and the rb bypass sit on the right, beside Cin, Cvb and the vcas decap, and the standby shunt stands on the Cin bottom plate above the gate_feed landing with its own vss plate. The wake resistors and the enb and wake_b lines run under the Creturn row. out rises from the middle of M2's drain bus through a via stack to TopMetal2 and runs on a 3 um strap across the Ccouple row to its pad at the top edge. The extraction adds 68.0 fF on g1, 88.3 fF on src, 128.7 fF on d1, 72.7 fF on out and 56.8 fF on gate_feed (sum of the capacitances on each net in Magic's extraction by ``make extracted``).
+Coils
+~~~~~
 
-.. image:: images/tuned_load_layout.png
+The coils are not part of the IP. Every figure of this datasheet holds for coils of these values with a Q of 10 at 2.5 GHz, simulated as an inductance in series with a resistance (netlist/coil.sp).
 
-The tuned load measures 107.26 by 45.01 um (4,828 um²). Csupply is a PMOS capacitor in inversion with its gate on vss and its source, drain and NWell on vload: two rows of 72 fingers, 16.8 by 1 um, with the well tie between the rows. vload sits at vdd in standby, and the PMOS draws about a fifth of the gate current that an NMOS of the same area would. Its 1 um fingers put Rsq L² / (12 A) of channel in series, 0.72 ohm at ss_hot and 0.45 ohm at ss_cold from the channel sheet resistance of the mos_capacitor bench (``signoff sim benches/crossings.toml mos_capacitor``, outside CI). The kit's quasi-static model leaves that resistance out: at 2.5 GHz and tt it gives one 16.8 by 1 um finger 0.055 ohm of series resistance, where Rsq L² / (12 A) gives tens of ohms (single-finger AC run, outside CI). So the channel is not in the simulated tank, where it costs about 0.15 dB of high-gain S21 at ss_hot by hand estimate. The extracted tuned load gives 27.9 to 30.1 pF into vload at 100 MHz over the three corners of its configuration (row c_vload, 26 to 34 pF). Cout is a 22 by 22 um MIM unit at the middle of the bottom edge, and rdamp (rppd, 50 by 0.5 um) runs along the top edge. The same extraction adds 7.1 fF on out and 30.5 fF on rfout.
+.. list-table::
+   :header-rows: 1
 
-layout/peggain_core.py and layout/tuned_load.py draw the blocks with the PDK's PCells, and layout/write_lef.py writes a LEF abstract of each from its GDS, with the pins on their labelled shapes and the rest as obstructions. Both blocks pass the PDK's DRC decks with no error and match their netlists in LVS, signoff's lef check passes on both abstracts, and layout/rules.py finds no LU.b or wide-metal spacing violation.
+   * - Coil
+     - Inductance
+     - Series resistance at Q 10
+     - From pad
+     - To pad
+   * - Lg, gate coil
+     - 8.8 nH
+     - 13.8 ohm
+     - gate_feed of the core
+     - g1 of the core
+   * - Ls, source coil
+     - 0.5 nH
+     - 0.79 ohm
+     - src of the core
+     - vss
+   * - Lload, tank coil
+     - 4.2 nH
+     - 6.6 ohm
+     - vload of the tuned load
+     - out of the tuned load
+   * - Lout, L-match shunt
+     - 8 nH
+     - 12.6 ohm
+     - rfout of the tuned load
+     - vss
 
 Landing pads
 ~~~~~~~~~~~~
@@ -520,6 +679,38 @@ The coils connect to drawn landing pads on TopMetal2, which carry the port label
      - Cout bottom plate, 0.16 ohm from the out pad through Cout's cuts (budget 0.5 ohm)
 
 The core's rfin is its Cin top plate on TopMetal1 at the right end, hg, mg and en reach its left edge on Metal2 at y = 78.35, 79.55 and 78.95 um, and vdd and vss are on its Metal1 rails. The tuned load's vdd is the Metal2 head of rdamp at its top edge, and its vss the Metal1 to Metal4 ring around it. The LEF abstracts give every pin shape. The g1 pad feeds M1's gate strap near its middle, and each plate of Cex has its own TopMetal1 bar from the g1 and src pads, because Cex carries a share of the input current like the gate. The figures above include the landing pads and nothing of the coils' own leads, which the integrator adds. Capacitance-only extraction does not see these resistances. Inserted in series with M1 in a copy of the merged netlist (``make residue``), the g1 and src paths move the noise figure from 1.64 to 1.68 dB at tt and from 2.30 to 2.36 dB at ss_hot, and the worst high-gain S21 from 15.23 to 15.07 dB at tt and from 12.94 to 12.80 dB at ss_hot, in the run before the tuned load was drawn.
+
+Placement and strap
+~~~~~~~~~~~~~~~~~~~
+
+The figures were simulated with the tuned load placed above the core, its bottom edge 5 um above the core's top edge and its lower left corner at x = 98.87 um from the core's lower left corner, so that the two out pads face each other at x = 152.5 um. A TopMetal2 strap 8 um wide joins them across the gap, 0.625 square or about 6.9 mohm at 0.011 ohm/sq. The simulated netlists join the two out nets directly, and the testbench below places the strap as a resistor, which moves S21 by about 0.0001 dB. The IP's area is 52,054 + 4,828 = 56,882 um², and the bounding box of this placement is 336.7 by 204.6 um (Layout).
+
+Supply, states and ratings
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+vdd of both blocks must be fed from one supply with at most 1 nH and 0.2 ohm of wiring (Operating conditions). The 100 uA reference into iref must be turned off with en (Bias reference). The mode pins select the states of the States table at the logic levels given under Logic levels, 0.7 vdd and 0.3 vdd, and must never float. The available input power at rfin must stay within -11 dBm in high gain, -4 dBm in mid gain, -2 dBm in low gain and +5 dBm in standby (Absolute maximum ratings), and blockers out of the band within the levels given under Blockers.
+
+Symbols and testbench
+~~~~~~~~~~~~~~~~~~~~~
+
+views/xschem holds hand-written xschem symbols of the two drawn blocks and of the coil model. peggain_core.sym has the core's eleven pins, with the landings gate_feed, g1 and src along its bottom edge and out on the right, and tuned_load.sym has the five pins out, rfout, vdd, vload and vss. Both netlist to an X line of the block's subcircuit in netlist/ in its port order. The testbench views/xschem/peggain_testbench.sch places both blocks with the four coils (coil.sym), the strap as a 6.875 mohm resistor, 50 ohm ports, 1 nH and 0.2 ohm of supply wiring, the reference and the three mode sources through 1 kohm each. The kit has no symbols of ideal parts, so these come from xschem's own device library. ``make views`` netlists the testbench with xschem in batch mode, checks each element line against the plain deck views/peggain_testbench_plain.sp, which places the same circuit by hand, and runs both in ngspice at tt on the blocks' schematics. S21 at 2.5 GHz of the two agrees within 0.000001 dB in every gain state: 16.80, 12.37 and 7.86 dB in high, mid and low gain (limit 0.01 dB, in ``make test``).
+
+The behavioural model's example deck views/model_example.sp places the model with the committed tt card between the kit's Cin, the gate coil and the tuned load with its coils. ``make views`` also runs it: the operating point solves, an S-parameter sweep runs in each state (S21 at 2.5 GHz of 16.22, 12.04 and 7.62 dB, with 1 nH and 0.2 ohm of supply wiring), and the same deck with mode = 5 stops with the model's message. An instance reads ``nlna gate_feed g1 out 0 peggain mode=1``, with ``.include model/peggain_lna_tt.spice`` and ``osdi build/model/peggain_lna.osdi`` in the simulator's start-up file.
+
+Layout
+------
+
+Two blocks are drawn, and the coils stand outside both. peggain_core holds everything but the coils and the tuned load, and tuned_load holds Cout, Csupply and rdamp. Their placement and the strap between them are given under Integration. The IP's area is the sum of the two blocks' areas by the lvs check, 52,054 + 4,828 = 56,882 um² (goal ip_area_um2 of the drawn blocks' configuration, at most 60,000 um²). The bounding box of this placement is 336.7 by 204.6 um, and the space beside the tuned load is free for the coils' leads and other blocks.
+
+.. image:: images/peggain_core_layout.png
+
+The core measures 336.7 by 154.6 um, and the lvs check gives an area of 52,054 um², of which the MIM capacitors take 83%. Ccouple and Creturn form two rows of four 65 by 65 um units, with the active band between them. M1 is drawn in two halves of 70 fingers with the two mirror fingers at its centroid and a shorted dummy at each end, so the mirror is common centroid. The mirror is one two-finger device on a shared drain, with floating dummy poly 0.54 um beside each outer finger, as close to M1's 0.51 um pitch as the poly-to-active spacing allows. M2 sits above M1 on a straight d1 bus, and a substrate-tie ring surrounds them. The switch stands on the left in its own NWell, one row of 100 fingers whose left 33 form the mid segment, each segment with its own gate strap and gate resistor. The mode gates sit at the left end of the active band, with the pins' input stages and buffers to their right, hg, mg and en reaching the core's left edge on Metal2, and the wake capacitor over them. Cex, the divider with its header and the bias devices with the pull-down and the rb bypass sit on the right, beside Cin, Cvb and the vcas decap, and the standby shunt stands on the Cin bottom plate above the gate_feed landing with its own vss plate. The wake resistors and the enb and wake_b lines run under the Creturn row. out rises from the middle of M2's drain bus through a via stack to TopMetal2 and runs on a 3 um strap across the Ccouple row to its pad at the top edge. The extraction adds 68.0 fF on g1, 88.3 fF on src, 128.7 fF on d1, 72.7 fF on out and 56.8 fF on gate_feed (sum of the capacitances on each net in Magic's extraction by ``make extracted``).
+
+.. image:: images/tuned_load_layout.png
+
+The tuned load measures 107.26 by 45.01 um (4,828 um²). Csupply is a PMOS capacitor in inversion with its gate on vss and its source, drain and NWell on vload: two rows of 72 fingers, 16.8 by 1 um, with the well tie between the rows. vload sits at vdd in standby, and the PMOS draws about a fifth of the gate current that an NMOS of the same area would. Its 1 um fingers put Rsq L² / (12 A) of channel in series, 0.72 ohm at ss_hot and 0.45 ohm at ss_cold from the channel sheet resistance of the mos_capacitor bench (``signoff sim benches/crossings.toml mos_capacitor``, outside CI). The kit's quasi-static model leaves that resistance out: at 2.5 GHz and tt it gives one 16.8 by 1 um finger 0.055 ohm of series resistance, where Rsq L² / (12 A) gives tens of ohms (single-finger AC run, outside CI). So the channel is not in the simulated tank, where it costs about 0.15 dB of high-gain S21 at ss_hot by hand estimate. The extracted tuned load gives 27.9 to 30.1 pF into vload at 100 MHz over the three corners of its configuration (row c_vload, 26 to 34 pF). Cout is a 22 by 22 um MIM unit at the middle of the bottom edge, and rdamp (rppd, 50 by 0.5 um) runs along the top edge. The same extraction adds 7.1 fF on out and 30.5 fF on rfout.
+
+layout/peggain_core.py and layout/tuned_load.py draw the blocks with the PDK's PCells, and layout/write_lef.py writes a LEF abstract of each from its GDS, with the pins on their labelled shapes and the rest as obstructions. Both blocks pass the PDK's DRC decks with no error and match their netlists in LVS, signoff's lef check passes on both abstracts, and layout/rules.py finds no LU.b or wide-metal spacing violation.
 
 Large signals
 -------------

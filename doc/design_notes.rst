@@ -232,3 +232,38 @@ A planted fault that leaned on the core's own copies
 ----------------------------------------------------
 
 Once layout/peggain_core.py drew with the shared primitives of layout/drawing.py, in place of its own copies of them, the build of fault g1_stack_one_cut stopped with NameError on CUTS, and signoff's faults check reported the fault as not caught (``signoff run signoff/peggain_drawn.toml``). The patch draws its single cuts from the kit's cut table, which the core's script no longer imports. The patch now adds the import itself, and the path measure catches the fault again at 31.65 ohm against 3.0 ohm.
+
+Drain noise at out alone needed a negative input noise
+------------------------------------------------------
+
+The first noise fit of the second model placed M1's drain noise at out, scaled by the share, beside an input noise current, and solved the two densities from the core's output noise with a matched and with an open source at g1. At tt the input density came out at -4.6e-24 A²/Hz in high gain. With the matched source the drain noise of the transistors flows through Ls and drives the input loop, whose gm feedback removes about three quarters of its power at out, while with the open source the gate follows src and none is removed. A noise source at out sees no such loop. The drain noise now also appears in series with cgs as ls times its derivative, with ls = rgs cgs / gm1, the degeneration that makes rgs, and both densities come out positive (4.56e-22 and 2.76e-24 A²/Hz at tt, model bench run outside CI).
+
+Switch noise counted as drain noise
+-----------------------------------
+
+With one drain density fitted in each state, the model's noise figure at tt was 0.53 dB under the transistors' in low gain and 0.24 dB under in mid gain. In those states most of the noise at out comes from the switch and its feed, which do not pass through Ls, and the fitted drain density carried it through the input loop as well. M1's drain density is now fitted in high gain only, and mid and low gain each fit an output noise current at out, which bypasses the loop, with their input noise current. The errors fell to 0.04 and 0.07 dB.
+
+Compression fitted with the gate held by a voltage source
+---------------------------------------------------------
+
+The limit was first fitted from the loaded output with g1 driven by an ideal voltage source. In the whole circuit the model then reached 1 dB of compression 1.4 dB of input power below the transistors in low gain at tt. As M1's gm falls, the real part gm1 Ls / Cgs of the input falls with it and the input loop draws more current, which a source of zero impedance hides. The core is now driven through the conjugate of its loaded input, as the input network drives it, and the P1dB errors at tt are 0.36, 0.28 and 0.37 dB in high, mid and low gain.
+
+A 1 F DC block in a transient
+-----------------------------
+
+The compression fit at first showed a gain 1.6 dB higher at 72 mV of drive than at 9 mV in low gain, while the AC gain of the same fixture sat between the two. The 1 F block at g1 put a conductance of C/h, about 1e12 S, into the matrix at each time step, so small signals carried large numerical errors. The transient fixture blocks DC with 100 pF, whose 0.6 ohm at 2.5 GHz is small against the source, and the fundamental at 9 mV now agrees with the AC gain within 0.2%.
+
+Many cores in one compression transient
+---------------------------------------
+
+With all three states at seven drives in one deck (21 cores), the operating point needed source stepping and the transient then stopped with a time step too small at the wake delay node. The compression fit now simulates one core and one state a run, and steps the drive with alter. At the largest drive of 400 mV in high gain the transient also stalled, about 10 dB past the 1 dB point, so the drives are set as multiples of each state's scale, up to 1.7 times the 1 dB point at tt.
+
+Cin driven through a DC block at its open plate
+-----------------------------------------------
+
+The first run of the feed fixture drove the kit's Cin alone through a 1 F block, which left the node between the two with no DC path. The operating point failed, ngspice went on with the AC analysis from a wrong one, and every admittance of the deck came out with M1 off. Cin is now driven directly, gate_feed reaches g1 through an ideal choke, and the model bench treats a failed source stepping as an error of the run.
+
+Model input without gate_feed
+-----------------------------
+
+The model stood for the core from g1 on, and its deck placed the kit's Cin from rfin straight onto the gate coil. The model's S11 then differed from the transistors' by 3 dB in high gain and 15 dB in low gain at tt. The core holds about 100 fF at gate_feed beside Cin, from the off standby shunt and its wiring, which moves the input resonance. The model now has a terminal feed for gate_feed, with a capacitance fitted from the admittance there less that of the kit's Cin alone, and its S11 lies within 0.4 dB of the transistors' in high and low gain at tt.

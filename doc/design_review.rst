@@ -187,7 +187,7 @@ Figures in this table come from the extracted core (the merged extraction that t
 Review of the drawn core and the model, and of the plan beyond the specification
 --------------------------------------------------------------------------------
 
-The landed core and model were measured at the limits (overdrive, blockers, the mode pin's level, the reference), and the plan's section on work beyond the specification was worked through by hand calculation. F labels are findings on the landed work, N labels on the plan. Figures come from the extracted core with the coils and the tuned load as schematics, in the whole ``signoff run`` of both configurations by ``.ci/run`` on 2026-12-24, unless a row names another run. Rows N1, N3 and F6 were closed when the standby and mid-gain states were built, with figures from the whole ``signoff run`` of 2026-12-24 on the redrawn core. The rows for N4 and F7 stay open: they belong to the second model, which is not built yet.
+The landed core and model were measured at the limits (overdrive, blockers, the mode pin's level, the reference), and the plan's section on work beyond the specification was worked through by hand calculation. F labels are findings on the landed work, N labels on the plan. Figures come from the extracted core with the coils and the tuned load as schematics, in the whole ``signoff run`` of both configurations by ``.ci/run`` on 2026-12-24, unless a row names another run. Rows N1, N3 and F6 were closed when the standby and mid-gain states were built, with figures from the whole ``signoff run`` of 2026-12-24 on the redrawn core. Rows N4 and F7 were closed with the second model.
 
 .. list-table::
    :header-rows: 1
@@ -231,8 +231,8 @@ The landed core and model were measured at the limits (overdrive, blockers, the 
    * - F7
      - The model holds S21 magnitude at 2.5 GHz only: its noise figure, compression, phase and S12 are off, its input has no DC path, and mode = 2 crashes ngspice.
      - serious
-     - Open. The second version of the model is not built. The datasheet states what the model holds.
-     - None yet.
+     - Held. The second model fits every state from the core's two-port, noise and loaded compression, with a feed terminal, a 1 Gohm path from in to gnd, mode 2 for mid gain and a stop with a message for any other value. Per-corner cards are committed and compared with each run's fit (Review of the second model).
+     - Rows model_s21_band_*, model_nf_* and model_p1db_* in each state at every corner; at tt the model's noise figure is 1.71, 2.99 and 5.09 dB against 1.71, 3.03 and 5.16 dB, its high-gain P1dB -12.46 against -12.82 dBm, and its S21 phase within 0.96° at every corner. ``make views``: the example deck's operating point solves and mode = 5 stops.
    * - F8
      - A fresh clone had no ordered path: `make` did not install the Python packages, `make test` printed no figures and an empty pending list as a blank line, and the lock showed as not applicable with no word why.
      - minor
@@ -261,8 +261,8 @@ The landed core and model were measured at the limits (overdrive, blockers, the 
    * - N4
      - A cubic fitted on the short-circuit current cannot meet a row on the model's P1dB.
      - serious
-     - Open. The second version of the model is not built yet.
-     - None yet.
+     - Held. A smooth limit (tanh) on the current into out is fitted in each state from the core's loaded output, driven behind the conjugate of its loaded input, and the phase comes from a first-order all-pass built with ddt.
+     - Rows model_p1db_hg, model_p1db_mg and model_p1db_lg: at most 0.46, 0.61 and 0.90 dB (all at ss_hot) against 1 dB.
    * - N5
      - Rows on VGS, VGD and VDS alone would pass while M2's VDB exceeds 1.6 V from about -20 dBm at ff_cold.
      - serious
@@ -272,7 +272,7 @@ The landed core and model were measured at the limits (overdrive, blockers, the 
 Review of the modes, and of the plan for the whole IP
 -----------------------------------------------------
 
-The landed gain states were measured at the corners, at the crossings of the ranges and with the mode pins at the logic levels, and the plan's section on the whole IP drawn was worked through by hand calculation. G labels are findings on the landed modes, H labels on the plan. Figures come from the extracted core and the extracted tuned load with the coils as schematics, in the whole ``signoff run`` of both configurations by ``.ci/run`` on 2026-12-24 (47 minutes 41 seconds on 8 cores), unless a row names another run. Crossing figures come from the ``make crossings`` run recorded on the Crossings page. H4 and H5 stay open: they belong to the second model and the integrator's views, which are not built yet.
+The landed gain states were measured at the corners, at the crossings of the ranges and with the mode pins at the logic levels, and the plan's section on the whole IP drawn was worked through by hand calculation. G labels are findings on the landed modes, H labels on the plan. Figures come from the extracted core and the extracted tuned load with the coils as schematics, in the whole ``signoff run`` of both configurations by ``.ci/run`` on 2026-12-24 (47 minutes 41 seconds on 8 cores), unless a row names another run. Crossing figures come from the ``make crossings`` run recorded on the Crossings page. H4 and H5 were closed with the second model and the integrator's views (Review of the second model).
 
 .. list-table::
    :header-rows: 1
@@ -331,15 +331,67 @@ The landed gain states were measured at the corners, at the crossings of the ran
    * - H4
      - One feedback capacitance cannot give S12 in every state, and with the input fitted with the load attached its Miller part is counted twice.
      - minor
-     - Open. It belongs to the second model, which is not built yet.
-     - None yet.
+     - Held. cf is fitted from y12 in each state, and the input branch and output from y11 + y12 and y22 + y12 with the other port at AC ground.
+     - Model bench: S12 at tt -39.1, -43.2 and -47.4 dB against -38.6, -42.8 and -47.1 dB, and S11 within 1.7 dB in each state.
    * - H5
      - A symbol of the subcircuit peggain would hold the coils as ideal elements and hide the landings that the integrator wires.
      - minor
-     - Open. The symbols of the two drawn blocks and the testbench belong to the integrator's views, which are not built yet. The README labels peggain a simulation wrapper, and the datasheet gives the landing pads of both blocks.
-     - None yet.
+     - Held. views/xschem holds symbols of peggain_core (eleven pins) and tuned_load (five pins) and a testbench that places both with the coil model, the strap, 50 ohm ports and the supply wiring. The README and the datasheet label peggain a simulation wrapper.
+     - ``make views`` in ``make test``: S21 at 2.5 GHz of the xschem testbench equals its plain deck's within 0.000001 dB in every gain state, and every element line of the xschem netlist equals the plain deck's.
 
 Departures from the plan in the standby and mid-gain states
 -----------------------------------------------------------
 
 The states follow the Modes section of the plan with four departures, each with its run in the design notes. The mid segment is 66 um rather than about 72 um, to keep the high-to-mid step inside its row at ff_cold. The faster path for the wake that the plan asks for is a PMOS across rb, opened by a window of about 100 ns from enb through an RC delay and an inverter. The same PMOS stays on in standby, since with its gate at vdd a transmit leakage on g1 gave it 2.1 to 2.3 V of VGD. The model bench's fixtures tie gate_feed to g1 through an ideal choke, so that the standby shunt's leakage sets the fitted bias. None of these changes a block's role or the plan's ports, so the plan was not read again by a fresh reviewer. The mid gain is not a mode value of the behavioural model, which the plan gives to the second model.
+
+Review of the second model
+--------------------------
+
+The plan's model and views sections were changed: the model got a feed terminal for gate_feed, M1's drain noise entered the input loop through the degeneration, the switch got an output noise current of its own, and the compression is fitted behind the conjugate of the loaded input. A fresh reviewer was given only the specification and the changed plan, and worked failing cases through it by hand calculation and on a small circuit of its own making. J labels are its findings. Figures come from the model bench at the five corners on the extracted core and tuned load (``signoff sim signoff/peggain.toml model --samples 0``, a run outside CI before the whole sign-off run), unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Label
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Run or test
+   * - J1
+     - The limit sat on M1's drain current, yet share times limit came out near 10 mA in every state at tt while the limit itself moved by 2.4 times, so the compression lies at out and not in M1. A load of another impedance at rfout would move the transistors' P1dB and not the model's.
+     - serious
+     - Held in part. The limit now acts on the current into out, which gives the same figures and a limit of 9.7 to 10.5 mA in every state at tt. It is still fitted in the IP's own load, and the datasheet says that the model's compression holds in that load only. A limit on the voltage at out was not built.
+     - Rows model_p1db_*: at most 0.90 dB (low gain, ss_hot). The committed cards' limits lie between 8.9 and 10.8 mA over the states and corners.
+   * - J2
+     - The mode check calls $finish, which the reviewer read as ignored by ngspice's OSDI code, so mode = 5 would run on.
+     - serious
+     - None needed. With ngspice 45 and OpenVAF the $finish at the first time point aborts the operating point, and with it any analysis that follows, with a non-zero exit and the model's message. The mode numbering is the plan's (1 high, 2 mid, 0 low).
+     - ``make views``: the example deck with mode = 5 stops, and the run's log holds "peggain_lna: mode = 5".
+   * - J3
+     - The noise fit has no guard, and is checked at 2.5 GHz only. On the reviewer's own circuit the white input noise current gave 0.08 to 0.22 dB of error at the band edges, and a large gate resistance made the drain density negative.
+     - minor
+     - Held in part. The fit holds no density below zero (non-negative least squares) and names any density held at zero in the bench's notes. The noise figure of model and transistors is now compared over 2.3 to 2.7 GHz and printed. No series noise voltage was added, since the band-edge error stays small.
+     - Figures nf_band_error_*: at most 0.11 dB over the band at every corner. The low-gain input density at ff_cold is 2.7e-26 A²/Hz, close to its bound.
+   * - J4
+     - The model's IIP3 follows from its limit and lies 9 dB above its P1dB, so the stretch row on the model's IIP3 repeats the P1dB fit.
+     - minor
+     - None. The locked row asks for the model's IIP3, and a tanh is the smooth limit that the plan asks for. The datasheet states the relation and gives the transistors' IIP3 beside the model's.
+     - Row iip3_lg_model: +3.58 dBm at tt, against +4.1 dBm from a two-tone run of the transistors outside CI.
+   * - J5
+     - The committed-card row compared S21 only, so a card with the limits of two states swapped would pass.
+     - minor
+     - Held. A second row compares every parameter of the committed card with the fitted one.
+     - Row model_card_parameters (1% max). Before the cards were written again for the limit on the current into out, it read 50.8 to 59.6% and missed at every corner.
+   * - J6
+     - The testbench compares two hand-written copies, so an error that both share passes, and a pin swap that moves S21 by under 0.01 dB, such as vdd and vload of the tuned load, would not be seen.
+     - minor
+     - None needed. The runner checks each block's X line against the port order of its subcircuit in netlist/ and compares every element line of the xschem netlist with the plain deck, so a swapped pin fails before any simulation.
+     - ``make views``: two pins of the core swapped in its symbol failed with the X line named, in a trial run of the runner outside CI.
+   * - J7
+     - An integrator misses a standby state, the supply current of each state, cards between the corners, and a comparison outside the band.
+     - minor
+     - None. The model serves system simulation in the band. The datasheet states these limits and gives the supply current, the standby figures and the wide-band S-parameters of the transistors.
+     - Datasheet, Behavioural model.
+
+The reviewer found sound: the all-pass's group delay over the band (flat within 0.6 ps), the feed capacitance against Cin, the drive range of the P1dB sweep, the 6 ns of settling before the analysed cycles, the reach of the mode check in .op, .ac and .noise, the noise structure at the deck's own source impedance, and the strap's resistance.

@@ -8,29 +8,46 @@ from pathlib import Path
 import numpy as np
 
 from measure import report
-from measure.compression import fundamental_amplitude
+from measure.compression import fundamental_amplitude, input_p1db, power_dbm
 from measure.errors import MeasureError
 from measure.model_fit import (
-    cubic_term,
-    gate_voltage,
-    input_branch,
-    noise_density,
-    output_branch,
+    MODES,
+    STATES,
+    SOURCES,
+    all_pass_lag,
+    amplitude_at_drop,
+    feed_capacitance,
+    matched_gate_gain,
+    matched_source,
+    noise_densities,
+    output_limit,
     output_share,
-    transconductance,
+    read_parameters,
+    two_port_state,
+    unit_responses,
     write_parameters,
 )
+from measure.noise import noise_figure_db
 from measure.post_two_tone import intercept
 from measure.report import attributed_to, figure, note
-from measure.worst import value_at
-from measure.wrdata import read_columns
+from measure.worst import band, value_at
+from measure.wrdata import read_columns, read_values
 
-DECKS = Path(__file__).resolve().parents[1] / "benches" / "model"
+ROOT = Path(__file__).resolve().parents[1]
+DECKS = ROOT / "benches" / "model"
+CARDS = ROOT / "model"
+COMMITTED_NAME = "peggain"
 FREQUENCY = 2.5e9
-MODES = ("hg", "lg")
-CUBIC_DRIVES = 6
-CUBIC_CYCLES = 10
-SIMULATION_MINUTES = 10
+BAND = (2.3e9, 2.7e9)
+COMPRESSION_CYCLES = 10
+P1DB_CYCLES = 20
+SIMULATION_MINUTES = 15
+LOAD_OHMS = 50.0
+KINDS = ("transistor", "model")
+
+
+def committed_card(corner):
+    return CARDS / f"peggain_lna_{corner}.spice"
 
 
 # simulation
@@ -61,7 +78,12 @@ def simulate(folder, deck, outputs):
         raise MeasureError(f"ngspice did not finish in {SIMULATION_MINUTES} minutes", DECKS / deck) from None
     log.write_text(result.stdout + result.stderr)
 
-    errors = [line for line in (result.stdout + result.stderr).splitlines() if re.match(r"\s*error", line, re.I)]
+    # a failed operating point leaves ngspice running on from a wrong one
+    errors = [
+        line
+        for line in (result.stdout + result.stderr).splitlines()
+        if re.match(r"\s*error", line, re.I) or "source stepping failed" in line
+    ]
     if result.returncode != 0 or errors:
         reason = errors[0].strip() if errors else f"ngspice exited with {result.returncode}"
         raise MeasureError(f"{reason}; see {log}", DECKS / deck)
@@ -81,87 +103,259 @@ def phasors(path, names):
     return values
 
 
+def spot_density(path, name):
+    frequency, density = read_columns(path, ["frequency", name])
+    with attributed_to(path):
+        return float(value_at(frequency, density, FREQUENCY))
+
+
 # fit
 
 def small_signal_fit(folder):
     path = folder / "block_ac.txt"
-    names = [f"{kind}_{mode}" for kind in ("in", "sc", "coil", "gate", "out") for mode in MODES]
-    values = phasors(path, names)
+    kinds = ("y11", "y21", "y12", "y22", "coil", "zin")
+    values = phasors(path, ["y_feed", "y_cin", *(f"{kind}_{state}" for state in STATES for kind in kinds)])
 
-    parameters = {}
-    gates = {}
+    parameters, gate_gains, sources = {}, {}, {}
     with attributed_to(path):
-        for mode in MODES:
-            rgs, cgs = input_branch(1 / values[f"in_{mode}"], FREQUENCY)
-            parameters[f"rgs_{mode}"], parameters[f"cgs_{mode}"] = rgs, cgs
-            gates[mode] = gate_voltage(1.0, rgs, cgs, FREQUENCY)
-            parameters[f"rout_{mode}"], parameters[f"cout_{mode}"] = output_branch(values[f"out_{mode}"], FREQUENCY)
+        parameters["cfeed"] = feed_capacitance(values["y_feed"], values["y_cin"], FREQUENCY)
+        fits = {
+            state: two_port_state({kind: values[f"{kind}_{state}"] for kind in kinds[:4]}, values[f"coil_{state}"], FREQUENCY)
+            for state in STATES
+        }
+        # m1 carries the same current in every state; high gain, with the switch off, sets it
+        parameters["gm1"] = fits["hg"]["gm1"]
+        for state, fit in fits.items():
+            for name in ("rgs", "cgs", "cf", "rout", "cout"):
+                parameters[f"{name}_{state}"] = fit[name]
+            parameters[f"share_{state}"] = output_share(fit["forward"], parameters["gm1"])
+            parameters[f"lag_{state}"] = all_pass_lag(fit["forward"], FREQUENCY)
+            sources[state] = matched_source(values[f"zin_{state}"], FREQUENCY)
+            gate_gains[state] = matched_gate_gain(values[f"zin_{state}"], fit["rgs"], fit["cgs"], FREQUENCY)
+    return parameters, gate_gains, sources
 
-        # drain current of m1: what leaves through the source coil, less what the gate takes in
-        drain = values["coil_hg"] - values["gate_hg"]
-        parameters["gm1"] = transconductance(drain, gates["hg"])
-        for mode in MODES:
-            parameters[f"share_{mode}"] = output_share(values[f"sc_{mode}"], parameters["gm1"], gates[mode])
 
-    noise_path = folder / "block_noise.txt"
-    frequency, density = read_columns(noise_path, ["frequency", "inoise_spectrum"])
-    with attributed_to(noise_path):
-        parameters["noise_density"] = noise_density(value_at(frequency, density, FREQUENCY))
+def write_sources(folder, sources):
+    lines = [f".param r_match_{state}={resistance:.6e} l_match_{state}={inductance:.6e}" for state, (resistance, inductance) in sources.items()]
+    (folder / "matched_sources.spice").write_text("\n".join(lines) + "\n")
+
+
+STATE_LEVELS = {"hg": (1, 0), "mg": (1, 1), "lg": (0, 0)}
+# emf near the 1 db point at tt with the matched source, in volts
+DRIVE_SCALES = {"hg": 0.1, "mg": 0.13, "lg": 0.18}
+
+
+def compression_run(folder, state, source):
+    hg_on, mg_on = STATE_LEVELS[state]
+    resistance, inductance = source
+    (folder / "compression_state.spice").write_text(
+        f".param hg_on={hg_on} mg_on={mg_on} r_source={resistance:.6e} l_source={inductance:.6e} drive_scale={DRIVE_SCALES[state]}\n"
+    )
+    (folder / "block_compression_drives.txt").unlink(missing_ok=True)
+    simulate(folder, "block_compression.sp", ["block_compression_drives.txt"])
+    drives = read_values(folder / "block_compression_drives.txt")
+    for index in range(drives.size):
+        path = folder / f"block_compression_{index}.txt"
+        if not path.is_file():
+            raise MeasureError(f"ngspice wrote no {path.name} for the drive of {drives[index]:g} V", DECKS / "block_compression.sp")
+        path.rename(folder / f"block_compression_{state}_{index}.txt")
+    (folder / "block_compression_drives.txt").rename(folder / f"block_compression_{state}_drives.txt")
+
+
+def compression_limit(folder, state, forward, gate_gain):
+    drives_path = folder / f"block_compression_{state}_drives.txt"
+    drives = read_values(drives_path)
+    outputs = []
+    for index in range(drives.size):
+        path = folder / f"block_compression_{state}_{index}.txt"
+        time, voltage = read_columns(path, ["time", "v(rfout)"])
+        with attributed_to(path):
+            outputs.append(fundamental_amplitude(time, voltage, FREQUENCY, COMPRESSION_CYCLES))
+    with attributed_to(drives_path):
+        return output_limit(forward, gate_gain, amplitude_at_drop(drives, outputs))
+
+
+def output_noise_power(path):
+    return spot_density(path, "onoise_spectrum") ** 2
+
+
+def noise_fit(folder):
+    """m1's drain noise and the input noise in high gain, then the switch's output noise and the
+    input noise of the other states with m1's drain noise held."""
+    densities = {}
+    for state in STATES:
+        measured = {source: output_noise_power(folder / f"noise_{state}_{source}.txt") for source in SOURCES}
+        model = {
+            case: {source: output_noise_power(folder / f"model_noise_{state}_{case}_{source}.txt") for source in SOURCES}
+            for case in ("quiet", "drain", "input", "output")
+        }
+        path = folder / f"noise_{state}_matched.txt"
+        with attributed_to(path):
+            responses = unit_responses(model["quiet"], {case: model[case] for case in ("drain", "input", "output")})
+            if state == "hg":
+                excess = {source: measured[source] - model["quiet"][source] for source in SOURCES}
+                fitted = noise_densities(excess, {name: responses[name] for name in ("drain", "input")})
+                densities["drain_noise"] = fitted["drain"]
+                densities["output_noise_hg"] = 0.0
+            else:
+                excess = {
+                    source: measured[source] - model["quiet"][source] - densities["drain_noise"] * responses["drain"][source]
+                    for source in SOURCES
+                }
+                fitted = noise_densities(excess, {name: responses[name] for name in ("output", "input")})
+                densities[f"output_noise_{state}"] = fitted["output"]
+        densities[f"input_noise_{state}"] = fitted["input"]
+    return densities
+
+
+def fit(folder):
+    simulate(folder, "block_ac.sp", ["block_ac.txt"])
+    parameters, gate_gains, sources = small_signal_fit(folder)
+    write_sources(folder, sources)
+
+    for state in STATES:
+        compression_run(folder, state, sources[state])
+        forward = parameters[f"share_{state}"] * parameters["gm1"]
+        parameters[f"limit_{state}"] = compression_limit(folder, state, forward, gate_gains[state])
+
+    noise_outputs = [f"noise_{state}_{source}.txt" for state in STATES for source in SOURCES]
+    simulate(folder, "block_noise.sp", noise_outputs)
+    parameters["drain_noise"] = 0.0
+    for state in STATES:
+        parameters[f"output_noise_{state}"] = 0.0
+        parameters[f"input_noise_{state}"] = 0.0
+    write_parameters(folder / "model_card.spice", parameters)
+    model_outputs = [
+        f"model_noise_{state}_{case}_{source}.txt" for state in STATES for case in ("quiet", "drain", "input", "output") for source in SOURCES
+    ]
+    simulate(folder, "model_noise.sp", model_outputs)
+    parameters.update(noise_fit(folder))
+    write_parameters(folder / "model_card.spice", parameters)
     return parameters
-
-
-def cubic_fit(folder, parameters):
-    path = folder / "block_cubic.txt"
-    outputs = [f"v(x{index}.rfout)" for index in range(CUBIC_DRIVES)]
-    gates = [f"v(x{index}.g1)" for index in range(CUBIC_DRIVES)]
-    columns = read_columns(path, ["time", *outputs, *gates])
-    time = columns[0]
-
-    with attributed_to(path):
-        output = [fundamental_amplitude(time, column, FREQUENCY, CUBIC_CYCLES) for column in columns[1 : 1 + CUBIC_DRIVES]]
-        g1 = [fundamental_amplitude(time, column, FREQUENCY, CUBIC_CYCLES) for column in columns[1 + CUBIC_DRIVES :]]
-        across_cgs = abs(gate_voltage(1.0, parameters["rgs_lg"], parameters["cgs_lg"], FREQUENCY))
-        return cubic_term(np.array(g1) * across_cgs, np.array(output), parameters["gm1"])
 
 
 # comparison
 
-def comparison(folder):
-    path = folder / "model_s21.txt"
-    names = ["s21_transistor_hg_db", "s21_model_hg_db", "s21_transistor_lg_db", "s21_model_lg_db"]
+def sparameter_columns():
+    return [
+        f"{quantity}_{kind}_{state}_{unit}"
+        for kind in (*KINDS, "committed")
+        for state in STATES
+        for quantity, unit in (("s21", "db"), ("s21", "deg"), ("s11", "db"), ("s12", "db"), ("s22", "db"))
+    ]
+
+
+def sparameter_table(folder):
+    path = folder / "model_sparams.txt"
+    names = sparameter_columns()
     frequency, *columns = read_columns(path, ["frequency", *names])
+    return path, frequency, dict(zip(names, columns))
+
+
+def sparameter_figures(folder):
+    path, frequency, columns = sparameter_table(folder)
+    lines, card_error = [], 0.0
     with attributed_to(path):
-        return {name: float(value_at(frequency, column, FREQUENCY)) for name, column in zip(names, columns)}
+        for state in STATES:
+            spot = {name: float(value_at(frequency, column, FREQUENCY)) for name, column in columns.items() if f"_{state}_" in name}
+            _band_frequency, error = band(frequency, np.abs(columns[f"s21_model_{state}_db"] - columns[f"s21_transistor_{state}_db"]), *BAND)
+            lines.append(figure(f"s21_error_{state}_db", abs(spot[f"s21_model_{state}_db"] - spot[f"s21_transistor_{state}_db"])))
+            lines.append(figure(f"s21_band_error_{state}_db", float(np.max(error))))
+            phase = (spot[f"s21_model_{state}_deg"] - spot[f"s21_transistor_{state}_deg"] + 180) % 360 - 180
+            lines.append(figure(f"s21_phase_error_{state}_deg", phase))
+            for quantity in ("s21", "s11", "s12", "s22"):
+                for kind in KINDS:
+                    lines.append(figure(f"{quantity}_{kind}_{state}_db", spot[f"{quantity}_{kind}_{state}_db"]))
+            card_error = max(card_error, abs(spot[f"s21_committed_{state}_db"] - spot[f"s21_model_{state}_db"]))
+    lines.append(figure("card_error_db", card_error))
+    return lines
+
+
+def noise_figure_curve(path):
+    frequency, density = read_columns(path, ["frequency", "inoise_spectrum"])
+    with attributed_to(path):
+        return band(frequency, noise_figure_db(density), *BAND)
+
+
+def noise_figures(folder):
+    lines = []
+    for state in STATES:
+        curves = {kind: noise_figure_curve(folder / f"noise_{kind}_{state}.txt") for kind in KINDS}
+        spot = {kind: value_at(*curves[kind], FREQUENCY) for kind in KINDS}
+        lines.append(figure(f"nf_error_{state}_db", abs(spot["model"] - spot["transistor"])))
+        lines.append(figure(f"nf_band_error_{state}_db", float(np.max(np.abs(curves["model"][1] - curves["transistor"][1])))))
+        lines += [figure(f"nf_{kind}_{state}_db", spot[kind]) for kind in KINDS]
+    return lines
+
+
+def p1db_figures(folder):
+    powers_path = folder / "compare_p1db_powers.txt"
+    pin_dbm = read_values(powers_path)
+    names = [f"v({kind}_{state}_rfout)" for kind in KINDS for state in STATES]
+    pout_dbm = {name: [] for name in names}
+    for index in range(pin_dbm.size):
+        path = folder / f"compare_p1db_{index}.txt"
+        time, *columns = read_columns(path, ["time", *names])
+        with attributed_to(path):
+            for name, column in zip(names, columns):
+                pout_dbm[name].append(float(power_dbm(fundamental_amplitude(time, column, FREQUENCY, P1DB_CYCLES), LOAD_OHMS)))
+    surplus = folder / f"compare_p1db_{pin_dbm.size}.txt"
+    if surplus.exists():
+        raise MeasureError(f"lists {pin_dbm.size} powers, but {surplus.name} exists", powers_path)
+
+    lines = []
+    with attributed_to(powers_path):
+        for state in STATES:
+            p1db = {kind: input_p1db(pin_dbm, pout_dbm[f"v({kind}_{state}_rfout)"]) for kind in KINDS}
+            lines.append(figure(f"ip1db_error_{state}_db", abs(p1db["model"] - p1db["transistor"])))
+            lines += [figure(f"ip1db_{kind}_{state}_dbm", p1db[kind]) for kind in KINDS]
+    return lines
+
+
+def write_committed(folder, corner):
+    path = committed_card(corner)
+    if not path.is_file():
+        raise MeasureError(f"no committed card for corner {corner}; make cards writes it from a whole sign-off run", path)
+    committed = read_parameters(path, COMMITTED_NAME)
+    write_parameters(folder / "committed_card.spice", committed, "peggain_committed")
+    return committed
+
+
+def parameter_change_percent(committed, fitted):
+    changes = [
+        abs(committed[name] - value) / max(abs(committed[name]), abs(value)) if committed[name] != value else 0.0
+        for name, value in fitted.items()
+    ]
+    return 100 * max(changes)
 
 
 def build(corner):
     folder = report.signoff_dir()
     prepare(folder)
+    parameters = fit(folder)
+    committed = write_committed(folder, corner)
 
-    simulate(folder, "block_ac.sp", ["block_ac.txt", "block_noise.txt"])
-    parameters = small_signal_fit(folder)
-    simulate(folder, "block_cubic.sp", ["block_cubic.txt"])
-    parameters["gm3"] = cubic_fit(folder, parameters)
-    write_parameters(folder / "model_card.spice", parameters)
+    outputs = ["model_sparams.txt", *(f"noise_{kind}_{state}.txt" for kind in KINDS for state in STATES)]
+    simulate(folder, "compare.sp", outputs)
+    lines = sparameter_figures(folder) + noise_figures(folder)
+    lines.append(figure("card_parameter_change_pct", parameter_change_percent(committed, parameters)))
 
-    simulate(folder, "compare.sp", ["model_s21.txt"])
-    s21 = comparison(folder)
-    lines = [
-        figure("s21_error_hg_db", abs(s21["s21_model_hg_db"] - s21["s21_transistor_hg_db"])),
-        figure("s21_error_lg_db", abs(s21["s21_model_lg_db"] - s21["s21_transistor_lg_db"])),
-        figure("s21_model_hg_db", s21["s21_model_hg_db"]),
-        figure("s21_model_lg_db", s21["s21_model_lg_db"]),
-        figure("s21_transistor_hg_db", s21["s21_transistor_hg_db"]),
-        figure("s21_transistor_lg_db", s21["s21_transistor_lg_db"]),
-    ]
+    simulate(folder, "compare_p1db.sp", ["compare_p1db_powers.txt"])
+    lines += p1db_figures(folder)
 
     # two tones at typical only, where the stretch row asks for them
     if corner == "tt":
         simulate(folder, "iip3.sp", ["iip3.txt", "iip3_tone_dbm.txt"])
         lines.append(figure("iip3_lg_dbm", intercept(folder)))
 
-    fitted = ", ".join(f"{name} {value:.4g}" for name, value in parameters.items())
-    lines.append(note(f"fitted at {corner}: {fitted}"))
+    for state in STATES:
+        fitted = ", ".join(f"{name} {value:.4g}" for name, value in parameters.items() if name.endswith(f"_{state}"))
+        lines.append(note(f"fitted at {corner} in {state}, mode {MODES[state]}: {fitted}"))
+    fitted_noise = ["drain_noise", *(f"input_noise_{state}" for state in STATES), "output_noise_mg", "output_noise_lg"]
+    silent = [name for name in fitted_noise if parameters[name] == 0]
+    if silent:
+        lines.append(note(f"noise densities held at zero by the fit: {', '.join(silent)}"))
+    lines.append(note(f"fitted at {corner} in every state: gm1 {parameters['gm1']:.4g}, cfeed {parameters['cfeed']:.4g}, drain_noise {parameters['drain_noise']:.4g}"))
     return lines
 
 

@@ -11,6 +11,7 @@ from matplotlib.ticker import FuncFormatter
 
 from measure.compression import fundamental_amplitude, power_dbm
 from measure.errors import MeasureError
+from measure.model_bench import sparameter_columns
 from measure.noise import noise_figure_db
 from measure.post_p1db import CYCLES, LOAD_OHMS
 from measure.post_sparams import BAND_START, BAND_STOP, WIDE_START, WIDE_STOP
@@ -26,14 +27,8 @@ CARRIER = 2.5e9
 BAND_CORNERS = ("tt", "ss_hot", "ff_cold")
 COMPRESSION_CORNERS = ("tt", "ss_cold")
 MODES = {"hg": "High-gain", "lg": "Low-gain"}
-MODE_WORDS = {"hg": "high gain", "lg": "low gain"}
-MODEL_COLUMNS = (
-    "frequency",
-    "s21_transistor_hg_db",
-    "s21_model_hg_db",
-    "s21_transistor_lg_db",
-    "s21_model_lg_db",
-)
+MODE_WORDS = {"hg": "high gain", "mg": "mid gain", "lg": "low gain"}
+MODEL_COLUMNS = ("frequency", *sparameter_columns())
 
 WIDTH_IN = 6.4
 HEIGHT_IN = 4.0
@@ -269,13 +264,15 @@ def mid_gain(run, source):
 
 
 def model(run, source):
-    path = run / "model" / "tt" / "model_s21.txt"
-    frequency, hg_transistor, hg_model, lg_transistor, lg_model = read_model_table(path)
+    path = run / "model" / "tt" / "model_sparams.txt"
+    frequency, *columns = read_model_table(path)
+    table = dict(zip(MODEL_COLUMNS[1:], columns))
     figure, (panel,) = new_figure("Model and transistor-level S21", footer_text(source, ["tt"]))
-    for mode, transistor, fitted in (("hg", hg_transistor, hg_model), ("lg", lg_transistor, lg_model)):
+    for mode in ("hg", "mg", "lg"):
         words = MODE_WORDS[mode]
-        panel.plot(frequency / 1e9, transistor, color=MODE_COLOURS[mode], label=f"{words}, transistor level")
-        panel.plot(frequency / 1e9, fitted, color=MODE_COLOURS[mode], linestyle="--", label=f"{words}, model")
+        colour = STATE_COLOURS["mid" if mode == "mg" else mode]
+        panel.plot(frequency / 1e9, table[f"s21_transistor_{mode}_db"], color=colour, label=f"{words}, transistor level")
+        panel.plot(frequency / 1e9, table[f"s21_model_{mode}_db"], color=colour, linestyle="--", label=f"{words}, model")
     set_labels(panel, "Frequency, GHz", "S21, dB")
     panel.legend(title="tt", fontsize=8, title_fontsize=8)
     return finish(figure)

@@ -1,50 +1,104 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module peggain_lna(in, out, gnd);
-    inout in, out, gnd;
-    electrical in, out, gnd;
-    electrical gate;
+// peggain_core with its source coil, seen from gate_feed (feed), g1 (in) and out; mode 1 is high
+// gain, 2 mid gain, 0 low gain
+module peggain_lna(feed, in, out, gnd);
+    inout feed, in, out, gnd;
+    electrical feed, in, out, gnd;
+    electrical gate, bottom, lagged, drain_noise_node;
 
-    (* type="instance" *) parameter integer mode = 1 from [0:1];
+    (* type="instance" *) parameter real mode = 1;
 
-    parameter real cgs_hg = 400f from (0:inf);
-    parameter real cgs_lg = 400f from (0:inf);
-    parameter real rgs_hg = 50 from (0:inf);
-    parameter real rgs_lg = 50 from (0:inf);
+    parameter real gm1 = 40m from (0:inf);
+    parameter real rdc = 1G from (0:inf);
+    parameter real cfeed = 0 from [0:inf);
+    parameter real drain_noise = 0 from [0:inf);
 
-    parameter real gm1 = 50m from (0:inf);
-    parameter real gm3 = 0;
-
+    parameter real rgs_hg = 35 from (0:inf);
+    parameter real cgs_hg = 550f from (0:inf);
+    parameter real cf_hg = 0 from [0:inf);
     parameter real share_hg = 1 from (0:inf);
-    parameter real share_lg = 0.3 from (0:inf);
+    parameter real lag_hg = 0 from [0:inf);
+    parameter real limit_hg = 10m from (0:inf);
+    parameter real rout_hg = 5k from (0:inf);
+    parameter real cout_hg = 250f from [0:inf);
+    parameter real output_noise_hg = 0 from [0:inf);
+    parameter real input_noise_hg = 0 from [0:inf);
 
-    parameter real rout_hg = 1k from (0:inf);
-    parameter real rout_lg = 1k from (0:inf);
-    parameter real cout_hg = 100f from [0:inf);
-    parameter real cout_lg = 100f from [0:inf);
+    parameter real rgs_mg = 35 from (0:inf);
+    parameter real cgs_mg = 550f from (0:inf);
+    parameter real cf_mg = 0 from [0:inf);
+    parameter real share_mg = 0.6 from (0:inf);
+    parameter real lag_mg = 0 from [0:inf);
+    parameter real limit_mg = 10m from (0:inf);
+    parameter real rout_mg = 700 from (0:inf);
+    parameter real cout_mg = 250f from [0:inf);
+    parameter real output_noise_mg = 0 from [0:inf);
+    parameter real input_noise_mg = 0 from [0:inf);
 
-    parameter real noise_density = 1e-18 from [0:inf);
+    parameter real rgs_lg = 35 from (0:inf);
+    parameter real cgs_lg = 550f from (0:inf);
+    parameter real cf_lg = 0 from [0:inf);
+    parameter real share_lg = 0.4 from (0:inf);
+    parameter real lag_lg = 0 from [0:inf);
+    parameter real limit_lg = 10m from (0:inf);
+    parameter real rout_lg = 400 from (0:inf);
+    parameter real cout_lg = 250f from [0:inf);
+    parameter real output_noise_lg = 0 from [0:inf);
+    parameter real input_noise_lg = 0 from [0:inf);
 
-    real cgs, rgs, share, rout, cout, vgate, drain_current;
+    real rgs, cgs, cf, share, lag, limit, rout, cout, output_noise, input_noise;
+    real passed, output_current;
 
     analog begin
-        cgs = (mode == 1) ? cgs_hg : cgs_lg;
-        rgs = (mode == 1) ? rgs_hg : rgs_lg;
-        share = (mode == 1) ? share_hg : share_lg;
-        rout = (mode == 1) ? rout_hg : rout_lg;
-        cout = (mode == 1) ? cout_hg : cout_lg;
+        // a mode outside the three states stops the run, since no state can stand for it
+        @(initial_step) begin
+            if (mode != 0 && mode != 1 && mode != 2) begin
+                $strobe("peggain_lna: mode = %g, expected 1 (high gain), 2 (mid gain) or 0 (low gain)", mode);
+                $finish(0);
+            end
+        end
 
-        // input: series loss, then the gate capacitance, with the gate-referred noise in series
-        V(in, gate) <+ rgs * I(in, gate) + white_noise(noise_density, "gate");
-        I(gate, gnd) <+ cgs * ddt(V(gate, gnd));
+        if (mode == 1) begin
+            rgs = rgs_hg; cgs = cgs_hg; cf = cf_hg; share = share_hg; lag = lag_hg; limit = limit_hg;
+            rout = rout_hg; cout = cout_hg; output_noise = output_noise_hg; input_noise = input_noise_hg;
+        end else if (mode == 2) begin
+            rgs = rgs_mg; cgs = cgs_mg; cf = cf_mg; share = share_mg; lag = lag_mg; limit = limit_mg;
+            rout = rout_mg; cout = cout_mg; output_noise = output_noise_mg; input_noise = input_noise_mg;
+        end else begin
+            rgs = rgs_lg; cgs = cgs_lg; cf = cf_lg; share = share_lg; lag = lag_lg; limit = limit_lg;
+            rout = rout_lg; cout = cout_lg; output_noise = output_noise_lg; input_noise = input_noise_lg;
+        end
 
-        // drain current of the input device, and the share that reaches the output
-        vgate = V(gate, gnd);
-        drain_current = gm1 * vgate + gm3 * vgate * vgate * vgate;
-        I(out, gnd) <+ share * drain_current;
+        // gate_feed: the off standby shunt and the wiring beside cin, which the integrator's deck holds
+        I(feed, gnd) <+ cfeed * ddt(V(feed, gnd));
 
-        // output
+        // drain noise of the input device as a voltage of one volt per ampere, since it appears
+        // both at out and, through the source coil, in series with the gate capacitance
+        I(drain_noise_node, gnd) <+ V(drain_noise_node, gnd) + white_noise(drain_noise, "drain");
+
+        // input: series loss into the gate capacitance, a dc path, and the input noise current.
+        // rgs is the source coil's gm1 ls / cgs, so ls follows from the fitted branch
+        I(in, gate) <+ V(in, gate) / rgs;
+        I(gate, bottom) <+ cgs * ddt(V(gate, bottom));
+        V(bottom, gnd) <+ (rgs * cgs / gm1) * ddt(V(drain_noise_node, gnd));
+        I(in, gnd) <+ V(in, gnd) / rdc + white_noise(input_noise, "input");
+
+        // first-order all-pass, (1 - s lag) / (1 + s lag), for the phase of the forward path
+        I(lagged, gnd) <+ V(lagged, gnd) + lag * ddt(V(lagged, gnd)) - V(gate, bottom);
+        passed = 2 * V(lagged, gnd) - V(gate, bottom);
+
+        // the share of the input device's current that reaches out, with a smooth limit there,
+        // since the same current into out compresses in every state
+        output_current = limit * tanh(share * gm1 * passed / limit);
+        I(out, gnd) <+ output_current + share * V(drain_noise_node, gnd);
+
+        // noise of the switch and its feed at out, beside the input device's
+        I(out, gnd) <+ white_noise(output_noise, "output");
+
+        // output and reverse path
         I(out, gnd) <+ V(out, gnd) / rout + cout * ddt(V(out, gnd));
+        I(out, in) <+ cf * ddt(V(out, in));
     end
 endmodule

@@ -1,70 +1,53 @@
 import math
+import re
+from pathlib import Path
 
 import pytest
 
 from measure.errors import MeasureError
-from measure.model_bench import comparison, small_signal_fit
+from measure.model_bench import DECKS, parameter_change_percent, sparameter_figures, small_signal_fit
+from measure.model_cards import write_card
+from measure.model_fit import PARAMETERS, STATES, UNIT_DENSITIES, read_parameters, write_parameters
+from tests.test_model_fit import KNOWN, two_port
 
 FREQUENCY = 2.5e9
 OMEGA = 2 * math.pi * FREQUENCY
-KNOWN = {
-    "rgs_hg": 38.0,
-    "cgs_hg": 540e-15,
-    "rgs_lg": 40.0,
-    "cgs_lg": 490e-15,
-    "gm1": 0.044,
-    "share_hg": 0.97,
-    "share_lg": 0.43,
-    "rout_hg": 1900.0,
-    "cout_hg": 290e-15,
-    "rout_lg": 400.0,
-    "cout_lg": 280e-15,
-}
+SHARES = {"hg": 0.97, "mg": 0.66, "lg": 0.43}
+CIN = 3.75e-12
 
 
-def block_phasors(known):
-    values = {}
-    for mode in ("hg", "lg"):
-        z_in = known[f"rgs_{mode}"] + 1 / (1j * OMEGA * known[f"cgs_{mode}"])
-        z_gate = 1 / (1j * OMEGA * known[f"cgs_{mode}"])
-        v_gate = z_gate / z_in
-        drain = known["gm1"] * v_gate
-        values[f"in_{mode}"] = 1 / z_in
-        values[f"gate_{mode}"] = 1 / z_in
-        values[f"coil_{mode}"] = drain + 1 / z_in
-        values[f"sc_{mode}"] = known[f"share_{mode}"] * drain
-        values[f"out_{mode}"] = 1 / known[f"rout_{mode}"] + 1j * OMEGA * known[f"cout_{mode}"]
+def block_values():
+    values = {"y_feed": 1j * OMEGA * (CIN + 100e-15), "y_cin": 1j * OMEGA * CIN}
+    for state, share in SHARES.items():
+        y, coil = two_port(dict(KNOWN, share=share))
+        values.update({f"{name}_{state}": value for name, value in y.items()})
+        values[f"coil_{state}"] = coil
+        values[f"zin_{state}"] = 35 - 110j
     return values
 
 
-def write_block(folder, values, noise=0.57e-9):
-    names = [f"{kind}_{mode}" for kind in ("in", "sc", "coil", "gate", "out") for mode in ("hg", "lg")]
+def write_block(folder, values):
+    names = ["y_feed", "y_cin", *(f"{kind}_{state}" for state in STATES for kind in ("y11", "y21", "y12", "y22", "coil", "zin"))]
     header = ["frequency", *(f"{name}_{part}" for name in names for part in ("re", "im"))]
     row = [FREQUENCY, *(part for name in names for part in (values[name].real, values[name].imag))]
-    (folder / "block_ac.txt").write_text(" ".join(header) + "\n" + " ".join(f"{value:.9e}" for value in row) + "\n")
-    (folder / "block_noise.txt").write_text(f"frequency inoise_spectrum\n{FREQUENCY:.7e} {noise:.7e}\n")
+    (folder / "block_ac.txt").write_text(" ".join(header) + "\n" + " ".join(f"{value:.12e}" for value in row) + "\n")
 
 
 def test_block_runs_give_back_the_parameters(tmp_path):
-    write_block(tmp_path, block_phasors(KNOWN))
-    fitted = small_signal_fit(tmp_path)
+    write_block(tmp_path, block_values())
+    parameters, gate_gains, sources = small_signal_fit(tmp_path)
 
-    for name, value in KNOWN.items():
-        assert fitted[name] == pytest.approx(value, rel=1e-6), name
-    assert fitted["noise_density"] == pytest.approx(0.57e-9**2, rel=1e-6)
-
-
-def test_swapped_modes_are_seen(tmp_path):
-    values = block_phasors(KNOWN)
-    values["sc_hg"], values["sc_lg"] = values["sc_lg"], values["sc_hg"]
-    write_block(tmp_path, values)
-    fitted = small_signal_fit(tmp_path)
-
-    assert fitted["share_hg"] < fitted["share_lg"]
+    assert parameters["cfeed"] == pytest.approx(100e-15, rel=1e-6)
+    assert parameters["gm1"] == pytest.approx(KNOWN["gm1"], rel=1e-9)
+    for state, share in SHARES.items():
+        assert parameters[f"share_{state}"] == pytest.approx(share, rel=1e-9)
+        assert parameters[f"lag_{state}"] == pytest.approx(KNOWN["lag"], rel=1e-9)
+        assert sources[state][0] == pytest.approx(35)
+        assert gate_gains[state] > 1
 
 
 def test_garbled_block_output_fails(tmp_path):
-    write_block(tmp_path, block_phasors(KNOWN))
+    write_block(tmp_path, block_values())
     path = tmp_path / "block_ac.txt"
     header, row = path.read_text().splitlines()
     path.write_text(header + "\n" + row.replace("e", "x", 1) + "\n")
@@ -78,27 +61,66 @@ def test_missing_block_output_fails(tmp_path):
         small_signal_fit(tmp_path)
 
 
-def test_comparison_reads_2_5_ghz(tmp_path):
-    path = tmp_path / "model_s21.txt"
-    path.write_text(
-        "frequency s21_transistor_hg_db s21_model_hg_db s21_transistor_lg_db s21_model_lg_db\n"
-        "2.4e9 15.0 14.0 7.0 6.0\n"
-        "2.5e9 16.3 16.0 7.6 7.7\n"
-        "2.6e9 15.5 15.0 7.2 7.0\n"
-    )
-    assert comparison(tmp_path) == {
-        "s21_transistor_hg_db": 16.3,
-        "s21_model_hg_db": 16.0,
-        "s21_transistor_lg_db": 7.6,
-        "s21_model_lg_db": 7.7,
-    }
+def write_sparameters(folder, model_offset_db, frequencies=(2.3e9, 2.5e9, 2.7e9)):
+    names = [
+        f"{quantity}_{kind}_{state}_{unit}"
+        for kind in ("transistor", "model", "committed")
+        for state in STATES
+        for quantity, unit in (("s21", "db"), ("s21", "deg"), ("s11", "db"), ("s12", "db"), ("s22", "db"))
+    ]
+    rows = []
+    for index, frequency in enumerate(frequencies):
+        row = [frequency]
+        for name in names:
+            value = 15.0 - index if name.startswith("s21") and name.endswith("db") else -20.0
+            if "_model_" in name and name.startswith("s21") and name.endswith("db"):
+                value += model_offset_db[index]
+            row.append(value)
+        rows.append(" ".join(f"{value:.7e}" for value in row))
+    (folder / "model_sparams.txt").write_text(" ".join(["frequency", *names]) + "\n" + "\n".join(rows) + "\n")
 
 
-def test_comparison_without_2_5_ghz_fails(tmp_path):
-    path = tmp_path / "model_s21.txt"
-    path.write_text(
-        "frequency s21_transistor_hg_db s21_model_hg_db s21_transistor_lg_db s21_model_lg_db\n"
-        "2.4e9 15.0 14.0 7.0 6.0\n"
-    )
+def test_band_error_takes_the_worst_point(tmp_path):
+    write_sparameters(tmp_path, [0.4, 0.1, -0.3])
+    figures = dict(line.split(" = ") for line in sparameter_figures(tmp_path))
+
+    assert float(figures["s21_error_hg_db"]) == pytest.approx(0.1)
+    assert float(figures["s21_band_error_lg_db"]) == pytest.approx(0.4)
+    # the committed card is compared with the fitted one, not with the transistors
+    assert float(figures["card_error_db"]) == pytest.approx(0.1)
+
+
+def test_sparameters_without_2_5_ghz_fail(tmp_path):
+    write_sparameters(tmp_path, [0.0, 0.0], frequencies=(2.3e9, 2.7e9))
     with pytest.raises(MeasureError, match="no frequency point at 2.5"):
-        comparison(tmp_path)
+        sparameter_figures(tmp_path)
+
+
+def test_parameter_change_is_the_largest_relative_one():
+    committed = {name: 1.0 for name in PARAMETERS}
+    fitted = dict(committed, cfeed=1.02, limit_lg=0.995)
+    assert parameter_change_percent(committed, fitted) == pytest.approx(100 * 0.02 / 1.02)
+    assert parameter_change_percent(committed, committed) == 0
+
+
+def test_generated_card_says_so_and_reads_back(tmp_path):
+    runs = tmp_path / "runs"
+    (runs / "tt").mkdir(parents=True)
+    values = {name: 1e-3 * (index + 1) for index, name in enumerate(PARAMETERS)}
+    write_parameters(runs / "tt" / "model_card.spice", values)
+
+    card = write_card(runs, tmp_path, "tt")
+    assert "generated by python3 -m measure.model_cards" in card.read_text().splitlines()[0]
+    assert read_parameters(card, "peggain") == pytest.approx(values)
+
+
+def test_noise_deck_sets_the_fit_unit_densities():
+    deck = (DECKS / "model_noise.sp").read_text()
+    set_values = dict(re.findall(r"altermod peggain_fit (drain|input|output)_noise\S*=([0-9.e+-]+[1-9][0-9.e+-]*)", deck))
+    assert {name: float(value) for name, value in set_values.items()} == UNIT_DENSITIES
+
+
+def test_committed_card_of_every_corner_reads():
+    corners = ("tt", "ss_hot", "ss_cold", "ff_cold", "fs_hot")
+    for corner in corners:
+        read_parameters(Path(DECKS).parents[1] / "model" / f"peggain_lna_{corner}.spice", "peggain")

@@ -6,49 +6,80 @@ import pytest
 from measure.errors import MeasureError
 from measure.model_fit import (
     PARAMETERS,
-    cubic_term,
-    gate_voltage,
+    UNIT_DENSITIES,
+    all_pass_lag,
+    amplitude_at_drop,
+    describing_gain,
+    drive_at_drop,
+    feed_capacitance,
     input_branch,
-    noise_density,
+    matched_gate_gain,
+    matched_source,
+    noise_densities,
     output_branch,
-    output_share,
+    output_limit,
     read_parameters,
-    transconductance,
+    two_port_state,
+    unit_responses,
     write_parameters,
 )
 
 FREQUENCY = 2.5e9
 OMEGA = 2 * math.pi * FREQUENCY
-CGS = 350e-15
-RGS = 12.0
-GM1 = 0.08
-SHARE_HG = 0.9
-SHARE_LG = 0.25
-DRIVE = 0.01 + 0.002j
+KNOWN = {"rgs": 36.0, "cgs": 545e-15, "cf": 4.5e-15, "rout": 5600.0, "cout": 266e-15, "gm1": 0.044, "share": 0.97, "lag": 11e-12}
 
 
-def gate_phasor():
-    z_gate = 1 / (1j * OMEGA * CGS)
-    return DRIVE * z_gate / (RGS + z_gate)
+def two_port(known):
+    """y-parameters of the model's own network, and the current through its source coil."""
+    z_branch = known["rgs"] + 1 / (1j * OMEGA * known["cgs"])
+    v_gate = (1 / (1j * OMEGA * known["cgs"])) / z_branch
+    all_pass = (1 - 1j * OMEGA * known["lag"]) / (1 + 1j * OMEGA * known["lag"])
+    feedback = 1j * OMEGA * known["cf"]
+    y = {
+        "y11": 1 / z_branch + feedback,
+        "y12": -feedback,
+        "y21": known["share"] * known["gm1"] * all_pass * v_gate - feedback,
+        "y22": 1 / known["rout"] + 1j * OMEGA * known["cout"] + feedback,
+    }
+    coil = y["y11"] + known["gm1"] * all_pass * v_gate
+    return y, coil
 
 
-def amplitude_sweep(gm3):
-    amplitude = np.linspace(0.01, 0.2, 12)
-    return amplitude, SHARE_HG * (GM1 * amplitude + 0.75 * gm3 * amplitude**3)
+def test_two_port_gives_back_the_parameters():
+    y, coil = two_port(KNOWN)
+    fitted = two_port_state(y, coil, FREQUENCY)
+
+    for name in ("rgs", "cgs", "cf", "rout", "cout", "gm1"):
+        assert fitted[name] == pytest.approx(KNOWN[name], rel=1e-9), name
+    assert abs(fitted["forward"]) == pytest.approx(KNOWN["share"] * KNOWN["gm1"], rel=1e-9)
+    assert all_pass_lag(fitted["forward"], FREQUENCY) == pytest.approx(KNOWN["lag"], rel=1e-9)
 
 
-def test_input_branch_returns_r_and_c():
-    rgs, cgs = input_branch(RGS + 1 / (1j * OMEGA * CGS), FREQUENCY)
+def test_reverse_path_is_not_counted_twice():
+    # with the feedback capacitance left in y11, the fitted gate capacitance would grow by cf
+    y, coil = two_port(KNOWN)
+    fitted = two_port_state(y, coil, FREQUENCY)
 
-    assert rgs == pytest.approx(RGS, rel=1e-12)
-    assert cgs == pytest.approx(CGS, rel=1e-12)
+    assert fitted["cgs"] == pytest.approx(KNOWN["cgs"], rel=1e-9)
+    assert fitted["cout"] == pytest.approx(KNOWN["cout"], rel=1e-9)
+
+
+def test_inductive_reverse_admittance_fails():
+    y, coil = two_port(KNOWN)
+    y["y12"] = -y["y12"]
+    with pytest.raises(MeasureError, match="not that of a capacitance"):
+        two_port_state(y, coil, FREQUENCY)
+
+
+def test_leading_phase_fails():
+    with pytest.raises(MeasureError, match="leads"):
+        all_pass_lag(0.04 * complex(math.cos(0.1), math.sin(0.1)), FREQUENCY)
 
 
 @pytest.mark.parametrize(
     "z_in, reason",
     [
         (12 + 180j, "not capacitive"),
-        (12 + 0j, "not capacitive"),
         (-12 - 180j, "no positive real part"),
         (complex("nan"), "not finite"),
     ],
@@ -58,124 +89,134 @@ def test_input_branch_rejects(z_in, reason):
         input_branch(z_in, FREQUENCY)
 
 
-def test_output_branch_returns_r_and_c():
-    rout, cout = output_branch(1 / 800 + 1j * OMEGA * 120e-15, FREQUENCY)
-
-    assert rout == pytest.approx(800, rel=1e-12)
-    assert cout == pytest.approx(120e-15, rel=1e-12)
+def test_output_branch_rejects_inductive_admittance():
+    with pytest.raises(MeasureError, match="inductive"):
+        output_branch(1 / 800 - 1j * OMEGA * 120e-15, FREQUENCY)
 
 
-@pytest.mark.parametrize(
-    "y_out, reason",
-    [
-        (1 / 800 - 1j * OMEGA * 120e-15, "inductive"),
-        (-1 / 800 + 1j * OMEGA * 120e-15, "no positive real part"),
-    ],
-)
-def test_output_branch_rejects(y_out, reason):
-    with pytest.raises(MeasureError, match=reason):
-        output_branch(y_out, FREQUENCY)
+def test_feed_capacitance_is_the_excess_over_cin():
+    cin = 3.75e-12
+    assert feed_capacitance(1j * OMEGA * (cin + 100e-15), 1j * OMEGA * cin, FREQUENCY) == pytest.approx(100e-15, rel=1e-9)
+    with pytest.raises(MeasureError, match="less susceptance"):
+        feed_capacitance(1j * OMEGA * cin, 1j * OMEGA * (cin + 100e-15), FREQUENCY)
 
 
-def test_synthetic_block_comes_back():
-    rgs, cgs = input_branch(RGS + 1 / (1j * OMEGA * CGS), FREQUENCY)
-    v_gate = gate_voltage(DRIVE, rgs, cgs, FREQUENCY)
-    gm1 = transconductance(GM1 * gate_phasor(), v_gate)
-    share_hg = output_share(SHARE_HG * GM1 * gate_phasor(), gm1, v_gate)
-    share_lg = output_share(SHARE_LG * GM1 * gate_phasor(), gm1, v_gate)
-
-    assert v_gate == pytest.approx(gate_phasor(), rel=1e-12)
-    assert abs(v_gate) == pytest.approx(abs(DRIVE) / abs(1 + 1j * OMEGA * RGS * CGS), rel=1e-12)
-    assert gm1 == pytest.approx(GM1, rel=1e-12)
-    assert share_hg == pytest.approx(SHARE_HG, rel=1e-12)
-    assert share_lg == pytest.approx(SHARE_LG, rel=1e-12)
-    assert share_hg > share_lg
+def test_matched_source_is_the_conjugate():
+    resistance, inductance = matched_source(35 - 110j, FREQUENCY)
+    assert resistance == pytest.approx(35)
+    assert OMEGA * inductance == pytest.approx(110)
 
 
-def test_swapped_mode_shows_in_the_share():
-    v_gate = gate_phasor()
-    swapped = output_share(SHARE_LG * GM1 * v_gate, GM1, v_gate)
-
-    assert swapped < SHARE_HG
-    assert SHARE_HG / swapped == pytest.approx(SHARE_HG / SHARE_LG, rel=1e-12)
-
-
-def test_share_from_mismatched_drive_fails():
-    # output current from a drive ten times the one the gate voltage was computed for
-    with pytest.raises(MeasureError, match="outside"):
-        output_share(SHARE_HG * GM1 * 10 * gate_phasor(), GM1, gate_phasor())
+def test_matched_gate_gain():
+    z_in = 35 - 110j
+    gain = matched_gate_gain(z_in, 36.0, 545e-15, FREQUENCY)
+    gate = (1 / (1j * OMEGA * 545e-15)) / (36.0 + 1 / (1j * OMEGA * 545e-15))
+    assert gain == pytest.approx(abs(z_in) / 70 * abs(gate))
 
 
-def test_zero_gate_voltage_fails():
-    with pytest.raises(MeasureError, match="gate voltage is zero"):
-        transconductance(1e-3, 0j)
+# noise
+
+def responses_for(drain_matched, drain_open, input_matched, input_open, quiet=1e-19):
+    quiet_power = {"matched": quiet, "open": quiet}
+    powers = {
+        "drain": {"matched": quiet + drain_matched * UNIT_DENSITIES["drain"], "open": quiet + drain_open * UNIT_DENSITIES["drain"]},
+        "input": {"matched": quiet + input_matched * UNIT_DENSITIES["input"], "open": quiet + input_open * UNIT_DENSITIES["input"]},
+    }
+    return unit_responses(quiet_power, powers)
 
 
-@pytest.mark.parametrize("gm3", [-0.6, 0.4])
-def test_cubic_term_comes_back_with_its_sign(gm3):
-    amplitude, current = amplitude_sweep(gm3)
-    fitted = cubic_term(amplitude, current, GM1)
+def test_noise_densities_come_back():
+    responses = responses_for(1.1e3, 3.8e3, 2.7e5, 1.0e5)
+    drain, input_current = 4.6e-22, 2.8e-24
+    excess = {source: responses["drain"][source] * drain + responses["input"][source] * input_current for source in ("matched", "open")}
 
-    assert fitted == pytest.approx(gm3, rel=0.01)
-    assert math.copysign(1, fitted) == math.copysign(1, gm3)
-
-
-def test_hard_limiter_is_not_cubic():
-    amplitude = np.linspace(0.01, 0.2, 12)
-    current = SHARE_HG * np.minimum(GM1 * amplitude, GM1 * 0.04)
-    with pytest.raises(MeasureError, match="cubic fit misses"):
-        cubic_term(amplitude, current, GM1)
+    fitted = noise_densities(excess, responses)
+    assert fitted["drain"] == pytest.approx(drain, rel=1e-6)
+    assert fitted["input"] == pytest.approx(input_current, rel=1e-6)
 
 
-@pytest.mark.parametrize(
-    "amplitude, reason",
-    [
-        ([0.01, 0.02], "three or more"),
-        ([0.01, 0.03, 0.02], "does not increase"),
-        ([0.01, np.nan, 0.03], "non-finite"),
-    ],
-)
-def test_cubic_term_rejects_bad_sweep(amplitude, reason):
-    current = SHARE_HG * GM1 * np.nan_to_num(amplitude)
-    with pytest.raises(MeasureError, match=reason):
-        cubic_term(amplitude, current, GM1)
+def test_noise_density_that_would_be_negative_is_held_at_zero():
+    responses = responses_for(1.1e3, 3.8e3, 2.7e5, 1.0e5)
+    excess = {"matched": responses["drain"]["matched"] * 5e-22 - responses["input"]["matched"] * 1e-25,
+              "open": responses["drain"]["open"] * 5e-22 - responses["input"]["open"] * 1e-25}
+
+    fitted = noise_densities(excess, responses)
+    assert fitted["input"] == 0
+    assert fitted["drain"] > 0
 
 
-def test_noise_density_is_squared():
-    assert noise_density(1.2e-9) == pytest.approx(1.44e-18, rel=1e-12)
-    with pytest.raises(MeasureError, match="not finite and positive"):
-        noise_density(0.0)
+def test_sources_that_see_noise_alike_fail():
+    responses = responses_for(1e3, 2e3, 1e5, 2e5)
+    with pytest.raises(MeasureError, match="alike"):
+        noise_densities({"matched": 1e-18, "open": 2e-18}, responses)
 
+
+def test_noise_below_the_model_own_fails():
+    responses = responses_for(1.1e3, 3.8e3, 2.7e5, 1.0e5)
+    with pytest.raises(MeasureError, match="not above"):
+        noise_densities({"matched": -1e-20, "open": 1e-18}, responses)
+
+
+# compression
+
+def test_limit_compresses_1_db_at_its_drive():
+    assert 20 * math.log10(describing_gain(drive_at_drop())) == pytest.approx(-1.0, abs=1e-9)
+
+
+def test_amplitude_at_drop_on_a_tanh_core():
+    drives = np.array([0.005, 0.04, 0.06, 0.08, 0.1, 0.13, 0.17])
+    outputs = drives * np.array([describing_gain(drive / 0.09 * drive_at_drop()) for drive in drives])
+    assert amplitude_at_drop(drives, outputs) == pytest.approx(0.09, rel=0.01)
+
+
+def test_limit_gives_the_core_its_1_db_point():
+    forward, gate_gain, emf = 0.043, 1.6, 0.1
+    limit = output_limit(forward, gate_gain, emf)
+    assert forward * gate_gain * emf / limit == pytest.approx(drive_at_drop())
+
+
+def test_compression_not_reached_fails():
+    drives = np.array([0.01, 0.02, 0.04])
+    with pytest.raises(MeasureError, match="falls only"):
+        amplitude_at_drop(drives, drives * 2)
+
+
+def test_drives_out_of_order_fail():
+    with pytest.raises(MeasureError, match="does not increase"):
+        amplitude_at_drop([0.01, 0.03, 0.02], [0.02, 0.06, 0.03])
+
+
+# cards
 
 def card_values():
     return {name: (index + 1) * 1.2345678e-13 * (-1) ** index for index, name in enumerate(PARAMETERS)}
 
 
 def test_card_round_trip(tmp_path):
-    path = tmp_path / "peggain_fit.lib"
-    write_parameters(path, card_values())
+    path = tmp_path / "card.spice"
+    write_parameters(path, card_values(), "peggain", ["generated by a test"])
     lines = path.read_text().splitlines()
 
-    assert lines[0] == ".model peggain_fit peggain_lna"
-    assert lines[1] == "+ cgs_hg=1.234568e-13"
-    assert all(line.startswith("+ ") for line in lines[1:])
-    assert list(read_parameters(path)) == list(PARAMETERS)
+    assert lines[0] == "* generated by a test"
+    assert lines[1] == ".model peggain peggain_lna"
+    assert lines[2] == "+ gm1=1.234568e-13"
+    assert list(read_parameters(path, "peggain")) == list(PARAMETERS)
     for name, value in card_values().items():
-        assert read_parameters(path)[name] == pytest.approx(value, rel=1e-6)
+        assert read_parameters(path, "peggain")[name] == pytest.approx(value, rel=1e-6)
 
 
 @pytest.mark.parametrize(
     "line, reason",
     [
-        ("+ rgs_hg=1.2O0000e+01", "'1.2O0000e+01' is not a number"),
-        ("+ rgs_hg 1.200000e+01", "'rgs_hg' is not a model parameter"),
+        ("+ cfeed=1.2O0000e-13", "'1.2O0000e-13' is not a number"),
+        ("+ cfeed 1.200000e-13", "'cfeed' is not a model parameter"),
         ("+ gm5=1.0e-03", "'gm5=1.0e-03' is not a model parameter"),
-        ("+ cgs_hg=3.0e-13", "cgs_hg is given twice"),
-        ("rgs_hg=1.200000e+01", "expected a continuation line starting with '+'"),
+        ("+ gm1=3.0e-02", "gm1 is given twice"),
+        ("cfeed=1.200000e-13", "expected a continuation line starting with '+'"),
     ],
 )
 def test_garbled_card_names_file_and_line(tmp_path, line, reason):
-    path = tmp_path / "peggain_fit.lib"
+    path = tmp_path / "card.spice"
     write_parameters(path, card_values())
     lines = path.read_text().splitlines()
     lines[2] = line
@@ -186,15 +227,17 @@ def test_garbled_card_names_file_and_line(tmp_path, line, reason):
     assert str(caught.value) == f"{path}, line 3: {reason}"
 
 
-def test_card_without_a_parameter_fails(tmp_path):
-    path = tmp_path / "peggain_fit.lib"
-    write_parameters(path, card_values())
-    path.write_text("\n".join(path.read_text().splitlines()[:-1]) + "\n")
-
-    with pytest.raises(MeasureError, match="peggain_fit.lib: card lacks noise_density"):
+def test_card_of_another_name_fails(tmp_path):
+    path = tmp_path / "card.spice"
+    write_parameters(path, card_values(), "peggain")
+    with pytest.raises(MeasureError, match="expected '.model peggain_fit peggain_lna'"):
         read_parameters(path)
 
 
-def test_missing_card_is_named(tmp_path):
-    with pytest.raises(MeasureError, match="peggain_fit.lib: file not found"):
-        read_parameters(tmp_path / "peggain_fit.lib")
+def test_card_without_a_parameter_fails(tmp_path):
+    path = tmp_path / "card.spice"
+    write_parameters(path, card_values())
+    path.write_text("\n".join(path.read_text().splitlines()[:-1]) + "\n")
+
+    with pytest.raises(MeasureError, match="card lacks input_noise_lg"):
+        read_parameters(path)

@@ -95,8 +95,8 @@ def template(tmp_path_factory):
         write_s2p(folder / "mid_gain" / "tt" / f"{state}_band.s2p", BAND, np.full(BAND.size, gain))
     for corner in plots.STANDBY_CORNERS:
         write_standby(folder / "standby" / corner)
-    rows = [(f"{point:.6e}", "14.0", "14.1", "6.0", "5.9") for point in BAND]
-    write_model_table(folder / "model" / "tt" / "model_s21.txt", rows)
+    rows = [(f"{point:.6e}", *(["14.0"] * (len(plots.MODEL_COLUMNS) - 1))) for point in BAND]
+    write_model_table(folder / "model" / "tt" / "model_sparams.txt", rows)
     return folder
 
 
@@ -153,7 +153,7 @@ def test_envelope_after_toggle(folder, mode, start_amplitude, final_amplitude, r
         (plots.standby, "standby/fs_hot/standby.txt"),
         (plots.standby, "standby/tt/wake_final.txt"),
         (plots.mid_gain, "mid_gain/tt/mid_band.s2p"),
-        (plots.model, "model/tt/model_s21.txt"),
+        (plots.model, "model/tt/model_sparams.txt"),
     ],
 )
 def test_missing_input_is_named(plot, missing, run):
@@ -179,11 +179,11 @@ def test_failure_exits_and_keeps_old_images(run, tmp_path, capsys):
 
 def test_missing_model_fails_unless_left_out(run, tmp_path, capsys, monkeypatch):
     monkeypatch.setattr(plots, "PLOTS", {"s21_wide.png": plots.s21_wide, "model.png": plots.model})
-    (run / "model" / "tt" / "model_s21.txt").unlink()
+    (run / "model" / "tt" / "model_sparams.txt").unlink()
     out = tmp_path / "images"
 
     assert plots.main([str(run), str(out)]) == 1
-    assert capsys.readouterr().err == f"error: {run / 'model' / 'tt' / 'model_s21.txt'}: file not found\n"
+    assert capsys.readouterr().err == f"error: {run / 'model' / 'tt' / 'model_sparams.txt'}: file not found\n"
 
     assert plots.main([str(run), str(out), "--without-model"]) == 0
     assert "model.png not drawn (--without-model)" in capsys.readouterr().out
@@ -193,13 +193,13 @@ def test_missing_model_fails_unless_left_out(run, tmp_path, capsys, monkeypatch)
 @pytest.mark.parametrize(
     "row, reason",
     [
-        (("2.5e9", "14.0", "14.O", "6.0", "5.9"), "line 3: '14.O' is not a number"),
-        (("2.5e9", "14.0", "14.1", "6.0"), "line 3: expected 5 columns, found 4"),
+        (("2.5e9", "14.O", *(["6.0"] * 44)), "line 3: '14.O' is not a number"),
+        (("2.5e9", *(["6.0"] * 44)), "line 3: expected 46 columns, found 45"),
     ],
 )
 def test_garbled_model_row_is_named(row, reason, tmp_path):
-    path = tmp_path / "model_s21.txt"
-    write_model_table(path, [("2.4e9", "14.0", "14.1", "6.0", "5.9"), row])
+    path = tmp_path / "model_sparams.txt"
+    write_model_table(path, [("2.4e9", *(["6.0"] * 45)), row])
     with pytest.raises(MeasureError) as caught:
         plots.read_model_table(path)
     assert str(caught.value) == f"{path}, {reason}"

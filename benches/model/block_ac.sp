@@ -1,4 +1,4 @@
-peggain model fit: the core with its source coil at 2.5 ghz in each gain mode
+peggain model fit: two-port of the core with its source coil at 2.5 ghz in each gain state
 
 .include signoff_header.spice
 .include signoff_cells.spice
@@ -7,69 +7,81 @@ peggain model fit: the core with its source coil at 2.5 ghz in each gain mode
 .include ../../netlist/input_coils.sp
 .include ../../netlist/output_network.sp
 
-* input impedance at g1 with the tuned load on out. gate_feed reaches g1 through an ideal choke
-* and the probe through an ideal dc block, so that rb and the leakage of the standby shunt set
-* the gate bias as in the circuit
-.subckt input_fixture level vdd probe
-xcore rfin gate_feed g1 src out hg 0 vdd iref vdd 0 peggain_core
+* g1 to out with both ports at ac ground but for the driven one. gate_feed reaches g1 through
+* an ideal choke and each port through an ideal dc block, so that rb and the leakage of the
+* standby shunt set the gate bias as in the circuit
+.subckt two_port hg_level mg_level vdd port_in port_out
+xcore rfin gate_feed g1 src out hg mg vdd iref vdd 0 peggain_core
+vcoil src coil_top dc 0
+xls coil_top 0 source_coil
+lchoke out vdd 1
+ireference vdd iref 100u
+rhg hg_level hg 1k
+rmg mg_level mg 1k
+rsource rfin 0 50
+lfeed gate_feed g1 1
+cblock_in port_in g1 1
+cblock_out port_out out 1
+.ends two_port
+
+* input impedance at g1 with the tuned load and l-match on out
+.subckt loaded_input hg_level mg_level vdd probe
+xcore rfin gate_feed g1 src out hg mg vdd iref vdd 0 peggain_core
 xls src 0 source_coil
 xoutput out rfout vdd 0 output_network
 ireference vdd iref 100u
-rmode level hg 1k
+rhg hg_level hg 1k
+rmg mg_level mg 1k
 rsource rfin 0 50
 rload rfout 0 50
 lfeed gate_feed g1 1
 cblock probe g1 1
-.ends input_fixture
+.ends loaded_input
 
-* output short-circuit current and source-coil current for the same drive at g1
-.subckt short_fixture level vdd probe
-xcore rfin gate_feed g1 src out hg 0 vdd iref vdd 0 peggain_core
-vcoil src coil_top dc 0
-xls coil_top 0 source_coil
-vshort out 0 dc {vdd}
+* gate_feed with rfin at ac ground, against the kit's cin alone, for the capacitance beside cin.
+* gate_feed takes its dc level from g1 through an ideal choke, as through the gate coil
+.subckt feed_fixture vdd probe
+xcore 0 gate_feed g1 src vdd vdd 0 vdd iref vdd 0 peggain_core
 ireference vdd iref 100u
-rmode level hg 1k
-rsource rfin 0 50
 lfeed gate_feed g1 1
-cblock probe g1 1
-.ends short_fixture
-
-* output admittance with g1 held at ac ground, so that the model's unilateral chain from
-* the voltage at g1 to out is exact at 2.5 ghz whatever the source and load
-.subckt output_fixture level vdd probe
-xcore rfin gate_feed g1 src out hg 0 vdd iref vdd 0 peggain_core
-xls src 0 source_coil
-lchoke out vdd 1
-ireference vdd iref 100u
-rmode level hg 1k
-rsource rfin 0 50
-lfeed gate_feed g1 1
-cground g1 0 1
-cblock probe out 1
-.ends output_fixture
+cblock probe gate_feed 1
+.ends feed_fixture
 
 vsupply vdd 0 {vdd}
 vlow low 0 0
 
-vin_hg in_hg 0 dc 0 ac 1
-vin_lg in_lg 0 dc 0 ac 1
-xin_hg vdd vdd in_hg input_fixture
-xin_lg low vdd in_lg input_fixture
+vfeed feed 0 dc 0 ac 1
+xfeed vdd feed feed_fixture
+vcin cin 0 dc 0 ac 1
+xcin 0 cin cap_cmim w=50u l=50u
 
-vsc_hg sc_hg 0 dc 0 ac 1
-vsc_lg sc_lg 0 dc 0 ac 1
-xsc_hg vdd vdd sc_hg short_fixture
-xsc_lg low vdd sc_lg short_fixture
-
+* each state as the levels of hg and mg: high gain 1 0, mid gain 1 1, low gain 0 0
+vg1_hg g1_hg 0 dc 0 ac 1
+vout_hg_g out_hg_g 0 dc 0 ac 0
+xforward_hg vdd low vdd g1_hg out_hg_g two_port
+vg1_hg_g g1_hg_g 0 dc 0 ac 0
 vout_hg out_hg 0 dc 0 ac 1
-vout_lg out_lg 0 dc 0 ac 1
-xout_hg vdd vdd out_hg output_fixture
-xout_lg low vdd out_lg output_fixture
+xreverse_hg vdd low vdd g1_hg_g out_hg two_port
+vload_hg load_hg 0 dc 0 ac 1
+xloaded_hg vdd low vdd load_hg loaded_input
 
-* input-referred noise in high gain, from the ideal drive at g1
-xnoise vdd vdd noise_drive input_fixture
-vnoise noise_drive 0 dc 0 ac 1
+vg1_mg g1_mg 0 dc 0 ac 1
+vout_mg_g out_mg_g 0 dc 0 ac 0
+xforward_mg vdd vdd vdd g1_mg out_mg_g two_port
+vg1_mg_g g1_mg_g 0 dc 0 ac 0
+vout_mg out_mg 0 dc 0 ac 1
+xreverse_mg vdd vdd vdd g1_mg_g out_mg two_port
+vload_mg load_mg 0 dc 0 ac 1
+xloaded_mg vdd vdd vdd load_mg loaded_input
+
+vg1_lg g1_lg 0 dc 0 ac 1
+vout_lg_g out_lg_g 0 dc 0 ac 0
+xforward_lg low low vdd g1_lg out_lg_g two_port
+vg1_lg_g g1_lg_g 0 dc 0 ac 0
+vout_lg out_lg 0 dc 0 ac 1
+xreverse_lg low low vdd g1_lg_g out_lg two_port
+vload_lg load_lg 0 dc 0 ac 1
+xloaded_lg low low vdd load_lg loaded_input
 
 .control
 set wr_singlescale
@@ -77,25 +89,22 @@ set wr_vecnames
 option numdgt=7
 
 ac lin 1 2.5g 2.5g
-let in_hg = -i(vin_hg)
-let in_lg = -i(vin_lg)
-let sc_hg = i(v.xsc_hg.vshort)
-let sc_lg = i(v.xsc_lg.vshort)
-let coil_hg = i(v.xsc_hg.vcoil)
-let coil_lg = i(v.xsc_lg.vcoil)
-let gate_hg = -i(vsc_hg)
-let gate_lg = -i(vsc_lg)
-let out_hg = -i(vout_hg)
-let out_lg = -i(vout_lg)
-foreach name in_hg in_lg sc_hg sc_lg coil_hg coil_lg gate_hg gate_lg out_hg out_lg
+* currents into each port, and through the source coil, per volt of drive
+foreach state hg mg lg
+  let y11_{$state} = -i(vg1_{$state})
+  let y21_{$state} = -i(vout_{$state}_g)
+  let y12_{$state} = -i(vg1_{$state}_g)
+  let y22_{$state} = -i(vout_{$state})
+  let coil_{$state} = i(v.xforward_{$state}.vcoil)
+  let zin_{$state} = -1 / i(vload_{$state})
+end
+let y_feed = -i(vfeed)
+let y_cin = -i(vcin)
+foreach name y_feed y_cin y11_hg y21_hg y12_hg y22_hg coil_hg zin_hg y11_mg y21_mg y12_mg y22_mg coil_mg zin_mg y11_lg y21_lg y12_lg y22_lg coil_lg zin_lg
   let {$name}_re = real($name)
   let {$name}_im = imag($name)
 end
-wrdata block_ac.txt in_hg_re in_hg_im in_lg_re in_lg_im sc_hg_re sc_hg_im sc_lg_re sc_lg_im coil_hg_re coil_hg_im coil_lg_re coil_lg_im gate_hg_re gate_hg_im gate_lg_re gate_lg_im out_hg_re out_hg_im out_lg_re out_lg_im
-
-noise v(xnoise.rfout) vnoise lin 1 2.5g 2.5g
-setplot noise1
-wrdata block_noise.txt inoise_spectrum
+wrdata block_ac.txt y_feed_re y_feed_im y_cin_re y_cin_im y11_hg_re y11_hg_im y21_hg_re y21_hg_im y12_hg_re y12_hg_im y22_hg_re y22_hg_im coil_hg_re coil_hg_im zin_hg_re zin_hg_im y11_mg_re y11_mg_im y21_mg_re y21_mg_im y12_mg_re y12_mg_im y22_mg_re y22_mg_im coil_mg_re coil_mg_im zin_mg_re zin_mg_im y11_lg_re y11_lg_im y21_lg_re y21_lg_im y12_lg_re y12_lg_im y22_lg_re y22_lg_im coil_lg_re coil_lg_im zin_lg_re zin_lg_im
 .endc
 
 .end

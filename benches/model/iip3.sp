@@ -12,7 +12,7 @@ vtone_high mid 0 dc 0 sin(0 1m 2.505g)
 rsource source rfin 50
 xcin rfin gate_feed cap_cmim w=50u l=50u
 xlg gate_feed g1 gate_coil
-nlna g1 out 0 peggain_fit mode=0
+nlna gate_feed g1 out 0 peggain_fit mode=0
 xoutput out rfout vdd 0 output_network
 rload rfout 0 50
 vsupply vdd 0 {vdd}

@@ -97,9 +97,11 @@ layout/peggain_core.py and layout/tuned_load.py draw the blocks with the PDK's P
 | `make extracted` | extracts both blocks with `signoff extract` and writes the merged netlists that the benches simulate |
 | `make lef` | writes the LEF abstract of each block into build/lef/ |
 | `make model` | compiles the behavioural model with OpenVAF |
+| `make views` | netlists the xschem testbench of the two drawn blocks in batch mode and runs it beside its plain deck at tt, then runs the model's example deck with the committed tt card (part of `make test`) |
+| `make cards` | writes the committed model cards, model/peggain_lna_<corner>.spice, from the model bench's folders of the last whole sign-off run |
 | `make rules` | measures LU.b and the wide-metal spacing rules on both GDS, then the series resistance of the g1 and src paths of the core against their budgets of 3 and 0.5 ohm and of the tuned load's out to rfout path against 0.5 ohm |
 | `make typical` | runs every bench at the typical corner without mismatch and prints the table of results |
-| `make test` | the test command that CI calls: the pytest suite, the rule and path scripts, then `signoff run` on every configuration in signoff/ (which builds the GDS, the extraction and the model first), then the tables of results and the pending list |
+| `make test` | the test command that CI calls: the pytest suite, the xschem testbench and the model's example deck, the rule and path scripts, then `signoff run` on every configuration in signoff/ (which builds the GDS, the extraction and the model first), then the tables of results and the pending list |
 | `make crossings` | runs the short benches at the crossings of the supply, temperature and process ranges, outside CI |
 | `make headroom` | the operating point of M1 and M2 at every corner and crossing, outside CI |
 | `make residue` | runs sparams and noise at tt and ss_hot with the measured resistance of the g1 and src paths in series with M1, beside the same runs without it, outside CI |
@@ -109,7 +111,7 @@ The last whole CI run (`.ci/run` in a fresh clone with an empty HOME) took 47 mi
 
 ## Tools
 
-The project needs ngspice (45), the IHP SG13G2 PDK under PDK_ROOT, Python 3.11 with numpy, scipy, scikit-rf, matplotlib, pytest and the klayout module (installed by `.ci/run` from requirements.txt), KLayout for the PDK's DRC decks, Magic and Netgen for extraction and LVS (run by `signoff`), OpenVAF for the behavioural model, GNU make, and the sign-off command `signoff`, which judges every row of the locked limits. The project writes no check of its own for what `signoff` checks.
+The project needs ngspice (45), the IHP SG13G2 PDK under PDK_ROOT, Python 3.11 with numpy, scipy, scikit-rf, matplotlib, pytest and the klayout module (installed by `.ci/run` from requirements.txt), KLayout for the PDK's DRC decks, Magic and Netgen for extraction and LVS (run by `signoff`), OpenVAF for the behavioural model, xschem (3.4) for the integrator's testbench, GNU make, and the sign-off command `signoff`, which judges every row of the locked limits. The project writes no check of its own for what `signoff` checks.
 
 ## Layout of the project
 
@@ -121,5 +123,6 @@ The project needs ngspice (45), the IHP SG13G2 PDK under PDK_ROOT, Python 3.11 w
 | measure/ | the measurement package: the post scripts of the benches, the model fit and model bench, and the datasheet plots |
 | tests/ | pytest suite of the measurement code and the layout scripts; tests/cases/ holds inputs the project writes, tests/faults/ the planted faults |
 | signoff/ | the sign-off configurations of the whole circuit and of the two drawn blocks, an unchanged copy of the locked limits, and the pending list |
-| model/ | the Verilog-A behavioural model |
+| model/ | the Verilog-A behavioural model and its committed card at each corner, which `make cards` generates |
+| views/ | the integrator's views: xschem symbols of the two drawn blocks and of the coil model, the xschem testbench and its plain deck, the model's example deck, and the scripts that run them |
 | doc/ | the datasheet, design notes, the design review table and the crossing runs; doc/images/ holds the PNG plots that `make plots` writes |
