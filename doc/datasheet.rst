@@ -277,7 +277,7 @@ Every figure comes from the whole sign-off run of ``.ci/run`` on 2026-12-24 that
      - 1000 max
    * - Low-gain IIP3, two tones 10 MHz apart at 2.5 GHz
      - 
-     - 3.4 (model), 4.1 (transistors)
+     - 3.6 (model), 4.1 (transistors)
      - 
      - dBm
      - -10 min (stretch, model)
@@ -511,7 +511,7 @@ Every parameter but gm1, cfeed and drain_noise is fitted in each state and carri
 
 The model bench (``python3 -m measure.model_bench``, the bench model of the sign-off) fits every parameter at each corner from runs of the extracted core with Ls, in each state. The two-port from g1 to out, each port at AC ground while the other is driven, gives the input branch from y11 + y12, cf from y12, the output from y22 + y12, and share and lag from (y21 - y12) over the gate voltage, so that the Miller part of cf is counted once. gm1 comes from the current through Ls less the current into g1 in high gain, and cfeed from the admittance at gate_feed with rfin at AC ground, less that of the kit's Cin alone. The noise densities come from ``.noise`` of the core with the tuned load on out, driven from a matched source (the conjugate of the loaded input, noiseless) and from an open one, against the model's own output noise per unit density in the same two fixtures. M1's drain noise and the input noise are fitted in high gain, the output and input noise of the other states with M1's drain noise held, by a least-squares fit that holds no density below zero. The limit puts the model's 1 dB point at the core's, from the loaded output at seven drives behind the matched source. The fit never sees the whole circuit.
 
-The bench then places the model and the transistors in the same Cin, gate coil, tuned load and L-match between 50 ohm ports and compares them in each state. The table gives the largest error over the five corners, from the model bench in ``signoff sim signoff/peggain.toml model --samples 0`` at the five corners, a run outside CI on the extracted core before the whole sign-off run, whose figures it matches. Own rows hold S21 over the band, the noise figure and the P1dB of each state, and the committed cards.
+The bench then places the model and the transistors in the same Cin, gate coil, tuned load and L-match between 50 ohm ports and compares them in each state. The table gives the largest error over the five corners, from the model bench in the whole sign-off run of ``.ci/run`` (the run that the README names), on the extracted core and tuned load. Own rows hold S21 over the band, the noise figure and the P1dB of each state, and the committed cards.
 
 .. list-table::
    :header-rows: 1
@@ -538,8 +538,8 @@ The bench then places the model and the transistors in the same Cin, gate coil, 
      - model_nf_hg, _mg, _lg, 0.3 dB
    * - Noise figure over 2.3 to 2.7 GHz
      - 0.11 dB (fs_hot)
-     - 0.094 dB (tt)
-     - 0.11 dB (fs_hot)
+     - 0.10 dB (ff_cold)
+     - 0.17 dB (ff_cold)
      - printed
    * - Input P1dB
      - 0.46 dB (ss_hot)
@@ -552,7 +552,7 @@ The bench then places the model and the transistors in the same Cin, gate coil, 
      - 0.47° (fs_hot)
      - printed
 
-At tt the S11, S12 and S22 at 2.5 GHz are these (model bench, same run).
+At tt the S11, S12 and S22 at 2.5 GHz are these (model bench, same run). Over the corners the model's S11 lies within 1.7 dB of the transistors' and its S12 within 0.6 dB.
 
 .. list-table::
    :header-rows: 1
@@ -578,7 +578,7 @@ The figure compares the S21 of the model and the transistors over the band at tt
 
 .. image:: images/model.png
 
-The committed cards model/peggain_lna_<corner>.spice hold the ``.model peggain peggain_lna`` card of each corner. ``make cards`` writes them from the model bench's folders of the last whole sign-off run, and each says so in its first line. At every corner the bench reads the committed card and compares it with the card it has just fitted: S21 at 2.5 GHz in each state within 0.05 dB (row model_card) and every parameter within 1% (row model_card_parameters). A change to the core therefore fails the sign-off until the cards are written again. The planted fault cex_undersized, Cex drawn at 12 by 12 um, moves the committed card's S21 away from the fitted one by 0.68 dB at tt, where the model still follows the transistors within 0.12 dB, and is caught by model_card.
+The committed cards model/peggain_lna_<corner>.spice hold the ``.model peggain peggain_lna`` card of each corner. ``make cards`` writes them from the model bench's folders of the last whole sign-off run, and each says so in its first line. At every corner the bench reads the committed card and compares it with the card it has just fitted: S21 at 2.5 GHz in each state within 0.05 dB (row model_card) and every parameter within 1% (row model_card_parameters). A change to the core therefore fails the sign-off until the cards are written again. The planted fault cex_undersized, Cex drawn at 12 by 12 um, moves the committed card's S21 away from the fitted one by 0.54 to 0.86 dB over the corners and is caught by model_card (fault check of the whole sign-off run). In a run of the faulted core at tt outside CI, the refitted model still followed the transistors within 0.12 dB.
 
 The model holds at and near 2.5 GHz, since every part is fitted there. Its limit is fitted in the IP's own load, so with a load of another impedance at rfout the model's compression will not follow the transistors'. Its third-order intercept follows from the same limit and lies 9 dB above its P1dB. The model has no standby state, draws no supply current, has no bias or mode-switch transient, and ngspice makes its noise sources silent in a transient. Its low-gain IIP3 at tt is +3.58 dBm (stretch row iip3_lg_model), against +4.1 dBm from a two-tone run of the transistors before the tuned load was drawn.
 
@@ -826,4 +826,4 @@ The iref pin sinks the 100 uA reference into Mref through the replica cascode. W
 Open items
 ----------
 
-Every row of the specification and every own row is met on the extracted core and tuned load at every corner, and both sign-off configurations end SIGNOFF PASS. The pending list of the sign-off holds one row: the whole CI run took 47 minutes 41 seconds on 8 cores against the specification's aim of 30 minutes, most of it in the stress bench, which runs its four states in one simulation at each corner. The plan's budget of gm2 ro2 of 40 was not reached (19 at tt and 16 to 21 at ss_hot and ff_cold, from the schematic's device probes at the operating point), and the wiring on g1 is 68.0 fF against the plan's 25 fF, of which about 20 fF is the poly of M1's gate and about 17 fF lies between the landings and src. Neither moves a row of the specification out of its limits. The behavioural model holds S21 at 2.5 GHz only in high and low gain. It has no mid-gain or standby state, and its noise figure, compression, phase and reverse transmission are not fitted. There are no xschem symbols of the two blocks yet, and the strap between them is not in the simulated netlists.
+Every row of the specification and every own row is met on the extracted core and tuned load at every corner, and both sign-off configurations end SIGNOFF PASS. The pending list of the sign-off holds one row: the whole CI run took 68 minutes 58 seconds on 8 cores against the specification's aim of 30 minutes, most of it in the stress bench, which runs its four states in one simulation at each corner, and the model bench, which fits and compares three states in 6 to 11 minutes at each corner. The plan's budget of gm2 ro2 of 40 was not reached (19 at tt and 16 to 21 at ss_hot and ff_cold, from the schematic's device probes at the operating point), and the wiring on g1 is 68.0 fF against the plan's 25 fF, of which about 20 fF is the poly of M1's gate and about 17 fF lies between the landings and src. Neither moves a row of the specification out of its limits. The behavioural model has no standby state and draws no supply current, and its compression is fitted in the IP's own load. The strap between the blocks is in the xschem testbench but not in the simulated netlists of the sign-off.

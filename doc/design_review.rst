@@ -232,7 +232,7 @@ The landed core and model were measured at the limits (overdrive, blockers, the 
      - The model holds S21 magnitude at 2.5 GHz only: its noise figure, compression, phase and S12 are off, its input has no DC path, and mode = 2 crashes ngspice.
      - serious
      - Held. The second model fits every state from the core's two-port, noise and loaded compression, with a feed terminal, a 1 Gohm path from in to gnd, mode 2 for mid gain and a stop with a message for any other value. Per-corner cards are committed and compared with each run's fit (Review of the second model).
-     - Rows model_s21_band_*, model_nf_* and model_p1db_* in each state at every corner; at tt the model's noise figure is 1.71, 2.99 and 5.09 dB against 1.71, 3.03 and 5.16 dB, its high-gain P1dB -12.46 against -12.82 dBm, and its S21 phase within 0.96° at every corner. ``make views``: the example deck's operating point solves and mode = 5 stops.
+     - Rows model_s21_band_*, model_nf_* and model_p1db_* in each state at every corner; at tt the model's noise figure is 1.71, 2.99 and 5.09 dB against 1.71, 3.03 and 5.16 dB, its high-gain P1dB -12.46 against -12.82 dBm, and its S21 phase within 0.96° at every corner. ``make views``: the example deck's operating point solves and mode = 5 stops. Fault cex_undersized (Cex drawn and netlisted at 12 by 12 um) is caught by row model_card with 0.54 to 0.86 dB against 0.05 dB.
    * - F8
      - A fresh clone had no ordered path: `make` did not install the Python packages, `make test` printed no figures and an empty pending list as a blank line, and the lock showed as not applicable with no word why.
      - minor
@@ -347,7 +347,7 @@ The states follow the Modes section of the plan with four departures, each with 
 Review of the second model
 --------------------------
 
-The plan's model and views sections were changed: the model got a feed terminal for gate_feed, M1's drain noise entered the input loop through the degeneration, the switch got an output noise current of its own, and the compression is fitted behind the conjugate of the loaded input. A fresh reviewer was given only the specification and the changed plan, and worked failing cases through it by hand calculation and on a small circuit of its own making. J labels are its findings. Figures come from the model bench at the five corners on the extracted core and tuned load (``signoff sim signoff/peggain.toml model --samples 0``, a run outside CI before the whole sign-off run), unless a row names another run.
+The plan's model and views sections were changed: the model got a feed terminal for gate_feed, M1's drain noise entered the input loop through the degeneration, the switch got an output noise current of its own, and the compression is fitted behind the conjugate of the loaded input. A fresh reviewer was given only the specification and the changed plan, and worked failing cases through it by hand calculation and on a small circuit of its own making. J labels are its findings. Figures come from the model bench in the whole ``signoff run`` of ``.ci/run`` that the README names, on the extracted core and tuned load, unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -372,7 +372,7 @@ The plan's model and views sections were changed: the model got a feed terminal 
      - The noise fit has no guard, and is checked at 2.5 GHz only. On the reviewer's own circuit the white input noise current gave 0.08 to 0.22 dB of error at the band edges, and a large gate resistance made the drain density negative.
      - minor
      - Held in part. The fit holds no density below zero (non-negative least squares) and names any density held at zero in the bench's notes. The noise figure of model and transistors is now compared over 2.3 to 2.7 GHz and printed. No series noise voltage was added, since the band-edge error stays small.
-     - Figures nf_band_error_*: at most 0.11 dB over the band at every corner. The low-gain input density at ff_cold is 2.7e-26 A²/Hz, close to its bound.
+     - Figures nf_band_error_*: at most 0.11, 0.10 and 0.17 dB over the band in high, mid and low gain (fs_hot, ff_cold, ff_cold). The low-gain input density at ff_cold is 2.7e-26 A²/Hz, close to its bound.
    * - J4
      - The model's IIP3 follows from its limit and lies 9 dB above its P1dB, so the stretch row on the model's IIP3 repeats the P1dB fit.
      - minor
@@ -382,7 +382,7 @@ The plan's model and views sections were changed: the model got a feed terminal 
      - The committed-card row compared S21 only, so a card with the limits of two states swapped would pass.
      - minor
      - Held. A second row compares every parameter of the committed card with the fitted one.
-     - Row model_card_parameters (1% max). Before the cards were written again for the limit on the current into out, it read 50.8 to 59.6% and missed at every corner.
+     - Row model_card_parameters (1% max): at most 0.00005%. Before the cards were written again for the limit on the current into out, it read 50.8 to 59.6% and missed at every corner (model bench at the five corners, a run outside CI).
    * - J6
      - The testbench compares two hand-written copies, so an error that both share passes, and a pin swap that moves S21 by under 0.01 dB, such as vdd and vload of the tuned load, would not be seen.
      - minor

@@ -274,7 +274,7 @@ def model(run, source):
         panel.plot(frequency / 1e9, table[f"s21_transistor_{mode}_db"], color=colour, label=f"{words}, transistor level")
         panel.plot(frequency / 1e9, table[f"s21_model_{mode}_db"], color=colour, linestyle="--", label=f"{words}, model")
     set_labels(panel, "Frequency, GHz", "S21, dB")
-    panel.legend(title="tt", fontsize=8, title_fontsize=8)
+    panel.legend(title="tt", fontsize=7, title_fontsize=7, ncol=3, loc="lower center", bbox_to_anchor=(0.5, 0.2))
     return finish(figure)
 
 
