@@ -52,7 +52,7 @@ module peggain_lna(feed, in, out, gnd);
     real passed, output_current;
 
     analog begin
-        // a mode outside the three states stops the run, since no state can stand for it
+        // any other mode stops the run with a message
         @(initial_step) begin
             if (mode != 0 && mode != 1 && mode != 2) begin
                 $strobe("peggain_lna: mode = %g, expected 1 (high gain), 2 (mid gain) or 0 (low gain)", mode);
@@ -71,7 +71,8 @@ module peggain_lna(feed, in, out, gnd);
             rout = rout_lg; cout = cout_lg; output_noise = output_noise_lg; input_noise = input_noise_lg;
         end
 
-        // gate_feed: the off standby shunt and the wiring beside cin, which the integrator's deck holds
+        // the core's capacitance at gate_feed beside cin: the off standby shunt and its wiring.
+        // cin itself is the kit's capacitor in the integrator's deck
         I(feed, gnd) <+ cfeed * ddt(V(feed, gnd));
 
         // drain noise of the input device as a voltage of one volt per ampere, since it appears
