@@ -693,7 +693,7 @@ vdd of both blocks must be fed from one supply with at most 1 nH and 0.2 ohm of 
 Symbols and testbench
 ~~~~~~~~~~~~~~~~~~~~~
 
-views/xschem holds hand-written xschem symbols of the two drawn blocks and of the coil model. peggain_core.sym has the core's eleven pins, with the landings gate_feed, g1 and src along its bottom edge and out on the right, and tuned_load.sym has the five pins out, rfout, vdd, vload and vss. Both netlist to an X line of the block's subcircuit in netlist/ in its port order. The testbench views/xschem/peggain_testbench.sch places both blocks with the four coils (coil.sym), the strap as a 6.875 mohm resistor, 50 ohm ports, 1 nH and 0.2 ohm of supply wiring, the reference and the three mode sources through 1 kohm each. The kit has no symbols of ideal parts, so these come from xschem's own device library. ``make views`` netlists the testbench with xschem in batch mode, checks each element line against the plain deck views/peggain_testbench_plain.sp, which places the same circuit by hand, and runs both in ngspice at tt on the blocks' schematics. S21 at 2.5 GHz of the two agrees within 0.000001 dB in every gain state: 16.80, 12.37 and 7.86 dB in high, mid and low gain (limit 0.01 dB, in ``make test``).
+views/xschem holds hand-written xschem symbols of the two drawn blocks and of the coil model. peggain_core.sym has the core's eleven pins, with the landings gate_feed, g1 and src along its bottom edge and out on the right, and tuned_load.sym has the five pins out, rfout, vdd, vload and vss. Both netlist to an X line of the block's subcircuit in netlist/ in its port order. The testbench views/xschem/peggain_testbench.sch places both blocks with the four coils (coil.sym), the strap as a 6.875 mohm resistor, 50 ohm ports, 1 nH and 0.2 ohm of supply wiring, the reference and the three mode sources through 1 kohm each. The kit has no symbols of ideal parts, so these come from xschem's own device library. ``make views`` netlists the testbench with xschem in batch mode, checks each element line against the plain deck views/peggain_testbench_plain.sp, which places the same circuit by hand, checks the inductance and Q of each coil against the coils that the sign-off simulates (netlist/input_coils.sp and netlist/output_network.sp), and runs both in ngspice at tt on the blocks' schematics. S21 at 2.5 GHz of the two agrees within 0.000001 dB in every gain state: 16.80, 12.37 and 7.86 dB in high, mid and low gain (limit 0.01 dB, in ``make test``).
 
 The behavioural model's example deck views/model_example.sp places the model with the committed tt card between the kit's Cin, the gate coil and the tuned load with its coils. ``make views`` also runs it: the operating point solves, an S-parameter sweep runs in each state (S21 at 2.5 GHz of 16.22, 12.04 and 7.62 dB, with 1 nH and 0.2 ohm of supply wiring), and the same deck with mode = 5 stops with the model's message. An instance reads ``nlna gate_feed g1 out 0 peggain mode=1``, with ``.include model/peggain_lna_tt.spice`` and ``osdi build/model/peggain_lna.osdi`` in the simulator's start-up file.
 

@@ -386,8 +386,8 @@ The plan's model and views sections were changed: the model got a feed terminal 
    * - J6
      - The testbench compares two hand-written copies, so an error that both share passes, and a pin swap that moves S21 by under 0.01 dB, such as vdd and vload of the tuned load, would not be seen.
      - minor
-     - None needed. The runner checks each block's X line against the port order of its subcircuit in netlist/ and compares every element line of the xschem netlist with the plain deck, so a swapped pin fails before any simulation.
-     - ``make views``: two pins of the core swapped in its symbol failed with the X line named, in a trial run of the runner outside CI.
+     - Held. The runner checks each block's X line against the port order of its subcircuit in netlist/ and compares every element line of the xschem netlist with the plain deck, so a swapped pin fails before any simulation. The two copies also restate the coils, so the runner checks each coil's inductance and Q against the coils in netlist/ that the sign-off simulates, a check added when the change was read again after the review.
+     - ``make views``: two pins of the core swapped in its symbol failed with the X line named, in a trial run of the runner outside CI. A gate coil of 9 nH in place of 8.8 nH fails the coil check (tests/test_views.py).
    * - J7
      - An integrator misses a standby state, the supply current of each state, cards between the corners, and a comparison outside the band.
      - minor

@@ -151,7 +151,6 @@ def compression_run(folder, state, source):
     (folder / "compression_state.spice").write_text(
         f".param hg_on={hg_on} mg_on={mg_on} r_source={resistance:.6e} l_source={inductance:.6e} drive_scale={DRIVE_SCALES[state]}\n"
     )
-    (folder / "block_compression_drives.txt").unlink(missing_ok=True)
     simulate(folder, "block_compression.sp", ["block_compression_drives.txt"])
     drives = read_values(folder / "block_compression_drives.txt")
     for index in range(drives.size):

@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from measure.errors import MeasureError
-from measure.model_bench import DECKS, parameter_change_percent, sparameter_figures, small_signal_fit
+from measure.model_bench import DECKS, parameter_change_percent, sparameter_columns, sparameter_figures, small_signal_fit
 from measure.model_cards import write_card
 from measure.model_fit import PARAMETERS, STATES, UNIT_DENSITIES, read_parameters, write_parameters
 from tests.test_model_fit import KNOWN, two_port
@@ -62,12 +62,7 @@ def test_missing_block_output_fails(tmp_path):
 
 
 def write_sparameters(folder, model_offset_db, frequencies=(2.3e9, 2.5e9, 2.7e9)):
-    names = [
-        f"{quantity}_{kind}_{state}_{unit}"
-        for kind in ("transistor", "model", "committed")
-        for state in STATES
-        for quantity, unit in (("s21", "db"), ("s21", "deg"), ("s11", "db"), ("s12", "db"), ("s22", "db"))
-    ]
+    names = sparameter_columns()
     rows = []
     for index, frequency in enumerate(frequencies):
         row = [frequency]

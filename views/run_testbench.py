@@ -42,6 +42,14 @@ BLOCKS = {
     "xlout": ("coil.sp", "coil", {"a": "rfout", "b": "0"}),
 }
 
+# the same coils in the sign-off's netlists: file, and instance name there
+SIGNED_OFF_COILS = {
+    "xlg": ("input_coils.sp", "xlg"),
+    "xls": ("input_coils.sp", "xls"),
+    "xlload": ("output_network.sp", "xlload"),
+    "xlout": ("output_network.sp", "xlout"),
+}
+
 ERROR_PATTERN = re.compile(r"error|fatal|no such|unknown|not found|cannot|can't|failed", re.IGNORECASE)
 RESULT_PATTERN = re.compile(r"^s21_(\w+)_db = (-?\d+\.\d+e[-+]\d+)$", re.IGNORECASE)
 
@@ -89,6 +97,19 @@ def write_spiceinit(kit, extra=()):
     (BUILD / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
+# a tool's whole output goes to its log, and a nonzero exit or an error line in it fails
+def run_logged(command, cwd, env, log_path, label):
+    result = subprocess.run(command, cwd=cwd, capture_output=True, text=True, env={**os.environ, **env})
+    log = result.stdout + result.stderr
+    log_path.write_text(log)
+    if result.returncode != 0:
+        raise CheckFailed(f"{label} exited with {result.returncode}, see {log_path}")
+    for line in log.splitlines():
+        if ERROR_PATTERN.search(line):
+            raise CheckFailed(f"{label}: {line.strip()}")
+    return log
+
+
 # xschem creates ~/.xschem on its first start, so it gets a scratch home
 def netlist_schematic():
     require_file(SCHEMATIC)
@@ -98,26 +119,21 @@ def netlist_schematic():
     home.mkdir(exist_ok=True)
     command = ["xschem", "-n", "-s", "-q", "-x", "-r", "--rcfile", str(RCFILE),
                "-o", str(BUILD), "-N", NETLIST.name, str(SCHEMATIC)]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True,
-                            env={**os.environ, "HOME": str(home)})
-    log = result.stdout + result.stderr
-    log_path = BUILD / "xschem_netlist.log"
-    log_path.write_text(log)
-    if result.returncode != 0:
-        raise CheckFailed(f"xschem exited with {result.returncode}, see {log_path}")
-    for line in log.splitlines():
-        if ERROR_PATTERN.search(line):
-            raise CheckFailed(f"xschem: {line.strip()}")
+    run_logged(command, ROOT, {"HOME": str(home)}, BUILD / "xschem_netlist.log", "xschem")
     if not NETLIST.is_file() or NETLIST.stat().st_size == 0:
         raise CheckFailed(f"xschem wrote no netlist {NETLIST}")
 
 
-def subckt_ports(path, name):
+def subckt_line(path, name):
     for line in require_file(path).read_text().splitlines():
         tokens = line.lower().split()
         if tokens[:2] == [".subckt", name]:
-            return [token for token in tokens[2:] if "=" not in token]
+            return tokens[2:]
     raise CheckFailed(f"no .subckt {name} in {path}")
+
+
+def subckt_ports(path, name):
+    return [token for token in subckt_line(path, name) if "=" not in token]
 
 
 # element lines by instance name, ground as 0, m=1 dropped, nodes of r and l sorted
@@ -153,6 +169,23 @@ def check_block_lines(elements):
             raise CheckFailed(f"{instance} reads {' '.join(line)}, expected {' '.join(expected)}")
 
 
+def coil_values(tokens):
+    return {name: value for name, _, value in (token.partition("=") for token in tokens if "=" in token)}
+
+
+# the testbench's coils against those that the sign-off simulates, with coil.sp's defaults
+def check_coil_values(elements):
+    defaults = coil_values(subckt_line(ROOT / "netlist" / "coil.sp", "coil"))
+    for instance, (source, inside) in SIGNED_OFF_COILS.items():
+        signed_off = element_lines(ROOT / "netlist" / source).get(inside)
+        if signed_off is None:
+            raise CheckFailed(f"no {inside} in netlist/{source}")
+        expected = {**defaults, **coil_values(signed_off)}
+        placed = {**defaults, **coil_values(elements[instance])}
+        if placed != expected:
+            raise CheckFailed(f"{instance} has {placed}, netlist/{source} has {expected}")
+
+
 def compare_elements(schematic, plain):
     for name in sorted(set(schematic) | set(plain)):
         if schematic.get(name) != plain.get(name):
@@ -160,17 +193,8 @@ def compare_elements(schematic, plain):
 
 
 def run_ngspice(deck, name):
-    log_path = BUILD / f"ngspice_{name}.log"
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=BUILD, capture_output=True, text=True,
-                            env={**os.environ, "OMP_NUM_THREADS": "1"})
-    log = result.stdout + result.stderr
-    log_path.write_text(log)
-    if result.returncode != 0:
-        raise CheckFailed(f"ngspice exited with {result.returncode} on {deck}, see {log_path}")
-    for line in log.splitlines():
-        if ERROR_PATTERN.search(line):
-            raise CheckFailed(f"ngspice on {deck.name}: {line.strip()}")
-    return log
+    return run_logged(["ngspice", "-b", str(deck)], BUILD, {"OMP_NUM_THREADS": "1"},
+                      BUILD / f"ngspice_{name}.log", f"ngspice on {deck.name}")
 
 
 def read_s21(log, name):
@@ -211,6 +235,7 @@ def main():
         netlist_schematic()
         schematic_elements = element_lines(NETLIST)
         check_block_lines(schematic_elements)
+        check_coil_values(schematic_elements)
         compare_elements(schematic_elements, element_lines(PLAIN_DECK))
 
         schematic = read_s21(run_ngspice(NETLIST, "xschem"), "xschem")

@@ -57,7 +57,6 @@ option numdgt=7
 foreach state hg mg lg
   noise v(rfout_{$state}_matched) v.xsource_{$state}.vdrive lin 1 2.5g 2.5g
   setplot noise1
-  let noise_{$state}_matched = onoise_spectrum
   wrdata noise_{$state}_matched.txt onoise_spectrum
   destroy all
   noise v(rfout_{$state}_open) iopen_{$state} lin 1 2.5g 2.5g
