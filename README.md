@@ -20,13 +20,13 @@ Two blocks are drawn: peggain_core holds everything but the coils and the tuned 
 On a machine that has the tools listed under Tools, two commands cover the work, in this order. Each sets itself up: it installs the Python packages of requirements.txt, draws both blocks, extracts them and compiles the model before it simulates.
 
 1. `make typical` runs every bench of the sign-off at the typical corner, without mismatch, in about 11 minutes on 8 cores from a fresh clone, and ends by printing the table of results (build/typical/spec/table.md).
-2. `make test` runs what CI runs: the pytest suite, the xschem testbench and the model's example deck, the rule and path scripts on the GDS, and `signoff run` on both configurations at every corner and mismatch sample, in about 48 minutes on 8 cores. It ends by printing each configuration's table of results and the pending list, which reads "none" when it is empty. Only a SIGNOFF PASS line from `signoff` is a sign-off.
+2. `make test` runs what CI runs: the pytest suite, the xschem testbench and the model's example deck, the rule and path scripts on the GDS, and `signoff run` on both configurations at every corner and mismatch sample, in about 45 minutes on 8 cores. It ends by printing each configuration's table of results and the pending list, which reads "none" when it is empty. Only a SIGNOFF PASS line from `signoff` is a sign-off.
 
 A clone that stands alone shows signoff's lock check as not applicable, with the words "there is no ../shared/lock". That check compares signoff/peggain.limits.toml with the locked copy of the limits kept beside the project, which CI has and a plain clone does not.
 
 ## Results
 
-Every figure below comes from the whole sign-off run of `.ci/run` in a fresh clone with an empty HOME on 2026-12-24, which took 68 minutes 58 seconds on 8 cores (`make typical` 13 min 34 s, `make test` 55 min 24 s). The next fresh-clone run, on 2026-12-25 after two comments of the model changed, ended SIGNOFF PASS on both configurations with the same figures in this table and took 59 minutes 7 seconds (`make typical` about 11 minutes and `make test` about 48, read off the times of its files). It covers the five corners of the locked limits and 20 mismatch samples at tt. The core and the tuned load are simulated as extracted from their layouts (one instance per transistor with Magic's capacitance), and the coils as schematics. signoff's table labels these rows "met on the schematic", although its netlists folder holds both blocks as the project's extracted netlists. The model rows compare the behavioural model with the same extracted blocks. The worst corner is named. Only a SIGNOFF PASS from `signoff` is a sign-off, and both configurations, the whole circuit's and the drawn blocks', end SIGNOFF PASS. The pending list (signoff/pending) holds one row: CI takes longer than its aim of 30 minutes. The datasheet is doc/datasheet.rst.
+Every figure below comes from the whole sign-off run of `.ci/run` in a fresh clone with an empty HOME on 2026-12-24, which took 68 minutes 58 seconds on 8 cores (`make typical` 13 min 34 s, `make test` 55 min 24 s). Two later fresh-clone runs on 2026-12-25, the first after two comments of the model changed and the last after the testbench's runner got its coil check, ended SIGNOFF PASS on both configurations with the same figures in this table. The last took 55 minutes 47 seconds (`make typical` about 11 minutes and `make test` about 45, read off the times of its files). It covers the five corners of the locked limits and 20 mismatch samples at tt. The core and the tuned load are simulated as extracted from their layouts (one instance per transistor with Magic's capacitance), and the coils as schematics. signoff's table labels these rows "met on the schematic", although its netlists folder holds both blocks as the project's extracted netlists. The model rows compare the behavioural model with the same extracted blocks. The worst corner is named. Only a SIGNOFF PASS from `signoff` is a sign-off, and both configurations, the whole circuit's and the drawn blocks', end SIGNOFF PASS. The pending list (signoff/pending) holds one row: CI takes longer than its aim of 30 minutes. The datasheet is doc/datasheet.rst.
 
 | figure | limit | tt | worst | worst corner |
 |---|---|---|---|---|
@@ -112,7 +112,7 @@ layout/peggain_core.py and layout/tuned_load.py draw the blocks with the PDK's P
 | `make residue` | runs sparams and noise at tt and ss_hot with the measured resistance of the g1 and src paths in series with M1, beside the same runs without it, outside CI |
 | `make plots` | renders the layout pictures and the datasheet's plots from the last whole sign-off run |
 
-The last whole CI run (`.ci/run` in a fresh clone with an empty HOME, on 2026-12-25) took 59 minutes 7 seconds on 8 cores, against the aim of 30 minutes, which stays on the pending list.
+The last whole CI run (`.ci/run` in a fresh clone with an empty HOME, on 2026-12-25) took 55 minutes 47 seconds on 8 cores, against the aim of 30 minutes, which stays on the pending list.
 
 ## Tools
 
