@@ -108,13 +108,15 @@ crossings: $(MERGED) $(MODEL)
 	    signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 --out build/crossings/$$corner | grep -v '^row'; \
 	done
 
-# noise figure and high-gain s21 at tt and ss_hot with the measured resistance of the g1 and
-# src paths in series with m1, against the merged netlist without it, outside ci
-RESIDUE_CORNERS := tt,ss_hot
+# sparams, noise and mid_gain with the measured resistance of the g1 and src paths in series with
+# m1 and the hand figure of each mos capacitor's channel in series with it, against the merged
+# netlists without them, outside ci
+RESIDUE_CORNERS := tt,ss_hot,ss_cold,fs_hot
 residue: $(MERGED) $(MODEL)
-	$(PYTHON) layout/residue_netlist.py $(CORE_GDS) $(CORE_MERGED) build/residue/peggain_core.spice
+	$(PYTHON) layout/residue_netlist.py $(CORE_MERGED) build/residue/peggain_core.spice --gds $(CORE_GDS) --mos-capacitors 0
+	$(PYTHON) layout/residue_netlist.py build/merged/tuned_load.spice build/residue/tuned_load.spice --mos-capacitors 1
 	@for folder in merged residue; do \
-	    signoff sim signoff/peggain.toml sparams noise --corner $(RESIDUE_CORNERS) --samples 0 \
-	        --at wiring_l=1n --at wiring_r=0.2 -D core_netlists=build/$$folder --out build/residue/run_$$folder \
-	        | grep -E '^(sparams|noise) [a-z_]+ wiring_l=1n wiring_r=0.2:' | sed "s/^/$$folder: /"; \
+	    signoff sim signoff/peggain.toml sparams noise mid_gain --corner $(RESIDUE_CORNERS) --samples 0 \
+	        --at wiring_l=1n --at wiring_r=0.2 -D core_netlists=build/$$folder -D load_netlists=build/$$folder \
+	        --out build/residue/run_$$folder | grep -E '^(sparams|noise|mid_gain) [a-z_]+ wiring_l=1n wiring_r=0.2:' | sed "s/^/$$folder: /"; \
 	done
