@@ -678,7 +678,7 @@ The coils connect to drawn landing pads on TopMetal2, which carry the port label
      - 10.0 by 10.0
      - Cout bottom plate, 0.16 ohm from the out pad through Cout's cuts (budget 0.5 ohm)
 
-The core's rfin is its Cin top plate on TopMetal1 at the right end, hg, mg and en reach its left edge on Metal2 at y = 78.35, 79.55 and 78.95 um, and vdd and vss are on its Metal1 rails. The tuned load's vdd is the Metal2 head of rdamp at its top edge, and its vss the Metal1 to Metal4 ring around it. The LEF abstracts give every pin shape. The g1 pad feeds M1's gate strap near its middle, and each plate of Cex has its own TopMetal1 bar from the g1 and src pads, because Cex carries a share of the input current like the gate. The figures above include the landing pads and nothing of the coils' own leads, which the integrator adds. Capacitance-only extraction does not see these resistances. Inserted in series with M1 in a copy of the merged netlist (``make residue``), the g1 and src paths move the noise figure from 1.64 to 1.68 dB at tt and from 2.30 to 2.36 dB at ss_hot, and the worst high-gain S21 from 15.23 to 15.07 dB at tt and from 12.94 to 12.80 dB at ss_hot, in the run before the tuned load was drawn.
+The core's rfin is its Cin top plate on TopMetal1 at the right end, hg, mg and en reach its left edge on Metal2 at y = 78.35, 79.55 and 78.95 um, and vdd and vss are on its Metal1 rails. The tuned load's vdd is the Metal2 head of rdamp at its top edge, and its vss the Metal1 to Metal4 ring around it. The LEF abstracts give every pin shape. The g1 pad feeds M1's gate strap near its middle, and each plate of Cex has its own TopMetal1 bar from the g1 and src pads, because Cex carries a share of the input current like the gate. The figures above include the landing pads and nothing of the coils' own leads, which the integrator adds. Capacitance-only extraction does not see these resistances, and the figures of the residue run below include them.
 
 Placement and strap
 ~~~~~~~~~~~~~~~~~~~
@@ -708,7 +708,58 @@ The core measures 336.7 by 154.6 um, and the lvs check gives an area of 52,054 u
 
 .. image:: images/tuned_load_layout.png
 
-The tuned load measures 107.26 by 45.01 um (4,828 um²). Csupply is a PMOS capacitor in inversion with its gate on vss and its source, drain and NWell on vload: two rows of 72 fingers, 16.8 by 1 um, with the well tie between the rows. vload sits at vdd in standby, and the PMOS draws about a fifth of the gate current that an NMOS of the same area would. Its 1 um fingers put Rsq L² / (12 A) of channel in series, 0.72 ohm at ss_hot and 0.45 ohm at ss_cold from the channel sheet resistance of the mos_capacitor bench (``signoff sim benches/crossings.toml mos_capacitor``, outside CI). The kit's quasi-static model leaves that resistance out: at 2.5 GHz and tt it gives one 16.8 by 1 um finger 0.055 ohm of series resistance, where Rsq L² / (12 A) gives tens of ohms (single-finger AC run, outside CI). So the channel is not in the simulated tank, where it costs about 0.15 dB of high-gain S21 at ss_hot by hand estimate. The extracted tuned load gives 27.9 to 30.1 pF into vload at 100 MHz over the three corners of its configuration (row c_vload, 26 to 34 pF). Cout is a 22 by 22 um MIM unit at the middle of the bottom edge, and rdamp (rppd, 50 by 0.5 um) runs along the top edge. The same extraction adds 7.1 fF on out and 30.5 fF on rfout.
+The tuned load measures 107.26 by 45.01 um (4,828 um²). Csupply is a PMOS capacitor in inversion with its gate on vss and its source, drain and NWell on vload: two rows of 72 fingers, 16.8 by 1 um, with the well tie between the rows. vload sits at vdd in standby, and the PMOS draws about a fifth of the gate current that an NMOS of the same area would. Its 1 um fingers put Rsq L² / (12 A) of channel in series, 0.72 ohm at ss_hot and 0.45 ohm at ss_cold from the channel sheet resistance of the mos_capacitor bench (``signoff sim benches/crossings.toml mos_capacitor``, outside CI). The kit's quasi-static model leaves that resistance out: at 2.5 GHz and tt it gives one 16.8 by 1 um finger 0.055 ohm of series resistance, where Rsq L² / (12 A) gives tens of ohms (single-finger AC run, outside CI). So the channel is in no signed-off figure, and the residue run below inserts it by hand. The extracted tuned load gives 27.9 to 30.1 pF into vload at 100 MHz over the three corners of its configuration (row c_vload, 26 to 34 pF). Cout is a 22 by 22 um MIM unit at the middle of the bottom edge, and rdamp (rppd, 50 by 0.5 um) runs along the top edge. The same extraction adds 7.1 fF on out and 30.5 fF on rfout.
+
+Resistance that extraction does not see
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The signed-off figures come from capacitance-only extraction and the kit's quasi-static MOS model, so they leave out the via stacks of the g1 and src paths and the channel of every MOS capacitor. ``make residue`` (outside CI) copies both merged netlists with these resistances inserted (layout/residue_netlist.py) and runs sparams, noise and mid_gain on the copies beside the same runs on the merged netlists, with 1 nH and 0.2 ohm of supply wiring. The g1 and src paths (2.11 and 0.38 ohm, measured on the GDS by layout/paths.py) go in series with M1. Each MOS capacitor gets Rsq L² / (12 A) in series, with the channel sheet resistance of 20.8 kohm/sq at ss, 1.08 V and 125 C, the largest of the corners, at every corner. For Csupply that is 0.72 ohm. The core holds no MOS capacitor.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - fs_hot
+   * - high-gain S21, worst over 2.3 to 2.7 GHz (dB)
+     - 15.17 / 14.86
+     - 12.86 / 12.58
+     - 14.54 / 14.24
+     - 13.01 / 12.73
+   * - high-gain noise figure at 2.5 GHz (dB)
+     - 1.71 / 1.76
+     - 2.39 / 2.45
+     - 1.40 / 1.44
+     - 2.34 / 2.40
+   * - gain step, high to low, at 2.5 GHz (dB)
+     - 8.70 / 8.71
+     - 7.47 / 7.48
+     - 7.02 / 7.04
+     - 7.99 / 8.00
+   * - step from high to mid gain (dB)
+     - 4.24 / 4.24
+     - 3.29 / 3.29
+     - 3.12 / 3.13
+     - 3.60 / 3.60
+   * - step from mid to low gain (dB)
+     - 4.47 / 4.47
+     - 4.18 / 4.18
+     - 3.90 / 3.91
+     - 4.39 / 4.39
+   * - high-gain S11, worst over the band (dB)
+     - -11.36 / -11.50
+     - -9.14 / -9.21
+     - -9.85 / -9.92
+     - -9.12 / -9.19
+   * - mid-gain S11, worst over the band (dB)
+     - -13.09 / -12.88
+     - -10.06 / -10.11
+     - -10.84 / -10.89
+     - -10.16 / -10.21
+
+Each cell gives the merged netlists first and the copies with the resistances second (``make residue`` on the extracted blocks of commit 883c694). The resistances lower the high-gain S21 by 0.28 to 0.32 dB and the mid-gain S21 by 0.33 to 0.37 dB and raise the noise figure by at most 0.06 dB, while every step moves by under 0.02 dB, because the channel of Csupply lies in the tank in every state alike. Every row still holds with the resistances in.
 
 layout/peggain_core.py and layout/tuned_load.py draw the blocks with the PDK's PCells, and layout/write_lef.py writes a LEF abstract of each from its GDS, with the pins on their labelled shapes and the rest as obstructions. Both blocks pass the PDK's DRC decks with no error and match their netlists in LVS, signoff's lef check passes on both abstracts, and layout/rules.py finds no LU.b or wide-metal spacing violation.
 
