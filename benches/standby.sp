@@ -4,6 +4,8 @@ peggain standby supply current, wake time and supply current in each state
 
 .param edge_at=100n
 .param run=0
+.param wake_at=20n
+.param edge={run == 1 ? wake_at : edge_at}
 .param en_from={(run == 1) || (run == 3) ? 0 : 1} en_to={(run == 0) || (run == 3) ? 0 : 1}
 .param reference_from={max(en_from, run == 3)} reference_to={max(en_to, run == 3)}
 
@@ -25,8 +27,8 @@ rsupply wiring vdd {wiring_r}
 * run 0 enters standby, run 1 wakes up, run 2 stays awake for the final envelope, and run 3
 * stays in standby with the reference left on. otherwise the modem turns the reference off with
 * en, through the same 1 ns edge.
-venable en 0 pwl(0 {en_from ? level_high : level_low} {edge_at} {en_from ? level_high : level_low} {edge_at+1n} {en_to ? level_high : level_low})
-ireference supply iref pwl(0 {reference_from*100u} {edge_at} {reference_from*100u} {edge_at+1n} {reference_to*100u})
+venable en 0 pwl(0 {en_from ? level_high : level_low} {edge} {en_from ? level_high : level_low} {edge+1n} {en_to ? level_high : level_low})
+ireference supply iref pwl(0 {reference_from*100u} {edge} {reference_from*100u} {edge+1n} {reference_to*100u})
 vmode hg 0 {hg_on ? level_high : level_low}
 vmid mg 0 {mg_on ? level_high : level_low}
 
@@ -57,14 +59,16 @@ let img = -i(vmid)
 wrdata standby_logic.txt isupply v(en) ien ihg img
 alterparam logic=0
 
+* the wake record keeps 1.1 us after en rises. nsw, vsw and wake_delay take 1 to 2 us to come
+* within 2 mv of the awake state, so the record cannot end early on arrival.
 alterparam run=1
 reset
-tran 10p 1.2u
+tran 10p 1.12u
 wrdata wake.txt v(rfout) v(en)
 
 alterparam run=2
 reset
-tran 10p 150n
+tran 10p 60n
 wrdata wake_final.txt v(rfout)
 
 alterparam run=3

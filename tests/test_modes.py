@@ -3,6 +3,7 @@ import shutil
 import numpy as np
 import pytest
 from helpers import CASES, figures, jittered_time, run_ngspice, run_post, write_wrdata
+from settle_cases import TOGGLE, record_time, settling_amplitude, write_settle_nodes
 
 CARRIER = 2.5e9
 
@@ -72,20 +73,18 @@ def test_noise_with_both_states_fails(tmp_path):
 
 # settling between neighbouring states
 
-def write_settle_mid_case(folder, hg_levels, mg_levels, start_amplitude=0.2, final_amplitude=0.1):
-    toggle, tau = 10e-9, 3e-9
-    time = jittered_time(60e-9)
-    amplitude = np.where(
-        time < toggle,
-        start_amplitude,
-        final_amplitude + (start_amplitude - final_amplitude) * np.exp(-(time - toggle) / tau),
-    )
+def write_settle_mid_case(folder, hg_levels, mg_levels, start_amplitude=0.2, final_amplitude=0.1, offsets=None):
+    time = record_time()
+    amplitude = settling_amplitude(time, start_amplitude, final_amplitude)
     carrier = np.sin(2 * np.pi * CARRIER * time + 0.7)
-    edge = np.clip((time - toggle) / 0.2e-9 + 0.5, 0, 1)
+    edge = np.clip((time - TOGGLE) / 0.2e-9 + 0.5, 0, 1)
     hg = hg_levels[0] + (hg_levels[1] - hg_levels[0]) * edge
     mg = mg_levels[0] + (mg_levels[1] - mg_levels[0]) * edge
     write_wrdata(folder / "settle.txt", ["time", "v(rfout)", "v(mg)", "v(hg)"], time, amplitude * carrier, mg, hg)
-    write_wrdata(folder / "settle_final.txt", ["time", "v(rfout)"], time, final_amplitude * carrier)
+    final_time = record_time(100e-9)
+    final_carrier = np.sin(2 * np.pi * CARRIER * final_time + 0.7)
+    write_wrdata(folder / "settle_final.txt", ["time", "v(rfout)"], final_time, final_amplitude * final_carrier)
+    write_settle_nodes(folder, time, final_time, offsets)
 
 
 @pytest.mark.parametrize(
@@ -103,6 +102,14 @@ def test_settle_mid_names_the_transition(hg_levels, mg_levels, name, tmp_path):
 
     # tau ln((1 - A0/A1) / (1 - 10^(-0.5/20))) with A0/A1 = 2 and tau = 3 ns
     assert result == {name: pytest.approx(3 * np.log(1 / (10 ** (0.5 / 20) - 1)), abs=0.05)}
+
+
+def test_settle_mid_with_a_node_short_of_arrival_fails(tmp_path):
+    write_settle_mid_case(tmp_path, (1.2, 0.0), (1.2, 1.2), offsets={"vsw": 2.5e-3})
+    result = run_post("post_settle_mid", tmp_path)
+
+    assert result.returncode != 0
+    assert "settle_nodes.txt: vsw ends +2.50 mV from its level in the reference run" in result.stderr
 
 
 def test_settle_mid_with_both_pins_moving_fails(tmp_path):

@@ -3,6 +3,7 @@ import shutil
 import numpy as np
 import pytest
 from helpers import CASES, figures, jittered_time, run_ngspice, run_post, write_wrdata
+from settle_cases import TOGGLE, record_time, settling_amplitude, write_settle_nodes
 
 CARRIER = 2.5e9
 
@@ -83,17 +84,15 @@ def test_p1db_figure(tmp_path):
 
 
 def write_settle_case(folder, start_amplitude, final_amplitude, hg_start, hg_stop):
-    toggle, tau = 10e-9, 3e-9
-    time = jittered_time(60e-9)
-    amplitude = np.where(
-        time < toggle,
-        start_amplitude,
-        final_amplitude + (start_amplitude - final_amplitude) * np.exp(-(time - toggle) / tau),
-    )
+    time = record_time()
+    amplitude = settling_amplitude(time, start_amplitude, final_amplitude)
     carrier = np.sin(2 * np.pi * CARRIER * time + 0.7)
-    hg = hg_start + (hg_stop - hg_start) * np.clip((time - toggle) / 0.2e-9 + 0.5, 0, 1)
+    hg = hg_start + (hg_stop - hg_start) * np.clip((time - TOGGLE) / 0.2e-9 + 0.5, 0, 1)
     write_wrdata(folder / "settle.txt", ["time", "v(rfout)", "v(hg)"], time, amplitude * carrier, hg)
-    write_wrdata(folder / "settle_final.txt", ["time", "v(rfout)"], time, final_amplitude * carrier)
+    final_time = record_time(100e-9)
+    final_carrier = np.sin(2 * np.pi * CARRIER * final_time + 0.7)
+    write_wrdata(folder / "settle_final.txt", ["time", "v(rfout)"], final_time, final_amplitude * final_carrier)
+    write_settle_nodes(folder, time, final_time)
 
 
 @pytest.mark.parametrize(
@@ -114,7 +113,7 @@ def test_settle_figure(start_amplitude, final_amplitude, hg_start, hg_stop, name
 def test_settle_record_too_short_fails(tmp_path):
     write_settle_case(tmp_path, 0.05, 0.2, 0.0, 1.2)
     lines = (tmp_path / "settle.txt").read_text().splitlines()
-    (tmp_path / "settle.txt").write_text("\n".join(lines[: len(lines) // 4]) + "\n")
+    (tmp_path / "settle.txt").write_text("\n".join(lines[: len(lines) // 20]) + "\n")
     result = run_post("post_settle", tmp_path)
 
     assert result.returncode != 0
