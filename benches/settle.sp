@@ -3,8 +3,8 @@ peggain output envelope after a mode-pin toggle
 .include ../netlist/peggain.sp
 
 .param hg_start=1
-.param toggle_at=20n
-.param final_stop=50n
+.param toggle_at=10n
+.param final_stop=40n
 * to high gain the whole switch turns off and nsw returns through rhold alone, so that record
 * runs 400 ns past the edge, which brings nsw well inside 2 mv of the reference run
 .param record_stop={toggle_at + (hg_start ? 305n : 405n)}

@@ -6,9 +6,9 @@ peggain output envelope after a toggle between mid gain and a neighbouring state
 * toggle_mg = 0 moves hg with mg high (mid gain and low gain)
 .param toggle_mg=1
 .param start_level=0
-.param toggle_at=20n
+.param toggle_at=10n
 .param record_stop={toggle_at+305n}
-.param final_stop=50n
+.param final_stop=40n
 .param final_run=0
 .param level_from={final_run ? 1-start_level : start_level}
 .param level_to={1-start_level}
