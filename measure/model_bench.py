@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import shutil
@@ -16,6 +17,7 @@ from measure.model_fit import (
     SOURCES,
     all_pass_lag,
     amplitude_at_drop,
+    bracket_drop,
     feed_capacitance,
     matched_gate_gain,
     matched_source,
@@ -143,35 +145,58 @@ def write_sources(folder, sources):
 STATE_LEVELS = {"hg": (1, 0), "mg": (1, 1), "lg": (0, 0)}
 # emf near the 1 db point at tt with the matched source, in volts
 DRIVE_SCALES = {"hg": 0.1, "mg": 0.13, "lg": 0.18}
+# emf amplitudes from small signal to past the 1 db point at every corner, as multiples of the
+# state's drive scale. far beyond it the transient stalls in high gain
+DRIVE_FACTORS = (0.05, 0.4, 0.6, 0.8, 1.0, 1.3, 1.7)
+# the search starts at 1.3, since the 1 db point lay between 1.0 and 1.7 times the scale in
+# every state at tt and ss_hot
+DRIVE_START = 5
 
 
-def compression_run(folder, state, source):
+def echoed_value(path, expected, name):
+    values = read_values(path)
+    if values.size != 1:
+        raise MeasureError(f"holds {values.size} values, one {name} is expected", path)
+    if not math.isclose(values[0], expected, rel_tol=1e-4, abs_tol=1e-9):
+        raise MeasureError(f"the deck ran at a {name} of {values[0]:g}, {expected:g} was set", path)
+    return float(values[0])
+
+
+def compression_point(folder, state, source, index):
     hg_on, mg_on = STATE_LEVELS[state]
     resistance, inductance = source
+    drive = DRIVE_FACTORS[index] * DRIVE_SCALES[state]
     (folder / "compression_state.spice").write_text(
-        f".param hg_on={hg_on} mg_on={mg_on} r_source={resistance:.6e} l_source={inductance:.6e} drive_scale={DRIVE_SCALES[state]}\n"
+        f".param hg_on={hg_on} mg_on={mg_on} r_source={resistance:.6e} l_source={inductance:.6e} drive={drive:.9e}\n"
     )
-    simulate(folder, "block_compression.sp", ["block_compression_drives.txt"])
-    drives = read_values(folder / "block_compression_drives.txt")
-    for index in range(drives.size):
-        path = folder / f"block_compression_{index}.txt"
-        if not path.is_file():
-            raise MeasureError(f"ngspice wrote no {path.name} for the drive of {drives[index]:g} V", DECKS / "block_compression.sp")
-        path.rename(folder / f"block_compression_{state}_{index}.txt")
-    (folder / "block_compression_drives.txt").rename(folder / f"block_compression_{state}_drives.txt")
+    simulate(folder, "block_compression.sp", ["block_compression.txt", "block_compression_drive.txt"])
+    path = folder / f"block_compression_{state}_{index}.txt"
+    drive_path = folder / f"block_compression_{state}_{index}_drive.txt"
+    (folder / "block_compression.txt").rename(path)
+    (folder / "block_compression_drive.txt").rename(drive_path)
+
+    drive = echoed_value(drive_path, drive, "drive")
+    time, voltage = read_columns(path, ["time", "v(rfout)"])
+    with attributed_to(path):
+        return drive, fundamental_amplitude(time, voltage, FREQUENCY, COMPRESSION_CYCLES)
 
 
-def compression_limit(folder, state, forward, gate_gain):
-    drives_path = folder / f"block_compression_{state}_drives.txt"
-    drives = read_values(drives_path)
-    outputs = []
-    for index in range(drives.size):
-        path = folder / f"block_compression_{state}_{index}.txt"
-        time, voltage = read_columns(path, ["time", "v(rfout)"])
-        with attributed_to(path):
-            outputs.append(fundamental_amplitude(time, voltage, FREQUENCY, COMPRESSION_CYCLES))
-    with attributed_to(drives_path):
-        return output_limit(forward, gate_gain, amplitude_at_drop(drives, outputs))
+def compression_limit(folder, state, source, forward, gate_gain):
+    points = {}
+
+    def gain_at(index):
+        points[index] = compression_point(folder, state, source, index)
+        drive, output = points[index]
+        if output <= 0:
+            raise MeasureError(f"no output at the drive of {drive:g} V", folder / f"block_compression_{state}_{index}.txt")
+        return 20 * math.log10(output / drive)
+
+    indices = bracket_drop(len(DRIVE_FACTORS), DRIVE_START, gain_at)
+    drives = [points[index][0] for index in indices]
+    outputs = [points[index][1] for index in indices]
+    with attributed_to(folder / f"block_compression_{state}_{indices[-1]}.txt"):
+        amplitude = amplitude_at_drop(drives, outputs)
+        return output_limit(forward, gate_gain, amplitude), amplitude
 
 
 def output_noise_power(path):
@@ -212,10 +237,13 @@ def fit(folder):
     parameters, gate_gains, sources = small_signal_fit(folder)
     write_sources(folder, sources)
 
+    # available power at the core's 1 db point behind the matched source, where the p1db
+    # comparison starts its search
+    p1db_guesses = {}
     for state in STATES:
-        compression_run(folder, state, sources[state])
         forward = parameters[f"share_{state}"] * parameters["gm1"]
-        parameters[f"limit_{state}"] = compression_limit(folder, state, forward, gate_gains[state])
+        parameters[f"limit_{state}"], amplitude = compression_limit(folder, state, sources[state], forward, gate_gains[state])
+        p1db_guesses[state] = float(power_dbm(amplitude / 2, sources[state][0]))
 
     noise_outputs = [f"noise_{state}_{source}.txt" for state in STATES for source in SOURCES]
     simulate(folder, "block_noise.sp", noise_outputs)
@@ -230,7 +258,7 @@ def fit(folder):
     simulate(folder, "model_noise.sp", model_outputs)
     parameters.update(noise_fit(folder))
     write_parameters(folder / "model_card.spice", parameters)
-    return parameters
+    return parameters, p1db_guesses
 
 
 # comparison
@@ -287,27 +315,61 @@ def noise_figures(folder):
     return lines
 
 
-def p1db_figures(folder):
-    powers_path = folder / "compare_p1db_powers.txt"
-    pin_dbm = read_values(powers_path)
-    names = [f"v({kind}_{state}_rfout)" for kind in KINDS for state in STATES]
-    pout_dbm = {name: [] for name in names}
-    for index in range(pin_dbm.size):
-        path = folder / f"compare_p1db_{index}.txt"
-        time, *columns = read_columns(path, ["time", *names])
-        with attributed_to(path):
-            for name, column in zip(names, columns):
-                pout_dbm[name].append(float(power_dbm(fundamental_amplitude(time, column, FREQUENCY, P1DB_CYCLES), LOAD_OHMS)))
-    surplus = folder / f"compare_p1db_{pin_dbm.size}.txt"
-    if surplus.exists():
-        raise MeasureError(f"lists {pin_dbm.size} powers, but {surplus.name} exists", powers_path)
+# available powers in dbm, spanning the 1 db points of every state at every corner
+P1DB_LEVELS_DBM = (-30, -24, -20, -18, -16, -14, -12, -10, -8, -6, -4, -2, 0)
 
+
+def p1db_outputs(folder, state, index):
+    hg_on, mg_on = STATE_LEVELS[state]
+    pin_dbm = P1DB_LEVELS_DBM[index]
+    (folder / "compare_p1db_level.spice").write_text(f".param hg_on={hg_on} mg_on={mg_on} mode={MODES[state]} pin_dbm={pin_dbm}\n")
+    simulate(folder, "compare_p1db.sp", ["compare_p1db.txt", "compare_p1db_power.txt"])
+    path = folder / f"compare_p1db_{state}_{index}.txt"
+    power_path = folder / f"compare_p1db_{state}_{index}_power.txt"
+    (folder / "compare_p1db.txt").rename(path)
+    (folder / "compare_p1db_power.txt").rename(power_path)
+
+    echoed_value(power_path, pin_dbm, "power")
+    time, *columns = read_columns(path, ["time", *(f"v({kind}_rfout)" for kind in KINDS)])
+    with attributed_to(path):
+        return {kind: float(power_dbm(fundamental_amplitude(time, column, FREQUENCY, P1DB_CYCLES), LOAD_OHMS)) for kind, column in zip(KINDS, columns)}
+
+
+def p1db_state(folder, state, guess_dbm):
+    """input p1db of model and transistors, each from the levels that bracket its own 1 db point.
+
+    a level is run once for both, the model's search first from the guess and the transistors'
+    from the model's 1 db level, so that the two mostly share their levels.
+    """
+    levels = np.array(P1DB_LEVELS_DBM, dtype=float)
+    outputs = {}
+
+    def gain_of(kind):
+        def gain_at(index):
+            if index not in outputs:
+                outputs[index] = p1db_outputs(folder, state, index)
+            return outputs[index][kind] - levels[index]
+
+        return gain_at
+
+    start = int(np.clip(np.searchsorted(levels, guess_dbm), 1, levels.size - 1))
+    p1db = {}
+    for kind in ("model", "transistor"):
+        indices = bracket_drop(levels.size, start, gain_of(kind))
+        pout = [outputs[index][kind] for index in indices]
+        with attributed_to(folder / f"compare_p1db_{state}_{indices[-1]}.txt"):
+            p1db[kind] = input_p1db(levels[indices], pout)
+        gain = np.array(pout) - levels[indices]
+        start = indices[int(np.flatnonzero(gain[0] - gain >= 1.0)[0])]
+    return p1db
+
+
+def p1db_figures(folder, guesses):
     lines = []
-    with attributed_to(powers_path):
-        for state in STATES:
-            p1db = {kind: input_p1db(pin_dbm, pout_dbm[f"v({kind}_{state}_rfout)"]) for kind in KINDS}
-            lines.append(figure(f"ip1db_error_{state}_db", abs(p1db["model"] - p1db["transistor"])))
-            lines += [figure(f"ip1db_{kind}_{state}_dbm", p1db[kind]) for kind in KINDS]
+    for state in STATES:
+        p1db = p1db_state(folder, state, guesses[state])
+        lines.append(figure(f"ip1db_error_{state}_db", abs(p1db["model"] - p1db["transistor"])))
+        lines += [figure(f"ip1db_{kind}_{state}_dbm", p1db[kind]) for kind in KINDS]
     return lines
 
 
@@ -331,7 +393,7 @@ def parameter_change_percent(committed, fitted):
 def build(corner):
     folder = report.signoff_dir()
     prepare(folder)
-    parameters = fit(folder)
+    parameters, p1db_guesses = fit(folder)
     committed = write_committed(folder, corner)
 
     outputs = ["model_sparams.txt", *(f"noise_{kind}_{state}.txt" for kind in KINDS for state in STATES)]
@@ -339,8 +401,7 @@ def build(corner):
     lines = sparameter_figures(folder) + noise_figures(folder)
     lines.append(figure("card_parameter_change_pct", parameter_change_percent(committed, parameters)))
 
-    simulate(folder, "compare_p1db.sp", ["compare_p1db_powers.txt"])
-    lines += p1db_figures(folder)
+    lines += p1db_figures(folder, p1db_guesses)
 
     # two tones at typical only, where the stretch row asks for them
     if corner == "tt":

@@ -230,6 +230,38 @@ def amplitude_at_drop(amplitudes, outputs, drop_db=1.0):
     return float(np.exp(low + fraction * (high - low)))
 
 
+def bracket_drop(count, start, gain_at, drop_db=1.0):
+    """indices of a rising sweep of count levels at which gain_at must be run to bracket the first
+    fall of drop_db below the gain at index 0, stepping from start down or up one level at a time.
+
+    gain_at(index) is called once for each index it is given, index 0 first. the levels returned
+    are 0, the first that has fallen drop_db and the one below it, with any passed on the way.
+    """
+    if count < 2:
+        raise MeasureError(f"a sweep of {count} levels cannot bracket a drop")
+    if not 0 < start < count:
+        raise MeasureError(f"search starts at level {start}, outside 1 to {count - 1}")
+    gains = {0: float(gain_at(0))}
+
+    def fallen(index):
+        if index not in gains:
+            gains[index] = float(gain_at(index))
+        if not math.isfinite(gains[index]):
+            raise MeasureError(f"gain at level {index} is {gains[index]}")
+        return gains[0] - gains[index] >= drop_db
+
+    index = start
+    if fallen(index):
+        while index > 1 and fallen(index - 1):
+            index -= 1
+    else:
+        while not fallen(index):
+            index += 1
+            if index == count:
+                raise MeasureError(f"gain falls only {gains[0] - min(gains.values()):.3f} dB up to the last level")
+    return sorted(gains)
+
+
 def matched_gate_gain(z_in, rgs, cgs, frequency):
     """gate voltage of the model per volt of emf behind the conjugate of its loaded input."""
     z_in = checked_complex(z_in, "loaded input impedance")

@@ -3,12 +3,14 @@ import math
 import numpy as np
 import pytest
 
+from measure.compression import input_p1db
 from measure.errors import MeasureError
 from measure.model_fit import (
     PARAMETERS,
     UNIT_DENSITIES,
     all_pass_lag,
     amplitude_at_drop,
+    bracket_drop,
     describing_gain,
     drive_at_drop,
     feed_capacitance,
@@ -184,6 +186,69 @@ def test_compression_not_reached_fails():
 def test_drives_out_of_order_fail():
     with pytest.raises(MeasureError, match="does not increase"):
         amplitude_at_drop([0.01, 0.03, 0.02], [0.02, 0.06, 0.03])
+
+
+LEVELS_DBM = np.array([-30, -24, -20, -18, -16, -14, -12, -10, -8, -6, -4, -2, 0], dtype=float)
+
+
+def soft_gain(pin_dbm, p1db_dbm=-9.3):
+    # gain of a stage whose drop grows as the square of the input amplitude
+    return 12.0 - 1.0 * 10 ** ((pin_dbm - p1db_dbm) / 10)
+
+
+def recorded(gains):
+    calls = []
+
+    def gain_at(index):
+        calls.append(index)
+        return gains[index]
+
+    return calls, gain_at
+
+
+def expanding_gain(pin_dbm):
+    # low gain at tt rises by a few tenths of a db before it falls
+    return soft_gain(pin_dbm) + np.where((pin_dbm > -30) & (pin_dbm < -8), 0.3, 0.0)
+
+
+@pytest.mark.parametrize("curve", [soft_gain, expanding_gain])
+@pytest.mark.parametrize("start", [1, 3, 7, 8, 11])
+def test_bracket_matches_the_whole_sweep(curve, start):
+    gains = curve(LEVELS_DBM)
+    calls, gain_at = recorded(gains)
+    indices = bracket_drop(LEVELS_DBM.size, start, gain_at)
+
+    assert calls[0] == 0 and len(calls) == len(set(calls))
+    assert {7, 8} <= set(indices) and indices == sorted(calls)
+    whole = input_p1db(LEVELS_DBM, LEVELS_DBM + gains)
+    assert input_p1db(LEVELS_DBM[indices], (LEVELS_DBM + gains)[indices]) == pytest.approx(whole, abs=1e-12)
+
+
+def test_bracket_from_a_good_start_runs_three_levels():
+    for start in (7, 8):
+        calls, gain_at = recorded(soft_gain(LEVELS_DBM))
+        assert bracket_drop(LEVELS_DBM.size, start, gain_at) == [0, 7, 8]
+
+
+def test_bracket_beyond_the_sweep_fails():
+    calls, gain_at = recorded(soft_gain(LEVELS_DBM, p1db_dbm=5.0))
+    with pytest.raises(MeasureError, match="falls only"):
+        bracket_drop(LEVELS_DBM.size, 8, gain_at)
+
+
+@pytest.mark.parametrize("start", [0, 13])
+def test_bracket_start_outside_the_sweep_fails(start):
+    calls, gain_at = recorded(soft_gain(LEVELS_DBM))
+    with pytest.raises(MeasureError, match="outside"):
+        bracket_drop(LEVELS_DBM.size, start, gain_at)
+
+
+def test_bracket_with_a_lost_gain_fails():
+    gains = soft_gain(LEVELS_DBM)
+    gains[8] = float("nan")
+    calls, gain_at = recorded(gains)
+    with pytest.raises(MeasureError, match="level 8"):
+        bracket_drop(LEVELS_DBM.size, 8, gain_at)
 
 
 # cards

@@ -1,9 +1,9 @@
-peggain model fit: loaded output of the core with its source coil at rising drive, in the state of compression_state.spice
+peggain model fit: loaded output of the core with its source coil at one drive, in the state and drive of compression_state.spice
 
 .include signoff_header.spice
 .include signoff_cells.spice
 .include compression_state.spice
-.csparam drive_scale={drive_scale}
+.csparam drive={drive}
 .include ../../netlist/coil.sp
 .include ../../netlist/tuned_load.sp
 .include ../../netlist/input_coils.sp
@@ -37,18 +37,10 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 
-* emf amplitudes from small signal to past the 1 db point at every corner, as multiples of the
-* state's drive scale. far beyond it the transient stalls in high gain
-let index = 0
-foreach factor 0.05 0.4 0.6 0.8 1.0 1.3 1.7
-  let drive = $factor * drive_scale
-  alter @vdrive[sin] = [ 0 $&drive 2.5g ]
-  tran 5p 10n
-  wrdata block_compression_{$&index}.txt v(rfout)
-  echo $&drive >> block_compression_drives.txt
-  destroy all
-  let index = index + 1
-end
+alter @vdrive[sin] = [ 0 $&drive 2.5g ]
+tran 5p 10n
+wrdata block_compression.txt v(rfout)
+echo $&drive > block_compression_drive.txt
 .endc
 
 .end
