@@ -12,6 +12,7 @@ from measure import report
 from measure.compression import fundamental_amplitude, input_p1db, power_dbm
 from measure.errors import MeasureError
 from measure.model_fit import (
+    LARGE_SIGNAL,
     MODES,
     STATES,
     SOURCES,
@@ -232,13 +233,41 @@ def noise_fit(folder):
     return densities
 
 
-def fit(folder):
+def fit(folder, held=None):
+    """the card from runs of the core. held gives the large-signal parameters in place of the
+    compression fit, for the bench that runs no transient."""
     simulate(folder, "block_ac.sp", ["block_ac.txt"])
     parameters, gate_gains, sources = small_signal_fit(folder)
     write_sources(folder, sources)
 
     # available power at the core's 1 db point behind the matched source, where the p1db
     # comparison starts its search
+    p1db_guesses = {}
+    if held is None:
+        for state in STATES:
+            forward = parameters[f"share_{state}"] * parameters["gm1"]
+            parameters[f"limit_{state}"], amplitude = compression_limit(folder, state, sources[state], forward, gate_gains[state])
+            p1db_guesses[state] = float(power_dbm(amplitude / 2, sources[state][0]))
+    else:
+        parameters.update({name: held[name] for name in LARGE_SIGNAL})
+
+    noise_outputs = [f"noise_{state}_{source}.txt" for state in STATES for source in SOURCES]
+    simulate(folder, "block_noise.sp", noise_outputs)
+    parameters["drain_noise"] = 0.0
+    for state in STATES:
+        parameters[f"output_noise_{state}"] = 0.0
+        parameters[f"input_noise_{state}"] = 0.0
+    write_parameters(folder / "model_card.spice", parameters)
+    model_outputs = [
+        f"model_noise_{state}_{case}_{source}.txt" for state in STATES for case in ("quiet", "drain", "input", "output") for source in SOURCES
+    ]
+    simulate(folder, "model_noise.sp", model_outputs)
+    parameters.update(noise_fit(folder))
+    write_parameters(folder / "model_card.spice", parameters)
+    return parameters, p1db_guesses
+
+
+# comparison starts its search
     p1db_guesses = {}
     for state in STATES:
         forward = parameters[f"share_{state}"] * parameters["gm1"]
@@ -382,12 +411,37 @@ def write_committed(folder, corner):
     return committed
 
 
-def parameter_change_percent(committed, fitted):
+def parameter_change_percent(committed, fitted, names=None):
+    names = list(fitted) if names is None else names
     changes = [
-        abs(committed[name] - value) / max(abs(committed[name]), abs(value)) if committed[name] != value else 0.0
-        for name, value in fitted.items()
+        abs(committed[name] - fitted[name]) / max(abs(committed[name]), abs(fitted[name])) if committed[name] != fitted[name] else 0.0
+        for name in names
     ]
     return 100 * max(changes)
+
+
+def card_sparameter_figures(folder):
+    path = folder / "card_sparams.txt"
+    names = [f"s21_{kind}_{state}_db" for kind in ("model", "committed") for state in STATES]
+    frequency, *columns = read_columns(path, ["frequency", *names])
+    spot = {}
+    with attributed_to(path):
+        for name, column in zip(names, columns):
+            spot[name] = float(value_at(frequency, column, FREQUENCY))
+    return [figure("card_error_db", max(abs(spot[f"s21_committed_{state}_db"] - spot[f"s21_model_{state}_db"]) for state in STATES))]
+
+
+def fitted_notes(corner, parameters, names):
+    lines = []
+    for state in STATES:
+        fitted = ", ".join(f"{name} {parameters[name]:.4g}" for name in names if name.endswith(f"_{state}"))
+        lines.append(note(f"fitted at {corner} in {state}, mode {MODES[state]}: {fitted}"))
+    fitted_noise = ["drain_noise", *(f"input_noise_{state}" for state in STATES), "output_noise_mg", "output_noise_lg"]
+    silent = [name for name in fitted_noise if parameters[name] == 0]
+    if silent:
+        lines.append(note(f"noise densities held at zero by the fit: {', '.join(silent)}"))
+    lines.append(note(f"fitted at {corner} in every state: gm1 {parameters['gm1']:.4g}, cfeed {parameters['cfeed']:.4g}, drain_noise {parameters['drain_noise']:.4g}"))
+    return lines
 
 
 def build(corner):
@@ -408,23 +462,38 @@ def build(corner):
         simulate(folder, "iip3.sp", ["iip3.txt", "iip3_tone_dbm.txt"])
         lines.append(figure("iip3_lg_dbm", intercept(folder)))
 
-    for state in STATES:
-        fitted = ", ".join(f"{name} {value:.4g}" for name, value in parameters.items() if name.endswith(f"_{state}"))
-        lines.append(note(f"fitted at {corner} in {state}, mode {MODES[state]}: {fitted}"))
-    fitted_noise = ["drain_noise", *(f"input_noise_{state}" for state in STATES), "output_noise_mg", "output_noise_lg"]
-    silent = [name for name in fitted_noise if parameters[name] == 0]
-    if silent:
-        lines.append(note(f"noise densities held at zero by the fit: {', '.join(silent)}"))
-    lines.append(note(f"fitted at {corner} in every state: gm1 {parameters['gm1']:.4g}, cfeed {parameters['cfeed']:.4g}, drain_noise {parameters['drain_noise']:.4g}"))
-    return lines
+    return lines + fitted_notes(corner, parameters, list(parameters))
 
 
-def main():
+def build_card(corner):
+    """the small-signal and noise fit alone, against the committed card of the corner, whose
+    large-signal parameters it holds."""
+    folder = report.signoff_dir()
+    prepare(folder)
+    committed = write_committed(folder, corner)
+    parameters, _guesses = fit(folder, held=committed)
+
+    simulate(folder, "compare_card.sp", ["card_sparams.txt"])
+    lines = card_sparameter_figures(folder)
+    small_signal = [name for name in parameters if name not in LARGE_SIGNAL]
+    lines.append(figure("card_parameter_change_pct", parameter_change_percent(committed, parameters, small_signal)))
+    return lines + fitted_notes(corner, parameters, small_signal)
+
+
+BENCHES = {"model": build, "card": build_card}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    bench = argv[0] if argv else "model"
+    if len(argv) > 1 or bench not in BENCHES:
+        print(f"error: expected no argument or one of {', '.join(BENCHES)}, got {' '.join(argv)}", file=sys.stderr)
+        return 1
     corner = os.environ.get("SIGNOFF_CORNER")
     if not corner:
         print("error: SIGNOFF_CORNER is not set", file=sys.stderr)
         return 1
-    return report.run(build, corner)
+    return report.run(BENCHES[bench], corner)
 
 
 if __name__ == "__main__":

@@ -24,6 +24,8 @@ STATE_PARAMETERS = (
     "input_noise",
 )
 PARAMETERS = ("gm1", "cfeed", "drain_noise", *(f"{name}_{state}" for state in STATES for name in STATE_PARAMETERS))
+# the parameters that only a transient sees, fitted from the compression runs
+LARGE_SIGNAL = tuple(f"limit_{state}" for state in STATES)
 LARGEST_SHARE = 1.5
 SOURCES = ("matched", "open")
 # the densities that the model's noise deck sets in turn

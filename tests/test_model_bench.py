@@ -5,9 +5,17 @@ from pathlib import Path
 import pytest
 
 from measure.errors import MeasureError
-from measure.model_bench import DECKS, parameter_change_percent, sparameter_columns, sparameter_figures, small_signal_fit
+from measure.model_bench import (
+    DECKS,
+    card_sparameter_figures,
+    main,
+    parameter_change_percent,
+    small_signal_fit,
+    sparameter_columns,
+    sparameter_figures,
+)
 from measure.model_cards import write_card
-from measure.model_fit import PARAMETERS, STATES, UNIT_DENSITIES, read_parameters, write_parameters
+from measure.model_fit import LARGE_SIGNAL, PARAMETERS, STATES, UNIT_DENSITIES, read_parameters, write_parameters
 from tests.test_model_fit import KNOWN, two_port
 
 FREQUENCY = 2.5e9
@@ -96,6 +104,43 @@ def test_parameter_change_is_the_largest_relative_one():
     fitted = dict(committed, cfeed=1.02, limit_lg=0.995)
     assert parameter_change_percent(committed, fitted) == pytest.approx(100 * 0.02 / 1.02)
     assert parameter_change_percent(committed, committed) == 0
+
+
+def test_small_signal_change_leaves_out_the_large_signal_parameters():
+    committed = {name: 1.0 for name in PARAMETERS}
+    fitted = dict(committed, **{name: 2.0 for name in LARGE_SIGNAL}, rgs_mg=1.004)
+    small_signal = [name for name in PARAMETERS if name not in LARGE_SIGNAL]
+    assert parameter_change_percent(committed, fitted, small_signal) == pytest.approx(100 * 0.004 / 1.004)
+    assert parameter_change_percent(committed, fitted) == pytest.approx(50)
+
+
+def write_card_sparameters(folder, committed_offsets_db, frequencies=(2.5e9,)):
+    names = [f"s21_{kind}_{state}_db" for kind in ("model", "committed") for state in STATES]
+    rows = []
+    for frequency in frequencies:
+        values = [15.0, 11.0, 7.0, *(gain + offset for gain, offset in zip((15.0, 11.0, 7.0), committed_offsets_db))]
+        rows.append(" ".join(f"{value:.7e}" for value in (frequency, *values)))
+    (folder / "card_sparams.txt").write_text(" ".join(["frequency", *names]) + "\n" + "\n".join(rows) + "\n")
+
+
+@pytest.mark.parametrize("offsets, worst", [((0.01, -0.03, 0.02), 0.03), ((-0.04, 0.0, 0.01), 0.04)])
+def test_card_error_is_the_worst_state(tmp_path, offsets, worst):
+    write_card_sparameters(tmp_path, offsets)
+    figures = dict(line.split(" = ") for line in card_sparameter_figures(tmp_path))
+    assert float(figures["card_error_db"]) == pytest.approx(worst, abs=1e-6)
+
+
+def test_card_sparameters_garbled_or_missing_fail(tmp_path):
+    with pytest.raises(MeasureError, match="file not found"):
+        card_sparameter_figures(tmp_path)
+    write_card_sparameters(tmp_path, (0.0, 0.0, 0.0), frequencies=(2.4e9,))
+    with pytest.raises(MeasureError, match="no frequency point at 2.5"):
+        card_sparameter_figures(tmp_path)
+
+
+def test_unknown_bench_is_refused(capsys):
+    assert main(["cards"]) == 1
+    assert "expected no argument or one of model, card" in capsys.readouterr().err
 
 
 def test_generated_card_says_so_and_reads_back(tmp_path):
