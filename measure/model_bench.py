@@ -267,29 +267,6 @@ def fit(folder, held=None):
     return parameters, p1db_guesses
 
 
-# comparison starts its search
-    p1db_guesses = {}
-    for state in STATES:
-        forward = parameters[f"share_{state}"] * parameters["gm1"]
-        parameters[f"limit_{state}"], amplitude = compression_limit(folder, state, sources[state], forward, gate_gains[state])
-        p1db_guesses[state] = float(power_dbm(amplitude / 2, sources[state][0]))
-
-    noise_outputs = [f"noise_{state}_{source}.txt" for state in STATES for source in SOURCES]
-    simulate(folder, "block_noise.sp", noise_outputs)
-    parameters["drain_noise"] = 0.0
-    for state in STATES:
-        parameters[f"output_noise_{state}"] = 0.0
-        parameters[f"input_noise_{state}"] = 0.0
-    write_parameters(folder / "model_card.spice", parameters)
-    model_outputs = [
-        f"model_noise_{state}_{case}_{source}.txt" for state in STATES for case in ("quiet", "drain", "input", "output") for source in SOURCES
-    ]
-    simulate(folder, "model_noise.sp", model_outputs)
-    parameters.update(noise_fit(folder))
-    write_parameters(folder / "model_card.spice", parameters)
-    return parameters, p1db_guesses
-
-
 # comparison
 
 def sparameter_columns():
