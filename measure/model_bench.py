@@ -19,11 +19,12 @@ from measure.model_fit import (
     all_pass_lag,
     amplitude_at_drop,
     bracket_drop,
+    cubic_coefficient,
+    cubic_intercept,
     feed_capacitance,
     matched_gate_gain,
     matched_source,
     noise_densities,
-    output_limit,
     output_share,
     read_parameters,
     two_port_state,
@@ -182,7 +183,7 @@ def compression_point(folder, state, source, index):
         return drive, fundamental_amplitude(time, voltage, FREQUENCY, COMPRESSION_CYCLES)
 
 
-def compression_limit(folder, state, source, forward, gate_gain):
+def compression_cubic(folder, state, source, forward, gate_gain):
     points = {}
 
     def gain_at(index):
@@ -197,7 +198,7 @@ def compression_limit(folder, state, source, forward, gate_gain):
     outputs = [points[index][1] for index in indices]
     with attributed_to(folder / f"block_compression_{state}_{indices[-1]}.txt"):
         amplitude = amplitude_at_drop(drives, outputs)
-        return output_limit(forward, gate_gain, amplitude), amplitude
+        return cubic_coefficient(forward, gate_gain, amplitude), amplitude
 
 
 def output_noise_power(path):
@@ -242,12 +243,14 @@ def fit(folder, held=None):
 
     # available power at the core's 1 db point behind the matched source, where the p1db
     # comparison starts its search
-    p1db_guesses = {}
+    p1db_guesses, iip3_implied = {}, {}
     if held is None:
         for state in STATES:
             forward = parameters[f"share_{state}"] * parameters["gm1"]
-            parameters[f"limit_{state}"], amplitude = compression_limit(folder, state, sources[state], forward, gate_gains[state])
+            parameters[f"gm3_{state}"], amplitude = compression_cubic(folder, state, sources[state], forward, gate_gains[state])
             p1db_guesses[state] = float(power_dbm(amplitude / 2, sources[state][0]))
+            intercept_emf = cubic_intercept(forward, parameters[f"gm3_{state}"]) / gate_gains[state]
+            iip3_implied[state] = float(power_dbm(intercept_emf / 2, sources[state][0]))
     else:
         parameters.update({name: held[name] for name in LARGE_SIGNAL})
 
@@ -264,7 +267,7 @@ def fit(folder, held=None):
     simulate(folder, "model_noise.sp", model_outputs)
     parameters.update(noise_fit(folder))
     write_parameters(folder / "model_card.spice", parameters)
-    return parameters, p1db_guesses
+    return parameters, p1db_guesses, iip3_implied
 
 
 # comparison
@@ -424,7 +427,7 @@ def fitted_notes(corner, parameters, names):
 def build(corner):
     folder = report.signoff_dir()
     prepare(folder)
-    parameters, p1db_guesses = fit(folder)
+    parameters, p1db_guesses, iip3_implied = fit(folder)
     committed = write_committed(folder, corner)
 
     outputs = ["model_sparams.txt", *(f"noise_{kind}_{state}.txt" for kind in KINDS for state in STATES)]
@@ -433,6 +436,9 @@ def build(corner):
     lines.append(figure("card_parameter_change_pct", parameter_change_percent(committed, parameters)))
 
     lines += p1db_figures(folder, p1db_guesses)
+    # the intercept that the fitted cubic implies at the gate, as available power behind the
+    # matched source, beside the two-tone figure
+    lines += [figure(f"iip3_cubic_{state}_dbm", iip3_implied[state]) for state in STATES]
 
     # two tones at typical only, where the stretch row asks for them
     if corner == "tt":
@@ -448,7 +454,7 @@ def build_card(corner):
     folder = report.signoff_dir()
     prepare(folder)
     committed = write_committed(folder, corner)
-    parameters, _guesses = fit(folder, held=committed)
+    parameters, _guesses, _intercepts = fit(folder, held=committed)
 
     simulate(folder, "compare_card.sp", ["card_sparams.txt"])
     lines = card_sparameter_figures(folder)

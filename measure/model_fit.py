@@ -2,7 +2,7 @@ import math
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import brentq, nnls
+from scipy.optimize import nnls
 
 from measure.errors import MeasureError
 from measure.textfile import parse_number, read_lines
@@ -17,7 +17,7 @@ STATE_PARAMETERS = (
     "cf",
     "share",
     "lag",
-    "limit",
+    "gm3",
     "rout",
     "cout",
     "output_noise",
@@ -25,7 +25,7 @@ STATE_PARAMETERS = (
 )
 PARAMETERS = ("gm1", "cfeed", "drain_noise", *(f"{name}_{state}" for state in STATES for name in STATE_PARAMETERS))
 # the parameters that only a transient sees, fitted from the compression runs
-LARGE_SIGNAL = tuple(f"limit_{state}" for state in STATES)
+LARGE_SIGNAL = tuple(f"gm3_{state}" for state in STATES)
 LARGEST_SHARE = 1.5
 SOURCES = ("matched", "open")
 # the densities that the model's noise deck sets in turn
@@ -189,23 +189,6 @@ def noise_densities(excess, responses):
 
 # compression
 
-def limit_shape(x):
-    return np.tanh(x)
-
-
-def describing_gain(x, points=2048):
-    # fundamental of tanh(x sin) over x: the limit's gain for a sine of amplitude x
-    if x <= 0:
-        raise MeasureError(f"drive {x} of the limit is not positive")
-    angle = np.linspace(0, 2 * np.pi, points, endpoint=False)
-    return float(2 * np.mean(limit_shape(x * np.sin(angle)) * np.sin(angle)) / x)
-
-
-def drive_at_drop(drop_db=1.0):
-    """argument of the limit at which its fundamental has fallen by drop_db."""
-    return brentq(lambda x: 20 * math.log10(describing_gain(x)) + drop_db, 1e-3, 20.0, xtol=1e-12)
-
-
 def amplitude_at_drop(amplitudes, outputs, drop_db=1.0):
     """drive amplitude at which output over drive has fallen drop_db below the first point's."""
     amplitudes = np.asarray(amplitudes, dtype=float)
@@ -270,14 +253,26 @@ def matched_gate_gain(z_in, rgs, cgs, frequency):
     return abs(z_in / (2 * z_in.real) * gate_voltage(1.0, rgs, cgs, frequency))
 
 
-def output_limit(forward, gate_gain, amplitude_1db):
-    """limit of the current into out that puts the model's 1 db point at the core's drive.
+def cubic_coefficient(forward, gate_gain, amplitude_1db, drop_db=1.0):
+    """gm3 of the current forward v - gm3 v^3 into out that puts the model's 1 db point at the
+    core's drive.
 
-    forward is share times gm1, the transconductance from the voltage across cgs to out.
+    forward is share times gm1, the transconductance from the voltage across cgs to out. for
+    v = V cos, the fundamental is (forward - 0.75 gm3 V^2) V, so the gate amplitude V at the drop
+    fixes gm3 / forward. that amplitude lies below the peak of the cubic, where the model holds
+    its current.
     """
     if not all(math.isfinite(value) and value > 0 for value in (forward, gate_gain, amplitude_1db)):
-        raise MeasureError("output limit needs a positive transconductance, gate gain and drive")
-    return forward * gate_gain * amplitude_1db / drive_at_drop()
+        raise MeasureError("cubic fit needs a positive transconductance, gate gain and drive")
+    gate = gate_gain * amplitude_1db
+    return forward * (1 - 10 ** (-drop_db / 20)) / (0.75 * gate**2)
+
+
+def cubic_intercept(forward, gm3):
+    """gate amplitude at which the third-order product of forward v - gm3 v^3 meets the fundamental."""
+    if not all(math.isfinite(value) and value > 0 for value in (forward, gm3)):
+        raise MeasureError("cubic intercept needs a positive transconductance and gm3")
+    return math.sqrt(4 * forward / (3 * gm3))
 
 
 # cards

@@ -20,7 +20,7 @@ module peggain_lna(feed, in, out, gnd);
     parameter real cf_hg = 0 from [0:inf);
     parameter real share_hg = 1 from (0:inf);
     parameter real lag_hg = 0 from [0:inf);
-    parameter real limit_hg = 10m from (0:inf);
+    parameter real gm3_hg = 300m from (0:inf);
     parameter real rout_hg = 5k from (0:inf);
     parameter real cout_hg = 250f from [0:inf);
     parameter real output_noise_hg = 0 from [0:inf);
@@ -31,7 +31,7 @@ module peggain_lna(feed, in, out, gnd);
     parameter real cf_mg = 0 from [0:inf);
     parameter real share_mg = 0.6 from (0:inf);
     parameter real lag_mg = 0 from [0:inf);
-    parameter real limit_mg = 10m from (0:inf);
+    parameter real gm3_mg = 300m from (0:inf);
     parameter real rout_mg = 700 from (0:inf);
     parameter real cout_mg = 250f from [0:inf);
     parameter real output_noise_mg = 0 from [0:inf);
@@ -42,14 +42,14 @@ module peggain_lna(feed, in, out, gnd);
     parameter real cf_lg = 0 from [0:inf);
     parameter real share_lg = 0.4 from (0:inf);
     parameter real lag_lg = 0 from [0:inf);
-    parameter real limit_lg = 10m from (0:inf);
+    parameter real gm3_lg = 300m from (0:inf);
     parameter real rout_lg = 400 from (0:inf);
     parameter real cout_lg = 250f from [0:inf);
     parameter real output_noise_lg = 0 from [0:inf);
     parameter real input_noise_lg = 0 from [0:inf);
 
-    real rgs, cgs, cf, share, lag, limit, rout, cout, output_noise, input_noise;
-    real passed, output_current;
+    real rgs, cgs, cf, share, lag, gm3, rout, cout, output_noise, input_noise;
+    real passed, forward, peak_drive, output_current;
 
     analog begin
         // any other mode stops the run with a message
@@ -61,13 +61,13 @@ module peggain_lna(feed, in, out, gnd);
         end
 
         if (mode == 1) begin
-            rgs = rgs_hg; cgs = cgs_hg; cf = cf_hg; share = share_hg; lag = lag_hg; limit = limit_hg;
+            rgs = rgs_hg; cgs = cgs_hg; cf = cf_hg; share = share_hg; lag = lag_hg; gm3 = gm3_hg;
             rout = rout_hg; cout = cout_hg; output_noise = output_noise_hg; input_noise = input_noise_hg;
         end else if (mode == 2) begin
-            rgs = rgs_mg; cgs = cgs_mg; cf = cf_mg; share = share_mg; lag = lag_mg; limit = limit_mg;
+            rgs = rgs_mg; cgs = cgs_mg; cf = cf_mg; share = share_mg; lag = lag_mg; gm3 = gm3_mg;
             rout = rout_mg; cout = cout_mg; output_noise = output_noise_mg; input_noise = input_noise_mg;
         end else begin
-            rgs = rgs_lg; cgs = cgs_lg; cf = cf_lg; share = share_lg; lag = lag_lg; limit = limit_lg;
+            rgs = rgs_lg; cgs = cgs_lg; cf = cf_lg; share = share_lg; lag = lag_lg; gm3 = gm3_lg;
             rout = rout_lg; cout = cout_lg; output_noise = output_noise_lg; input_noise = input_noise_lg;
         end
 
@@ -90,9 +90,17 @@ module peggain_lna(feed, in, out, gnd);
         I(lagged, gnd) <+ V(lagged, gnd) + lag * ddt(V(lagged, gnd)) - V(gate, bottom);
         passed = 2 * V(lagged, gnd) - V(gate, bottom);
 
-        // the share of the input device's current that reaches out, with a smooth limit there,
-        // since the same current into out compresses in every state
-        output_current = limit * tanh(share * gm1 * passed / limit);
+        // the share of the input device's current that reaches out, with a cubic term there,
+        // since the same current into out compresses in every state. past the peak of the cubic
+        // the current is held at its peak value, so that a large input never folds it back
+        forward = share * gm1;
+        peak_drive = sqrt(forward / (3 * gm3));
+        if (abs(passed) < peak_drive)
+            output_current = forward * passed - gm3 * passed * passed * passed;
+        else if (passed > 0)
+            output_current = 2 * forward * peak_drive / 3;
+        else
+            output_current = -2 * forward * peak_drive / 3;
         I(out, gnd) <+ output_current + share * V(drain_noise_node, gnd);
 
         // noise of the switch and its feed at out, beside the input device's

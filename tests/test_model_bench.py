@@ -101,7 +101,7 @@ def test_sparameters_without_2_5_ghz_fail(tmp_path):
 
 def test_parameter_change_is_the_largest_relative_one():
     committed = {name: 1.0 for name in PARAMETERS}
-    fitted = dict(committed, cfeed=1.02, limit_lg=0.995)
+    fitted = dict(committed, cfeed=1.02, gm3_lg=0.995)
     assert parameter_change_percent(committed, fitted) == pytest.approx(100 * 0.02 / 1.02)
     assert parameter_change_percent(committed, committed) == 0
 

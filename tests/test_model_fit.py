@@ -1,4 +1,7 @@
 import math
+import shutil
+import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -11,15 +14,14 @@ from measure.model_fit import (
     all_pass_lag,
     amplitude_at_drop,
     bracket_drop,
-    describing_gain,
-    drive_at_drop,
+    cubic_coefficient,
+    cubic_intercept,
     feed_capacitance,
     input_branch,
     matched_gate_gain,
     matched_source,
     noise_densities,
     output_branch,
-    output_limit,
     read_parameters,
     two_port_state,
     unit_responses,
@@ -161,20 +163,113 @@ def test_noise_below_the_model_own_fails():
 
 # compression
 
-def test_limit_compresses_1_db_at_its_drive():
-    assert 20 * math.log10(describing_gain(drive_at_drop())) == pytest.approx(-1.0, abs=1e-9)
+def held_cubic(v, forward, gm3):
+    # the model's current into out: the cubic up to its peak, held at the peak value beyond
+    peak = math.sqrt(forward / (3 * gm3))
+    return np.where(np.abs(v) < peak, forward * v - gm3 * v**3, np.sign(v) * 2 * forward * peak / 3)
 
 
-def test_amplitude_at_drop_on_a_tanh_core():
-    drives = np.array([0.005, 0.04, 0.06, 0.08, 0.1, 0.13, 0.17])
-    outputs = drives * np.array([describing_gain(drive / 0.09 * drive_at_drop()) for drive in drives])
-    assert amplitude_at_drop(drives, outputs) == pytest.approx(0.09, rel=0.01)
+def fundamental_gain(amplitude, forward, gm3, points=4096):
+    angle = 2 * np.pi * np.arange(points) / points
+    return 2 * np.mean(held_cubic(amplitude * np.cos(angle), forward, gm3) * np.cos(angle)) / amplitude
 
 
-def test_limit_gives_the_core_its_1_db_point():
+def test_cubic_compresses_1_db_at_the_core_drive():
     forward, gate_gain, emf = 0.043, 1.6, 0.1
-    limit = output_limit(forward, gate_gain, emf)
-    assert forward * gate_gain * emf / limit == pytest.approx(drive_at_drop())
+    gm3 = cubic_coefficient(forward, gate_gain, emf)
+
+    assert gm3 == pytest.approx(0.24355, rel=1e-4)
+    assert 20 * math.log10(fundamental_gain(gate_gain * emf, forward, gm3) / forward) == pytest.approx(-1.0, abs=1e-9)
+
+
+def test_amplitude_at_drop_on_a_cubic_core():
+    forward = 0.043
+    gm3 = cubic_coefficient(forward, 1.0, 0.09)
+    drives = np.array([0.005, 0.06, 0.08, 0.085, 0.095, 0.13, 0.17])
+    outputs = drives * np.array([fundamental_gain(drive, forward, gm3) for drive in drives])
+    assert amplitude_at_drop(drives, outputs) == pytest.approx(0.09, rel=0.005)
+
+
+def test_cubic_intercept_lies_9_6_db_above_the_1_db_point():
+    forward, gate_gain, emf = 0.043, 1.6, 0.1
+    gm3 = cubic_coefficient(forward, gate_gain, emf)
+    amplitude = cubic_intercept(forward, gm3)
+
+    # the third-order product of two tones, 0.75 gm3 a^3, meets the fundamental forward a there
+    assert 0.75 * gm3 * amplitude**3 == pytest.approx(forward * amplitude, rel=1e-12)
+    assert 20 * math.log10(amplitude / (gate_gain * emf)) == pytest.approx(9.636, abs=1e-3)
+
+
+@pytest.mark.parametrize("forward, gate_gain, emf", [(0.0, 1.6, 0.1), (0.043, -1.6, 0.1), (0.043, 1.6, float("nan"))])
+def test_cubic_fit_of_bad_values_fails(forward, gate_gain, emf):
+    with pytest.raises(MeasureError, match="cubic fit needs"):
+        cubic_coefficient(forward, gate_gain, emf)
+
+
+def test_cubic_intercept_of_a_negative_gm3_fails():
+    with pytest.raises(MeasureError, match="cubic intercept needs"):
+        cubic_intercept(0.043, -0.24)
+
+
+MODEL_SOURCE = Path(__file__).resolve().parents[1] / "model" / "peggain_lna.va"
+SHAPE_DECK = """peggain_lna output current against the gate voltage at dc, high gain
+.model shape peggain_lna gm1=0.044 share_hg=0.97 gm3_hg=0.25
+* tolerances far below the defaults, which leave the current 3e-5 off the cubic near its peak
+.option reltol=1e-7 vntol=1e-12 abstol=1e-15
+vin in 0 dc 0
+vout out 0 dc 0
+nlna 0 in out 0 shape mode=1
+.control
+set wr_singlescale
+set wr_vecnames
+dc vin -0.8 0.8 1m
+let current = -i(vout)
+wrdata shape.txt current
+.endc
+.end
+"""
+
+
+def run_shape_deck(folder, gm3="0.25"):
+    for tool in ("openvaf", "ngspice"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is not on PATH")
+    osdi = folder / "peggain_lna.osdi"
+    subprocess.run(["openvaf", str(MODEL_SOURCE), "-o", str(osdi)], check=True, capture_output=True, timeout=120)
+    (folder / ".spiceinit").write_text(f"osdi {osdi}\n")
+    (folder / "shape.sp").write_text(SHAPE_DECK.replace("gm3_hg=0.25", f"gm3_hg={gm3}"))
+    result = subprocess.run(["ngspice", "-b", "shape.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
+    return result.stdout + result.stderr
+
+
+def model_current(folder):
+    """the compiled model's current into out at dc, out held at 0 v, over the gate voltage."""
+    log = run_shape_deck(folder)
+    if not (folder / "shape.txt").is_file():
+        pytest.fail(f"ngspice wrote no shape.txt:\n{log}")
+    rows = np.loadtxt(folder / "shape.txt", skiprows=1)
+    return rows[:, 0], rows[:, 1]
+
+
+def test_model_refuses_a_gm3_of_zero(tmp_path):
+    log = run_shape_deck(tmp_path, gm3="0")
+    assert "gm3_hg is out of bounds" in log
+    assert not (tmp_path / "shape.txt").exists()
+
+
+def test_model_current_is_the_cubic_held_at_its_peak(tmp_path):
+    voltage, current = model_current(tmp_path)
+    forward, gm3 = 0.044 * 0.97, 0.25
+    peak = math.sqrt(forward / (3 * gm3))
+
+    # at dc the gate follows in, so the current is the cubic of the gate voltage
+    assert current == pytest.approx(held_cubic(voltage, forward, gm3), abs=1e-9)
+    assert np.max(current) == pytest.approx(2 * forward * peak / 3, rel=1e-9)
+    assert voltage[-1] > 2 * peak
+
+    # continuous and never falling back past the peak, in either sign
+    assert np.all(np.diff(current) >= -1e-12)
+    assert np.max(np.abs(np.diff(current))) <= forward * 1e-3 * 1.001
 
 
 def test_compression_not_reached_fails():
