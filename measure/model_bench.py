@@ -115,28 +115,43 @@ def spot_density(path, name):
 
 # fit
 
-def small_signal_fit(folder):
-    path = folder / "block_ac.txt"
-    kinds = ("y11", "y21", "y12", "y22", "coil", "zin")
-    values = phasors(path, ["y_feed", "y_cin", *(f"{kind}_{state}" for state in STATES for kind in kinds)])
+AC_KINDS = ("y11", "y21", "y12", "y22", "coil", "zin")
 
+
+def small_signal_fit(folder):
     parameters, gate_gains, sources = {}, {}, {}
-    with attributed_to(path):
-        parameters["cfeed"] = feed_capacitance(values["y_feed"], values["y_cin"], FREQUENCY)
-        fits = {
-            state: two_port_state({kind: values[f"{kind}_{state}"] for kind in kinds[:4]}, values[f"coil_{state}"], FREQUENCY)
-            for state in STATES
-        }
-        # m1 carries the same current in every state; high gain, with the switch off, sets it
-        parameters["gm1"] = fits["hg"]["gm1"]
-        for state, fit in fits.items():
+    feed_path = folder / "block_feed.txt"
+    feed = phasors(feed_path, ["y_feed", "y_cin"])
+    with attributed_to(feed_path):
+        parameters["cfeed"] = feed_capacitance(feed["y_feed"], feed["y_cin"], FREQUENCY)
+
+    values, fits = {}, {}
+    for state in STATES:
+        path = folder / f"block_ac_{state}.txt"
+        values[state] = phasors(path, list(AC_KINDS))
+        with attributed_to(path):
+            fits[state] = two_port_state({kind: values[state][kind] for kind in AC_KINDS[:4]}, values[state]["coil"], FREQUENCY)
+
+    # m1 carries the same current in every state; high gain, with the switch off, sets it
+    parameters["gm1"] = fits["hg"]["gm1"]
+    for state, fit in fits.items():
+        with attributed_to(folder / f"block_ac_{state}.txt"):
             for name in ("rgs", "cgs", "cf", "rout", "cout"):
                 parameters[f"{name}_{state}"] = fit[name]
             parameters[f"share_{state}"] = output_share(fit["forward"], parameters["gm1"])
             parameters[f"lag_{state}"] = all_pass_lag(fit["forward"], FREQUENCY)
-            sources[state] = matched_source(values[f"zin_{state}"], FREQUENCY)
-            gate_gains[state] = matched_gate_gain(values[f"zin_{state}"], fit["rgs"], fit["cgs"], FREQUENCY)
+            sources[state] = matched_source(values[state]["zin"], FREQUENCY)
+            gate_gains[state] = matched_gate_gain(values[state]["zin"], fit["rgs"], fit["cgs"], FREQUENCY)
     return parameters, gate_gains, sources
+
+
+def small_signal_runs(folder):
+    simulate(folder, "block_feed.sp", ["block_feed.txt"])
+    for state in STATES:
+        hg_on, mg_on = STATE_LEVELS[state]
+        (folder / "ac_state.spice").write_text(f".param hg_on={hg_on} mg_on={mg_on}\n")
+        simulate(folder, "block_ac.sp", ["block_ac.txt"])
+        (folder / "block_ac.txt").rename(folder / f"block_ac_{state}.txt")
 
 
 def write_sources(folder, sources):
@@ -150,9 +165,9 @@ DRIVE_SCALES = {"hg": 0.1, "mg": 0.13, "lg": 0.18}
 # emf amplitudes from small signal to past the 1 db point at every corner, as multiples of the
 # state's drive scale. far beyond it the transient stalls in high gain
 DRIVE_FACTORS = (0.05, 0.4, 0.6, 0.8, 1.0, 1.3, 1.7)
-# the search starts at 1.3, since the 1 db point lay between 1.0 and 1.7 times the scale in
-# every state at tt and ss_hot
-DRIVE_START = 5
+# where each state's search starts: the 1 db point lay between 0.8 and 1.3 times the scale in
+# high gain, between 1.0 and 1.3 in mid gain and between 1.0 and 1.7 in low gain at the five corners
+DRIVE_STARTS = {"hg": 4, "mg": 5, "lg": 5}
 
 
 def echoed_value(path, expected, name):
@@ -193,7 +208,7 @@ def compression_cubic(folder, state, source, forward, gate_gain):
             raise MeasureError(f"no output at the drive of {drive:g} V", folder / f"block_compression_{state}_{index}.txt")
         return 20 * math.log10(output / drive)
 
-    indices = bracket_drop(len(DRIVE_FACTORS), DRIVE_START, gain_at)
+    indices = bracket_drop(len(DRIVE_FACTORS), DRIVE_STARTS[state], gain_at)
     drives = [points[index][0] for index in indices]
     outputs = [points[index][1] for index in indices]
     with attributed_to(folder / f"block_compression_{state}_{indices[-1]}.txt"):
@@ -234,10 +249,19 @@ def noise_fit(folder):
     return densities
 
 
+def core_noise_run(folder, state, source):
+    hg_on, mg_on = STATE_LEVELS[state]
+    resistance, inductance = source
+    (folder / "noise_state.spice").write_text(f".param hg_on={hg_on} mg_on={mg_on} r_source={resistance:.6e} l_source={inductance:.6e}\n")
+    simulate(folder, "block_noise.sp", [f"noise_{kind}.txt" for kind in SOURCES])
+    for kind in SOURCES:
+        (folder / f"noise_{kind}.txt").rename(folder / f"noise_{state}_{kind}.txt")
+
+
 def fit(folder, held=None):
     """the card from runs of the core. held gives the large-signal parameters in place of the
     compression fit, for the bench that runs no transient."""
-    simulate(folder, "block_ac.sp", ["block_ac.txt"])
+    small_signal_runs(folder)
     parameters, gate_gains, sources = small_signal_fit(folder)
     write_sources(folder, sources)
 
@@ -254,8 +278,8 @@ def fit(folder, held=None):
     else:
         parameters.update({name: held[name] for name in LARGE_SIGNAL})
 
-    noise_outputs = [f"noise_{state}_{source}.txt" for state in STATES for source in SOURCES]
-    simulate(folder, "block_noise.sp", noise_outputs)
+    for state in STATES:
+        core_noise_run(folder, state, sources[state])
     parameters["drain_noise"] = 0.0
     for state in STATES:
         parameters[f"output_noise_{state}"] = 0.0
@@ -305,6 +329,14 @@ def sparameter_figures(folder):
             card_error = max(card_error, abs(spot[f"s21_committed_{state}_db"] - spot[f"s21_model_{state}_db"]))
     lines.append(figure("card_error_db", card_error))
     return lines
+
+
+def compare_noise_run(folder, state):
+    hg_on, mg_on = STATE_LEVELS[state]
+    (folder / "compare_noise_state.spice").write_text(f".param hg_on={hg_on} mg_on={mg_on} mode={MODES[state]}\n")
+    simulate(folder, "compare_noise.sp", [f"noise_{kind}.txt" for kind in KINDS])
+    for kind in KINDS:
+        (folder / f"noise_{kind}.txt").rename(folder / f"noise_{kind}_{state}.txt")
 
 
 def noise_figure_curve(path):
@@ -430,8 +462,9 @@ def build(corner):
     parameters, p1db_guesses, iip3_implied = fit(folder)
     committed = write_committed(folder, corner)
 
-    outputs = ["model_sparams.txt", *(f"noise_{kind}_{state}.txt" for kind in KINDS for state in STATES)]
-    simulate(folder, "compare.sp", outputs)
+    simulate(folder, "compare.sp", ["model_sparams.txt"])
+    for state in STATES:
+        compare_noise_run(folder, state)
     lines = sparameter_figures(folder) + noise_figures(folder)
     lines.append(figure("card_parameter_change_pct", parameter_change_percent(committed, parameters)))
 

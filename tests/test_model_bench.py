@@ -34,11 +34,17 @@ def block_values():
     return values
 
 
-def write_block(folder, values):
-    names = ["y_feed", "y_cin", *(f"{kind}_{state}" for state in STATES for kind in ("y11", "y21", "y12", "y22", "coil", "zin"))]
+def write_phasors(path, names, values):
     header = ["frequency", *(f"{name}_{part}" for name in names for part in ("re", "im"))]
     row = [FREQUENCY, *(part for name in names for part in (values[name].real, values[name].imag))]
-    (folder / "block_ac.txt").write_text(" ".join(header) + "\n" + " ".join(f"{value:.12e}" for value in row) + "\n")
+    path.write_text(" ".join(header) + "\n" + " ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+def write_block(folder, values):
+    write_phasors(folder / "block_feed.txt", ["y_feed", "y_cin"], values)
+    kinds = ("y11", "y21", "y12", "y22", "coil", "zin")
+    for state in STATES:
+        write_phasors(folder / f"block_ac_{state}.txt", list(kinds), {kind: values[f"{kind}_{state}"] for kind in kinds})
 
 
 def test_block_runs_give_back_the_parameters(tmp_path):
@@ -56,7 +62,7 @@ def test_block_runs_give_back_the_parameters(tmp_path):
 
 def test_garbled_block_output_fails(tmp_path):
     write_block(tmp_path, block_values())
-    path = tmp_path / "block_ac.txt"
+    path = tmp_path / "block_ac_mg.txt"
     header, row = path.read_text().splitlines()
     path.write_text(header + "\n" + row.replace("e", "x", 1) + "\n")
 
@@ -66,6 +72,10 @@ def test_garbled_block_output_fails(tmp_path):
 
 def test_missing_block_output_fails(tmp_path):
     with pytest.raises(MeasureError, match="file not found"):
+        small_signal_fit(tmp_path)
+    write_block(tmp_path, block_values())
+    (tmp_path / "block_ac_lg.txt").unlink()
+    with pytest.raises(MeasureError, match="block_ac_lg.txt: file not found"):
         small_signal_fit(tmp_path)
 
 

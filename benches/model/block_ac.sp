@@ -1,7 +1,8 @@
-peggain model fit: two-port of the core with its source coil at 2.5 ghz in each gain state
+peggain model fit: two-port of the core with its source coil at 2.5 ghz, in the state of ac_state.spice
 
 .include signoff_header.spice
 .include signoff_cells.spice
+.include ac_state.spice
 .include ../../netlist/coil.sp
 .include ../../netlist/tuned_load.sp
 .include ../../netlist/input_coils.sp
@@ -38,50 +39,20 @@ lfeed gate_feed g1 1
 cblock probe g1 1
 .ends loaded_input
 
-* gate_feed with rfin at ac ground, against the kit's cin alone, for the capacitance beside cin.
-* gate_feed takes its dc level from g1 through an ideal choke, as through the gate coil
-.subckt feed_fixture vdd probe
-xcore 0 gate_feed g1 src vdd vdd 0 vdd iref vdd 0 peggain_core
-ireference vdd iref 100u
-lfeed gate_feed g1 1
-cblock probe gate_feed 1
-.ends feed_fixture
-
+* one state a run, since the operating point of all three states and the feed fixture in one
+* deck took five times as long as that of one state at ff_cold
 vsupply vdd 0 {vdd}
-vlow low 0 0
+vhg hg_level 0 {hg_on*vdd}
+vmg mg_level 0 {mg_on*vdd}
 
-vfeed feed 0 dc 0 ac 1
-xfeed vdd feed feed_fixture
-vcin cin 0 dc 0 ac 1
-xcin 0 cin cap_cmim w=50u l=50u
-
-* each state as the levels of hg and mg: high gain 1 0, mid gain 1 1, low gain 0 0
-vg1_hg g1_hg 0 dc 0 ac 1
-vout_hg_g out_hg_g 0 dc 0 ac 0
-xforward_hg vdd low vdd g1_hg out_hg_g two_port
-vg1_hg_g g1_hg_g 0 dc 0 ac 0
-vout_hg out_hg 0 dc 0 ac 1
-xreverse_hg vdd low vdd g1_hg_g out_hg two_port
-vload_hg load_hg 0 dc 0 ac 1
-xloaded_hg vdd low vdd load_hg loaded_input
-
-vg1_mg g1_mg 0 dc 0 ac 1
-vout_mg_g out_mg_g 0 dc 0 ac 0
-xforward_mg vdd vdd vdd g1_mg out_mg_g two_port
-vg1_mg_g g1_mg_g 0 dc 0 ac 0
-vout_mg out_mg 0 dc 0 ac 1
-xreverse_mg vdd vdd vdd g1_mg_g out_mg two_port
-vload_mg load_mg 0 dc 0 ac 1
-xloaded_mg vdd vdd vdd load_mg loaded_input
-
-vg1_lg g1_lg 0 dc 0 ac 1
-vout_lg_g out_lg_g 0 dc 0 ac 0
-xforward_lg low low vdd g1_lg out_lg_g two_port
-vg1_lg_g g1_lg_g 0 dc 0 ac 0
-vout_lg out_lg 0 dc 0 ac 1
-xreverse_lg low low vdd g1_lg_g out_lg two_port
-vload_lg load_lg 0 dc 0 ac 1
-xloaded_lg low low vdd load_lg loaded_input
+vg1 g1_drive 0 dc 0 ac 1
+vout_g out_ground 0 dc 0 ac 0
+xforward hg_level mg_level vdd g1_drive out_ground two_port
+vg1_g g1_ground 0 dc 0 ac 0
+vout out_drive 0 dc 0 ac 1
+xreverse hg_level mg_level vdd g1_ground out_drive two_port
+vload load 0 dc 0 ac 1
+xloaded hg_level mg_level vdd load loaded_input
 
 .control
 set wr_singlescale
@@ -90,21 +61,17 @@ option numdgt=7
 
 ac lin 1 2.5g 2.5g
 * currents into each port, and through the source coil, per volt of drive
-foreach state hg mg lg
-  let y11_{$state} = -i(vg1_{$state})
-  let y21_{$state} = -i(vout_{$state}_g)
-  let y12_{$state} = -i(vg1_{$state}_g)
-  let y22_{$state} = -i(vout_{$state})
-  let coil_{$state} = i(v.xforward_{$state}.vcoil)
-  let zin_{$state} = -1 / i(vload_{$state})
-end
-let y_feed = -i(vfeed)
-let y_cin = -i(vcin)
-foreach name y_feed y_cin y11_hg y21_hg y12_hg y22_hg coil_hg zin_hg y11_mg y21_mg y12_mg y22_mg coil_mg zin_mg y11_lg y21_lg y12_lg y22_lg coil_lg zin_lg
+let y11 = -i(vg1)
+let y21 = -i(vout_g)
+let y12 = -i(vg1_g)
+let y22 = -i(vout)
+let coil = i(v.xforward.vcoil)
+let zin = -1 / i(vload)
+foreach name y11 y21 y12 y22 coil zin
   let {$name}_re = real($name)
   let {$name}_im = imag($name)
 end
-wrdata block_ac.txt y_feed_re y_feed_im y_cin_re y_cin_im y11_hg_re y11_hg_im y21_hg_re y21_hg_im y12_hg_re y12_hg_im y22_hg_re y22_hg_im coil_hg_re coil_hg_im zin_hg_re zin_hg_im y11_mg_re y11_mg_im y21_mg_re y21_mg_im y12_mg_re y12_mg_im y22_mg_re y22_mg_im coil_mg_re coil_mg_im zin_mg_re zin_mg_im y11_lg_re y11_lg_im y21_lg_re y21_lg_im y12_lg_re y12_lg_im y22_lg_re y22_lg_im coil_lg_re coil_lg_im zin_lg_re zin_lg_im
+wrdata block_ac.txt y11_re y11_im y21_re y21_im y12_re y12_im y22_re y22_im coil_re coil_im zin_re zin_im
 .endc
 
 .end

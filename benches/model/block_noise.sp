@@ -1,8 +1,8 @@
-peggain model fit: output noise of the core with its source coil from a matched and from an open source, each gain state
+peggain model fit: output noise of the core with its source coil from a matched and from an open source, in the state of noise_state.spice
 
 .include signoff_header.spice
 .include signoff_cells.spice
-.include matched_sources.spice
+.include noise_state.spice
 .include ../../netlist/coil.sp
 .include ../../netlist/tuned_load.sp
 .include ../../netlist/input_coils.sp
@@ -31,39 +31,30 @@ lmatch series block {l_source}
 cblock block g1 1
 .ends matched_source
 
+* one state a run, since each noise analysis solves the operating point of every core in the
+* deck again, and at the cold corners that takes source stepping
 vsupply vdd 0 {vdd}
-vlow low 0 0
+vhg hg_level 0 {hg_on*vdd}
+vmg mg_level 0 {mg_on*vdd}
 
-xcore_hg_matched vdd low vdd g1_hg_matched rfout_hg_matched loaded_core
-xsource_hg g1_hg_matched matched_source r_source={r_match_hg} l_source={l_match_hg}
-xcore_hg_open vdd low vdd g1_hg_open rfout_hg_open loaded_core
-iopen_hg 0 g1_hg_open dc 0 ac 1
-
-xcore_mg_matched vdd vdd vdd g1_mg_matched rfout_mg_matched loaded_core
-xsource_mg g1_mg_matched matched_source r_source={r_match_mg} l_source={l_match_mg}
-xcore_mg_open vdd vdd vdd g1_mg_open rfout_mg_open loaded_core
-iopen_mg 0 g1_mg_open dc 0 ac 1
-
-xcore_lg_matched low low vdd g1_lg_matched rfout_lg_matched loaded_core
-xsource_lg g1_lg_matched matched_source r_source={r_match_lg} l_source={l_match_lg}
-xcore_lg_open low low vdd g1_lg_open rfout_lg_open loaded_core
-iopen_lg 0 g1_lg_open dc 0 ac 1
+xcore_matched hg_level mg_level vdd g1_matched rfout_matched loaded_core
+xsource g1_matched matched_source r_source={r_source} l_source={l_source}
+xcore_open hg_level mg_level vdd g1_open rfout_open loaded_core
+iopen 0 g1_open dc 0 ac 1
 
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
 
-foreach state hg mg lg
-  noise v(rfout_{$state}_matched) v.xsource_{$state}.vdrive lin 1 2.5g 2.5g
-  setplot noise1
-  wrdata noise_{$state}_matched.txt onoise_spectrum
-  destroy all
-  noise v(rfout_{$state}_open) iopen_{$state} lin 1 2.5g 2.5g
-  setplot noise1
-  wrdata noise_{$state}_open.txt onoise_spectrum
-  destroy all
-end
+noise v(rfout_matched) v.xsource.vdrive lin 1 2.5g 2.5g
+setplot noise1
+wrdata noise_matched.txt onoise_spectrum
+destroy all
+noise v(rfout_open) iopen lin 1 2.5g 2.5g
+setplot noise1
+wrdata noise_open.txt onoise_spectrum
+destroy all
 .endc
 
 .end

@@ -191,33 +191,6 @@ let s11_committed_lg_db = db(v(committed_lg_forward_rfin) - 1)
 let s12_committed_lg_db = db(v(committed_lg_reverse_rfin))
 let s22_committed_lg_db = db(v(committed_lg_reverse_rfout) - 1)
 wrdata model_sparams.txt s21_transistor_hg_db s21_transistor_hg_deg s11_transistor_hg_db s12_transistor_hg_db s22_transistor_hg_db s21_transistor_mg_db s21_transistor_mg_deg s11_transistor_mg_db s12_transistor_mg_db s22_transistor_mg_db s21_transistor_lg_db s21_transistor_lg_deg s11_transistor_lg_db s12_transistor_lg_db s22_transistor_lg_db s21_model_hg_db s21_model_hg_deg s11_model_hg_db s12_model_hg_db s22_model_hg_db s21_model_mg_db s21_model_mg_deg s11_model_mg_db s12_model_mg_db s22_model_mg_db s21_model_lg_db s21_model_lg_deg s11_model_lg_db s12_model_lg_db s22_model_lg_db s21_committed_hg_db s21_committed_hg_deg s11_committed_hg_db s12_committed_hg_db s22_committed_hg_db s21_committed_mg_db s21_committed_mg_deg s11_committed_mg_db s12_committed_mg_db s22_committed_mg_db s21_committed_lg_db s21_committed_lg_deg s11_committed_lg_db s12_committed_lg_db s22_committed_lg_db
-destroy all
-
-* input-referred noise of each forward circuit, over its noiseless 50 ohm source
-noise v(transistor_hg_forward_rfout) vtransistor_hg_forward_in lin 41 2.3g 2.7g
-setplot noise1
-wrdata noise_transistor_hg.txt inoise_spectrum
-destroy all
-noise v(transistor_mg_forward_rfout) vtransistor_mg_forward_in lin 41 2.3g 2.7g
-setplot noise1
-wrdata noise_transistor_mg.txt inoise_spectrum
-destroy all
-noise v(transistor_lg_forward_rfout) vtransistor_lg_forward_in lin 41 2.3g 2.7g
-setplot noise1
-wrdata noise_transistor_lg.txt inoise_spectrum
-destroy all
-noise v(model_hg_forward_rfout) vmodel_hg_forward_in lin 41 2.3g 2.7g
-setplot noise1
-wrdata noise_model_hg.txt inoise_spectrum
-destroy all
-noise v(model_mg_forward_rfout) vmodel_mg_forward_in lin 41 2.3g 2.7g
-setplot noise1
-wrdata noise_model_mg.txt inoise_spectrum
-destroy all
-noise v(model_lg_forward_rfout) vmodel_lg_forward_in lin 41 2.3g 2.7g
-setplot noise1
-wrdata noise_model_lg.txt inoise_spectrum
-destroy all
 .endc
 
 .end
