@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import shutil
@@ -11,16 +12,19 @@ from measure import report
 from measure.compression import fundamental_amplitude, input_p1db, power_dbm
 from measure.errors import MeasureError
 from measure.model_fit import (
+    LARGE_SIGNAL,
     MODES,
     STATES,
     SOURCES,
     all_pass_lag,
     amplitude_at_drop,
+    bracket_drop,
+    cubic_coefficient,
+    cubic_intercept,
     feed_capacitance,
     matched_gate_gain,
     matched_source,
     noise_densities,
-    output_limit,
     output_share,
     read_parameters,
     two_port_state,
@@ -111,28 +115,43 @@ def spot_density(path, name):
 
 # fit
 
-def small_signal_fit(folder):
-    path = folder / "block_ac.txt"
-    kinds = ("y11", "y21", "y12", "y22", "coil", "zin")
-    values = phasors(path, ["y_feed", "y_cin", *(f"{kind}_{state}" for state in STATES for kind in kinds)])
+AC_KINDS = ("y11", "y21", "y12", "y22", "coil", "zin")
 
+
+def small_signal_fit(folder):
     parameters, gate_gains, sources = {}, {}, {}
-    with attributed_to(path):
-        parameters["cfeed"] = feed_capacitance(values["y_feed"], values["y_cin"], FREQUENCY)
-        fits = {
-            state: two_port_state({kind: values[f"{kind}_{state}"] for kind in kinds[:4]}, values[f"coil_{state}"], FREQUENCY)
-            for state in STATES
-        }
-        # m1 carries the same current in every state; high gain, with the switch off, sets it
-        parameters["gm1"] = fits["hg"]["gm1"]
-        for state, fit in fits.items():
+    feed_path = folder / "block_feed.txt"
+    feed = phasors(feed_path, ["y_feed", "y_cin"])
+    with attributed_to(feed_path):
+        parameters["cfeed"] = feed_capacitance(feed["y_feed"], feed["y_cin"], FREQUENCY)
+
+    values, fits = {}, {}
+    for state in STATES:
+        path = folder / f"block_ac_{state}.txt"
+        values[state] = phasors(path, list(AC_KINDS))
+        with attributed_to(path):
+            fits[state] = two_port_state({kind: values[state][kind] for kind in AC_KINDS[:4]}, values[state]["coil"], FREQUENCY)
+
+    # m1 carries the same current in every state; high gain, with the switch off, sets it
+    parameters["gm1"] = fits["hg"]["gm1"]
+    for state, fit in fits.items():
+        with attributed_to(folder / f"block_ac_{state}.txt"):
             for name in ("rgs", "cgs", "cf", "rout", "cout"):
                 parameters[f"{name}_{state}"] = fit[name]
             parameters[f"share_{state}"] = output_share(fit["forward"], parameters["gm1"])
             parameters[f"lag_{state}"] = all_pass_lag(fit["forward"], FREQUENCY)
-            sources[state] = matched_source(values[f"zin_{state}"], FREQUENCY)
-            gate_gains[state] = matched_gate_gain(values[f"zin_{state}"], fit["rgs"], fit["cgs"], FREQUENCY)
+            sources[state] = matched_source(values[state]["zin"], FREQUENCY)
+            gate_gains[state] = matched_gate_gain(values[state]["zin"], fit["rgs"], fit["cgs"], FREQUENCY)
     return parameters, gate_gains, sources
+
+
+def small_signal_runs(folder):
+    simulate(folder, "block_feed.sp", ["block_feed.txt"])
+    for state in STATES:
+        hg_on, mg_on = STATE_LEVELS[state]
+        (folder / "ac_state.spice").write_text(f".param hg_on={hg_on} mg_on={mg_on}\n")
+        simulate(folder, "block_ac.sp", ["block_ac.txt"])
+        (folder / "block_ac.txt").rename(folder / f"block_ac_{state}.txt")
 
 
 def write_sources(folder, sources):
@@ -143,35 +162,58 @@ def write_sources(folder, sources):
 STATE_LEVELS = {"hg": (1, 0), "mg": (1, 1), "lg": (0, 0)}
 # emf near the 1 db point at tt with the matched source, in volts
 DRIVE_SCALES = {"hg": 0.1, "mg": 0.13, "lg": 0.18}
+# emf amplitudes from small signal to past the 1 db point at every corner, as multiples of the
+# state's drive scale. far beyond it the transient stalls in high gain
+DRIVE_FACTORS = (0.05, 0.4, 0.6, 0.8, 1.0, 1.3, 1.7)
+# where each state's search starts: the 1 db point lay between 0.8 and 1.3 times the scale in
+# high gain, between 1.0 and 1.3 in mid gain and between 1.0 and 1.7 in low gain at the five corners
+DRIVE_STARTS = {"hg": 4, "mg": 5, "lg": 5}
 
 
-def compression_run(folder, state, source):
+def echoed_value(path, expected, name):
+    values = read_values(path)
+    if values.size != 1:
+        raise MeasureError(f"holds {values.size} values, one {name} is expected", path)
+    if not math.isclose(values[0], expected, rel_tol=1e-4, abs_tol=1e-9):
+        raise MeasureError(f"the deck ran at a {name} of {values[0]:g}, {expected:g} was set", path)
+    return float(values[0])
+
+
+def compression_point(folder, state, source, index):
     hg_on, mg_on = STATE_LEVELS[state]
     resistance, inductance = source
+    drive = DRIVE_FACTORS[index] * DRIVE_SCALES[state]
     (folder / "compression_state.spice").write_text(
-        f".param hg_on={hg_on} mg_on={mg_on} r_source={resistance:.6e} l_source={inductance:.6e} drive_scale={DRIVE_SCALES[state]}\n"
+        f".param hg_on={hg_on} mg_on={mg_on} r_source={resistance:.6e} l_source={inductance:.6e} drive={drive:.9e}\n"
     )
-    simulate(folder, "block_compression.sp", ["block_compression_drives.txt"])
-    drives = read_values(folder / "block_compression_drives.txt")
-    for index in range(drives.size):
-        path = folder / f"block_compression_{index}.txt"
-        if not path.is_file():
-            raise MeasureError(f"ngspice wrote no {path.name} for the drive of {drives[index]:g} V", DECKS / "block_compression.sp")
-        path.rename(folder / f"block_compression_{state}_{index}.txt")
-    (folder / "block_compression_drives.txt").rename(folder / f"block_compression_{state}_drives.txt")
+    simulate(folder, "block_compression.sp", ["block_compression.txt", "block_compression_drive.txt"])
+    path = folder / f"block_compression_{state}_{index}.txt"
+    drive_path = folder / f"block_compression_{state}_{index}_drive.txt"
+    (folder / "block_compression.txt").rename(path)
+    (folder / "block_compression_drive.txt").rename(drive_path)
+
+    drive = echoed_value(drive_path, drive, "drive")
+    time, voltage = read_columns(path, ["time", "v(rfout)"])
+    with attributed_to(path):
+        return drive, fundamental_amplitude(time, voltage, FREQUENCY, COMPRESSION_CYCLES)
 
 
-def compression_limit(folder, state, forward, gate_gain):
-    drives_path = folder / f"block_compression_{state}_drives.txt"
-    drives = read_values(drives_path)
-    outputs = []
-    for index in range(drives.size):
-        path = folder / f"block_compression_{state}_{index}.txt"
-        time, voltage = read_columns(path, ["time", "v(rfout)"])
-        with attributed_to(path):
-            outputs.append(fundamental_amplitude(time, voltage, FREQUENCY, COMPRESSION_CYCLES))
-    with attributed_to(drives_path):
-        return output_limit(forward, gate_gain, amplitude_at_drop(drives, outputs))
+def compression_cubic(folder, state, source, forward, gate_gain):
+    points = {}
+
+    def gain_at(index):
+        points[index] = compression_point(folder, state, source, index)
+        drive, output = points[index]
+        if output <= 0:
+            raise MeasureError(f"no output at the drive of {drive:g} V", folder / f"block_compression_{state}_{index}.txt")
+        return 20 * math.log10(output / drive)
+
+    indices = bracket_drop(len(DRIVE_FACTORS), DRIVE_STARTS[state], gain_at)
+    drives = [points[index][0] for index in indices]
+    outputs = [points[index][1] for index in indices]
+    with attributed_to(folder / f"block_compression_{state}_{indices[-1]}.txt"):
+        amplitude = amplitude_at_drop(drives, outputs)
+        return cubic_coefficient(forward, gate_gain, amplitude), amplitude
 
 
 def output_noise_power(path):
@@ -207,18 +249,37 @@ def noise_fit(folder):
     return densities
 
 
-def fit(folder):
-    simulate(folder, "block_ac.sp", ["block_ac.txt"])
+def core_noise_run(folder, state, source):
+    hg_on, mg_on = STATE_LEVELS[state]
+    resistance, inductance = source
+    (folder / "noise_state.spice").write_text(f".param hg_on={hg_on} mg_on={mg_on} r_source={resistance:.6e} l_source={inductance:.6e}\n")
+    simulate(folder, "block_noise.sp", [f"noise_{kind}.txt" for kind in SOURCES])
+    for kind in SOURCES:
+        (folder / f"noise_{kind}.txt").rename(folder / f"noise_{state}_{kind}.txt")
+
+
+def fit(folder, held=None):
+    """the card from runs of the core. held gives the large-signal parameters in place of the
+    compression fit, for the bench that runs no transient."""
+    small_signal_runs(folder)
     parameters, gate_gains, sources = small_signal_fit(folder)
     write_sources(folder, sources)
 
-    for state in STATES:
-        compression_run(folder, state, sources[state])
-        forward = parameters[f"share_{state}"] * parameters["gm1"]
-        parameters[f"limit_{state}"] = compression_limit(folder, state, forward, gate_gains[state])
+    # available power at the core's 1 db point behind the matched source, where the p1db
+    # comparison starts its search
+    p1db_guesses, iip3_implied = {}, {}
+    if held is None:
+        for state in STATES:
+            forward = parameters[f"share_{state}"] * parameters["gm1"]
+            parameters[f"gm3_{state}"], amplitude = compression_cubic(folder, state, sources[state], forward, gate_gains[state])
+            p1db_guesses[state] = float(power_dbm(amplitude / 2, sources[state][0]))
+            intercept_emf = cubic_intercept(forward, parameters[f"gm3_{state}"]) / gate_gains[state]
+            iip3_implied[state] = float(power_dbm(intercept_emf / 2, sources[state][0]))
+    else:
+        parameters.update({name: held[name] for name in LARGE_SIGNAL})
 
-    noise_outputs = [f"noise_{state}_{source}.txt" for state in STATES for source in SOURCES]
-    simulate(folder, "block_noise.sp", noise_outputs)
+    for state in STATES:
+        core_noise_run(folder, state, sources[state])
     parameters["drain_noise"] = 0.0
     for state in STATES:
         parameters[f"output_noise_{state}"] = 0.0
@@ -230,7 +291,7 @@ def fit(folder):
     simulate(folder, "model_noise.sp", model_outputs)
     parameters.update(noise_fit(folder))
     write_parameters(folder / "model_card.spice", parameters)
-    return parameters
+    return parameters, p1db_guesses, iip3_implied
 
 
 # comparison
@@ -270,6 +331,14 @@ def sparameter_figures(folder):
     return lines
 
 
+def compare_noise_run(folder, state):
+    hg_on, mg_on = STATE_LEVELS[state]
+    (folder / "compare_noise_state.spice").write_text(f".param hg_on={hg_on} mg_on={mg_on} mode={MODES[state]}\n")
+    simulate(folder, "compare_noise.sp", [f"noise_{kind}.txt" for kind in KINDS])
+    for kind in KINDS:
+        (folder / f"noise_{kind}.txt").rename(folder / f"noise_{kind}_{state}.txt")
+
+
 def noise_figure_curve(path):
     frequency, density = read_columns(path, ["frequency", "inoise_spectrum"])
     with attributed_to(path):
@@ -287,27 +356,61 @@ def noise_figures(folder):
     return lines
 
 
-def p1db_figures(folder):
-    powers_path = folder / "compare_p1db_powers.txt"
-    pin_dbm = read_values(powers_path)
-    names = [f"v({kind}_{state}_rfout)" for kind in KINDS for state in STATES]
-    pout_dbm = {name: [] for name in names}
-    for index in range(pin_dbm.size):
-        path = folder / f"compare_p1db_{index}.txt"
-        time, *columns = read_columns(path, ["time", *names])
-        with attributed_to(path):
-            for name, column in zip(names, columns):
-                pout_dbm[name].append(float(power_dbm(fundamental_amplitude(time, column, FREQUENCY, P1DB_CYCLES), LOAD_OHMS)))
-    surplus = folder / f"compare_p1db_{pin_dbm.size}.txt"
-    if surplus.exists():
-        raise MeasureError(f"lists {pin_dbm.size} powers, but {surplus.name} exists", powers_path)
+# available powers in dbm, spanning the 1 db points of every state at every corner
+P1DB_LEVELS_DBM = (-30, -24, -20, -18, -16, -14, -12, -10, -8, -6, -4, -2, 0)
 
+
+def p1db_outputs(folder, state, index):
+    hg_on, mg_on = STATE_LEVELS[state]
+    pin_dbm = P1DB_LEVELS_DBM[index]
+    (folder / "compare_p1db_level.spice").write_text(f".param hg_on={hg_on} mg_on={mg_on} mode={MODES[state]} pin_dbm={pin_dbm}\n")
+    simulate(folder, "compare_p1db.sp", ["compare_p1db.txt", "compare_p1db_power.txt"])
+    path = folder / f"compare_p1db_{state}_{index}.txt"
+    power_path = folder / f"compare_p1db_{state}_{index}_power.txt"
+    (folder / "compare_p1db.txt").rename(path)
+    (folder / "compare_p1db_power.txt").rename(power_path)
+
+    echoed_value(power_path, pin_dbm, "power")
+    time, *columns = read_columns(path, ["time", *(f"v({kind}_rfout)" for kind in KINDS)])
+    with attributed_to(path):
+        return {kind: float(power_dbm(fundamental_amplitude(time, column, FREQUENCY, P1DB_CYCLES), LOAD_OHMS)) for kind, column in zip(KINDS, columns)}
+
+
+def p1db_state(folder, state, guess_dbm):
+    """input p1db of model and transistors, each from the levels that bracket its own 1 db point.
+
+    a level is run once for both, the model's search first from the guess and the transistors'
+    from the model's 1 db level, so that the two mostly share their levels.
+    """
+    levels = np.array(P1DB_LEVELS_DBM, dtype=float)
+    outputs = {}
+
+    def gain_of(kind):
+        def gain_at(index):
+            if index not in outputs:
+                outputs[index] = p1db_outputs(folder, state, index)
+            return outputs[index][kind] - levels[index]
+
+        return gain_at
+
+    start = int(np.clip(np.searchsorted(levels, guess_dbm), 1, levels.size - 1))
+    p1db = {}
+    for kind in ("model", "transistor"):
+        indices = bracket_drop(levels.size, start, gain_of(kind))
+        pout = [outputs[index][kind] for index in indices]
+        with attributed_to(folder / f"compare_p1db_{state}_{indices[-1]}.txt"):
+            p1db[kind] = input_p1db(levels[indices], pout)
+        gain = np.array(pout) - levels[indices]
+        start = indices[int(np.flatnonzero(gain[0] - gain >= 1.0)[0])]
+    return p1db
+
+
+def p1db_figures(folder, guesses):
     lines = []
-    with attributed_to(powers_path):
-        for state in STATES:
-            p1db = {kind: input_p1db(pin_dbm, pout_dbm[f"v({kind}_{state}_rfout)"]) for kind in KINDS}
-            lines.append(figure(f"ip1db_error_{state}_db", abs(p1db["model"] - p1db["transistor"])))
-            lines += [figure(f"ip1db_{kind}_{state}_dbm", p1db[kind]) for kind in KINDS]
+    for state in STATES:
+        p1db = p1db_state(folder, state, guesses[state])
+        lines.append(figure(f"ip1db_error_{state}_db", abs(p1db["model"] - p1db["transistor"])))
+        lines += [figure(f"ip1db_{kind}_{state}_dbm", p1db[kind]) for kind in KINDS]
     return lines
 
 
@@ -320,35 +423,30 @@ def write_committed(folder, corner):
     return committed
 
 
-def parameter_change_percent(committed, fitted):
+def parameter_change_percent(committed, fitted, names=None):
+    names = list(fitted) if names is None else names
     changes = [
-        abs(committed[name] - value) / max(abs(committed[name]), abs(value)) if committed[name] != value else 0.0
-        for name, value in fitted.items()
+        abs(committed[name] - fitted[name]) / max(abs(committed[name]), abs(fitted[name])) if committed[name] != fitted[name] else 0.0
+        for name in names
     ]
     return 100 * max(changes)
 
 
-def build(corner):
-    folder = report.signoff_dir()
-    prepare(folder)
-    parameters = fit(folder)
-    committed = write_committed(folder, corner)
+def card_sparameter_figures(folder):
+    path = folder / "card_sparams.txt"
+    names = [f"s21_{kind}_{state}_db" for kind in ("model", "committed") for state in STATES]
+    frequency, *columns = read_columns(path, ["frequency", *names])
+    spot = {}
+    with attributed_to(path):
+        for name, column in zip(names, columns):
+            spot[name] = float(value_at(frequency, column, FREQUENCY))
+    return [figure("card_error_db", max(abs(spot[f"s21_committed_{state}_db"] - spot[f"s21_model_{state}_db"]) for state in STATES))]
 
-    outputs = ["model_sparams.txt", *(f"noise_{kind}_{state}.txt" for kind in KINDS for state in STATES)]
-    simulate(folder, "compare.sp", outputs)
-    lines = sparameter_figures(folder) + noise_figures(folder)
-    lines.append(figure("card_parameter_change_pct", parameter_change_percent(committed, parameters)))
 
-    simulate(folder, "compare_p1db.sp", ["compare_p1db_powers.txt"])
-    lines += p1db_figures(folder)
-
-    # two tones at typical only, where the stretch row asks for them
-    if corner == "tt":
-        simulate(folder, "iip3.sp", ["iip3.txt", "iip3_tone_dbm.txt"])
-        lines.append(figure("iip3_lg_dbm", intercept(folder)))
-
+def fitted_notes(corner, parameters, names):
+    lines = []
     for state in STATES:
-        fitted = ", ".join(f"{name} {value:.4g}" for name, value in parameters.items() if name.endswith(f"_{state}"))
+        fitted = ", ".join(f"{name} {parameters[name]:.4g}" for name in names if name.endswith(f"_{state}"))
         lines.append(note(f"fitted at {corner} in {state}, mode {MODES[state]}: {fitted}"))
     fitted_noise = ["drain_noise", *(f"input_noise_{state}" for state in STATES), "output_noise_mg", "output_noise_lg"]
     silent = [name for name in fitted_noise if parameters[name] == 0]
@@ -358,12 +456,60 @@ def build(corner):
     return lines
 
 
-def main():
+def build(corner):
+    folder = report.signoff_dir()
+    prepare(folder)
+    parameters, p1db_guesses, iip3_implied = fit(folder)
+    committed = write_committed(folder, corner)
+
+    simulate(folder, "compare.sp", ["model_sparams.txt"])
+    for state in STATES:
+        compare_noise_run(folder, state)
+    lines = sparameter_figures(folder) + noise_figures(folder)
+    lines.append(figure("card_parameter_change_pct", parameter_change_percent(committed, parameters)))
+
+    lines += p1db_figures(folder, p1db_guesses)
+    # the intercept that the fitted cubic implies at the gate, as available power behind the
+    # matched source, beside the two-tone figure
+    lines += [figure(f"iip3_cubic_{state}_dbm", iip3_implied[state]) for state in STATES]
+
+    # two tones at typical only, where the stretch row asks for them
+    if corner == "tt":
+        simulate(folder, "iip3.sp", ["iip3.txt", "iip3_tone_dbm.txt"])
+        lines.append(figure("iip3_lg_dbm", intercept(folder)))
+
+    return lines + fitted_notes(corner, parameters, list(parameters))
+
+
+def build_card(corner):
+    """the small-signal and noise fit alone, against the committed card of the corner, whose
+    large-signal parameters it holds."""
+    folder = report.signoff_dir()
+    prepare(folder)
+    committed = write_committed(folder, corner)
+    parameters, _guesses, _intercepts = fit(folder, held=committed)
+
+    simulate(folder, "compare_card.sp", ["card_sparams.txt"])
+    lines = card_sparameter_figures(folder)
+    small_signal = [name for name in parameters if name not in LARGE_SIGNAL]
+    lines.append(figure("card_parameter_change_pct", parameter_change_percent(committed, parameters, small_signal)))
+    return lines + fitted_notes(corner, parameters, small_signal)
+
+
+BENCHES = {"model": build, "card": build_card}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    bench = argv[0] if argv else "model"
+    if len(argv) > 1 or bench not in BENCHES:
+        print(f"error: expected no argument or one of {', '.join(BENCHES)}, got {' '.join(argv)}", file=sys.stderr)
+        return 1
     corner = os.environ.get("SIGNOFF_CORNER")
     if not corner:
         print("error: SIGNOFF_CORNER is not set", file=sys.stderr)
         return 1
-    return report.run(build, corner)
+    return report.run(BENCHES[bench], corner)
 
 
 if __name__ == "__main__":

@@ -5,9 +5,17 @@ from pathlib import Path
 import pytest
 
 from measure.errors import MeasureError
-from measure.model_bench import DECKS, parameter_change_percent, sparameter_columns, sparameter_figures, small_signal_fit
+from measure.model_bench import (
+    DECKS,
+    card_sparameter_figures,
+    main,
+    parameter_change_percent,
+    small_signal_fit,
+    sparameter_columns,
+    sparameter_figures,
+)
 from measure.model_cards import write_card
-from measure.model_fit import PARAMETERS, STATES, UNIT_DENSITIES, read_parameters, write_parameters
+from measure.model_fit import LARGE_SIGNAL, PARAMETERS, STATES, UNIT_DENSITIES, read_parameters, write_parameters
 from tests.test_model_fit import KNOWN, two_port
 
 FREQUENCY = 2.5e9
@@ -26,11 +34,17 @@ def block_values():
     return values
 
 
-def write_block(folder, values):
-    names = ["y_feed", "y_cin", *(f"{kind}_{state}" for state in STATES for kind in ("y11", "y21", "y12", "y22", "coil", "zin"))]
+def write_phasors(path, names, values):
     header = ["frequency", *(f"{name}_{part}" for name in names for part in ("re", "im"))]
     row = [FREQUENCY, *(part for name in names for part in (values[name].real, values[name].imag))]
-    (folder / "block_ac.txt").write_text(" ".join(header) + "\n" + " ".join(f"{value:.12e}" for value in row) + "\n")
+    path.write_text(" ".join(header) + "\n" + " ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+def write_block(folder, values):
+    write_phasors(folder / "block_feed.txt", ["y_feed", "y_cin"], values)
+    kinds = ("y11", "y21", "y12", "y22", "coil", "zin")
+    for state in STATES:
+        write_phasors(folder / f"block_ac_{state}.txt", list(kinds), {kind: values[f"{kind}_{state}"] for kind in kinds})
 
 
 def test_block_runs_give_back_the_parameters(tmp_path):
@@ -48,7 +62,7 @@ def test_block_runs_give_back_the_parameters(tmp_path):
 
 def test_garbled_block_output_fails(tmp_path):
     write_block(tmp_path, block_values())
-    path = tmp_path / "block_ac.txt"
+    path = tmp_path / "block_ac_mg.txt"
     header, row = path.read_text().splitlines()
     path.write_text(header + "\n" + row.replace("e", "x", 1) + "\n")
 
@@ -58,6 +72,10 @@ def test_garbled_block_output_fails(tmp_path):
 
 def test_missing_block_output_fails(tmp_path):
     with pytest.raises(MeasureError, match="file not found"):
+        small_signal_fit(tmp_path)
+    write_block(tmp_path, block_values())
+    (tmp_path / "block_ac_lg.txt").unlink()
+    with pytest.raises(MeasureError, match="block_ac_lg.txt: file not found"):
         small_signal_fit(tmp_path)
 
 
@@ -93,9 +111,46 @@ def test_sparameters_without_2_5_ghz_fail(tmp_path):
 
 def test_parameter_change_is_the_largest_relative_one():
     committed = {name: 1.0 for name in PARAMETERS}
-    fitted = dict(committed, cfeed=1.02, limit_lg=0.995)
+    fitted = dict(committed, cfeed=1.02, gm3_lg=0.995)
     assert parameter_change_percent(committed, fitted) == pytest.approx(100 * 0.02 / 1.02)
     assert parameter_change_percent(committed, committed) == 0
+
+
+def test_small_signal_change_leaves_out_the_large_signal_parameters():
+    committed = {name: 1.0 for name in PARAMETERS}
+    fitted = dict(committed, **{name: 2.0 for name in LARGE_SIGNAL}, rgs_mg=1.004)
+    small_signal = [name for name in PARAMETERS if name not in LARGE_SIGNAL]
+    assert parameter_change_percent(committed, fitted, small_signal) == pytest.approx(100 * 0.004 / 1.004)
+    assert parameter_change_percent(committed, fitted) == pytest.approx(50)
+
+
+def write_card_sparameters(folder, committed_offsets_db, frequencies=(2.5e9,)):
+    names = [f"s21_{kind}_{state}_db" for kind in ("model", "committed") for state in STATES]
+    rows = []
+    for frequency in frequencies:
+        values = [15.0, 11.0, 7.0, *(gain + offset for gain, offset in zip((15.0, 11.0, 7.0), committed_offsets_db))]
+        rows.append(" ".join(f"{value:.7e}" for value in (frequency, *values)))
+    (folder / "card_sparams.txt").write_text(" ".join(["frequency", *names]) + "\n" + "\n".join(rows) + "\n")
+
+
+@pytest.mark.parametrize("offsets, worst", [((0.01, -0.03, 0.02), 0.03), ((-0.04, 0.0, 0.01), 0.04)])
+def test_card_error_is_the_worst_state(tmp_path, offsets, worst):
+    write_card_sparameters(tmp_path, offsets)
+    figures = dict(line.split(" = ") for line in card_sparameter_figures(tmp_path))
+    assert float(figures["card_error_db"]) == pytest.approx(worst, abs=1e-6)
+
+
+def test_card_sparameters_garbled_or_missing_fail(tmp_path):
+    with pytest.raises(MeasureError, match="file not found"):
+        card_sparameter_figures(tmp_path)
+    write_card_sparameters(tmp_path, (0.0, 0.0, 0.0), frequencies=(2.4e9,))
+    with pytest.raises(MeasureError, match="no frequency point at 2.5"):
+        card_sparameter_figures(tmp_path)
+
+
+def test_unknown_bench_is_refused(capsys):
+    assert main(["cards"]) == 1
+    assert "expected no argument or one of model, card" in capsys.readouterr().err
 
 
 def test_generated_card_says_so_and_reads_back(tmp_path):
