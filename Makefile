@@ -1,5 +1,5 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := sparams noise p1db spread power settle zd1 stress blocker mid_gain logic_levels settle_mid standby model
+BENCHES := sparams noise p1db spread power settle zd1 stress blocker mid_gain logic_levels settle_mid standby model model_card
 PYTHON ?= python3
 
 CORE_GDS := build/gds/peggain_core.gds

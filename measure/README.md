@@ -19,8 +19,10 @@ The measure package turns the output files of the peggain testbenches into sign-
 | model_bench | s21_band_error_*_db, s21_phase_error_*_deg | largest magnitude of that difference over 2.3 to 2.7 GHz, and the phase difference at 2.5 GHz |
 | model_bench | s21_*, s11_*, s12_*, s22_* of model and transistor, in dB | the S-parameters at 2.5 GHz that are compared, in each state |
 | model_bench | nf_error_*_db, nf_band_error_*_db, nf_model_*_db, nf_transistor_*_db | noise figure of model and transistors at 2.5 GHz, their difference there and its largest magnitude over the band |
-| model_bench | ip1db_error_*_db, ip1db_model_*_dbm, ip1db_transistor_*_dbm | input P1dB of model and transistors from 13 powers of -30 to 0 dBm, and their difference |
-| model_bench | card_error_db, card_parameter_change_pct | S21 of the corner's committed card less that of the fitted card, largest over the states, and the largest relative change of any parameter between the two |
+| model_bench | ip1db_error_*_db, ip1db_model_*_dbm, ip1db_transistor_*_dbm | input P1dB of model and transistors on a grid of 13 powers of -30 to 0 dBm, of which only the lowest and those around the 1 dB point are run, and their difference |
+| model_bench | iip3_cubic_*_dbm | the intercept that each state's cubic implies at the gate, referred to the available power behind the matched source |
+| model_bench | card_parameter_change_pct | the largest relative change of any parameter between the corner's committed card and the fitted card |
+| model_bench card | card_error_db, card_parameter_change_pct | S21 at 2.5 GHz of the committed card less that of the card fitted from the small-signal and noise runs alone, largest over the states, and the largest relative change of a small-signal or noise parameter |
 | model_bench | iip3_lg_dbm | low-gain IIP3 of the model from two tones of -30 dBm at 2.495 and 2.505 GHz, at tt only |
 | post_two_tone | iip3_lg_dbm | the same from the two-tone transistor run of benches/two_tone.sp, outside CI |
 | post_stress | vmax_hg_v, vmax_lg_v | largest peak of \|VGS\|, \|VGD\|, \|VGB\| or \|VDS\| of any transistor of the core over the last 20 carrier periods, at the mode's rated input |
@@ -62,7 +64,7 @@ The fundamental of a transient is found by a single-bin DFT over whole carrier p
 
 For settling, the envelope is the fundamental of every whole carrier period from the start of the record, placed at the period centre. The toggle is the first time v(hg) crosses half of its swing between the first and the last sample, and a falling v(hg) gives to_lg_ns. The final envelope is the mean over the last 50 periods of settle_final.txt. The settling time is taken where the envelope last enters the ±0.5 dB band, interpolated between period centres. Note that a one-period DFT reads a changing amplitude up to a period/(4π) late, which is 32 ps at 2.5 GHz.
 
-The model bench is a command rather than a post script. It copies the sign-off header and the extracted core into its run folder, runs the decks of benches/model/ with ngspice, fits the model's parameters with model_fit and writes them to model_card.spice, then runs the comparison. In each state the two-port of the core with Ls from g1 to out gives the input branch (y11 + y12), the feedback capacitance (y12), the output (y22 + y12), and the share and lag of the forward path ((y21 - y12) over the gate voltage); gm1 comes from the current through Ls less the current into g1 in high gain, and cfeed from the admittance at gate_feed less that of Cin alone. The noise densities solve a two by two system: the transistors' output noise with a matched and with an open source, against the model's output noise per unit density of each source in the same fixtures, by non-negative least squares. The limit is set from the drive at which the core's loaded output, driven behind the matched source, has fallen 1 dB, interpolated on a log scale of drive. Two-tone amplitudes are found by a least-squares fit of a cosine and a sine at each tone and product over the last 200 ns, which holds whole cycles of all four. model_cards copies the fitted card of each corner from a sign-off run into model/.
+The model bench is a command rather than a post script. It copies the sign-off header and the extracted core into its run folder, runs the decks of benches/model/ with ngspice, fits the model's parameters with model_fit and writes them to model_card.spice, then runs the comparison. In each state the two-port of the core with Ls from g1 to out gives the input branch (y11 + y12), the feedback capacitance (y12), the output (y22 + y12), and the share and lag of the forward path ((y21 - y12) over the gate voltage); gm1 comes from the current through Ls less the current into g1 in high gain, and cfeed from the admittance at gate_feed less that of Cin alone. The noise densities solve a two by two system: the transistors' output noise with a matched and with an open source, against the model's output noise per unit density of each source in the same fixtures, by non-negative least squares. gm3 is set from the drive at which the core's loaded output, driven behind the matched source, has fallen 1 dB, interpolated on a log scale of drive: with V1 the gate amplitude there, gm3 = share·gm1·(1 - 10^(-1/20)) / (0.75·V1²). The compression runs and the P1dB comparison search a fixed grid of levels one run at a time, stepping from a starting level until the 1 dB drop is bracketed. `python3 -m measure.model_bench card` (bench model_card) runs the small-signal and noise fit alone and compares the committed card with it. Two-tone amplitudes are found by a least-squares fit of a cosine and a sine at each tone and product over the last 200 ns, which holds whole cycles of all four. model_cards copies the fitted card of each corner from a sign-off run into model/.
 
 For the terminal voltages, the node voltages of the last 20 carrier periods are read as sampled, since the stress deck holds the time step to 2 ps (200 points a period). Each transistor's peaks are taken from its drain, gate, source and bulk nets as drawn in the schematic, with vss at 0 V, and the magnitude is used, so an NMOS and a PMOS are judged alike. The two mirror units share every net and are read as one device (mref), and the dummy fingers, which sit wholly on vss, are left out. The mean supply current is the mean of the resampled current over the same whole periods.
 
@@ -89,4 +91,4 @@ A script exits with status 1 and prints nothing to stdout when an input file is 
 
 ## Tests
 
-The tests run with `python3 -m pytest -q tests` from the project root and need ngspice on the path. Their decks use ideal resistors and controlled sources only. The known answers are a 50 ohm Π pad with S21 = 0.5 (K = 2.125, |Δ| = 0.25, noise figure 7.09 dB at 125 °C), series and shunt resistors for every post_sparams figure, a published transistor stability example, a cubic amplifier for the 1 dB point, exponential envelope steps for settling and for the reference recovery, synthetic node voltages with known peaks and a known mean current for the stress figures, and a synthetic table of gain drops under a strong blocker for the blocker figures.
+The tests run with `python3 -m pytest -q tests` from the project root and need ngspice and OpenVAF on the path. Their decks use ideal resistors and controlled sources only. The known answers are a 50 ohm Π pad with S21 = 0.5 (K = 2.125, |Δ| = 0.25, noise figure 7.09 dB at 125 °C), series and shunt resistors for every post_sparams figure, a published transistor stability example, a cubic amplifier for the 1 dB point, exponential envelope steps for settling and for the reference recovery, synthetic node voltages with known peaks and a known mean current for the stress figures, and a synthetic table of gain drops under a strong blocker for the blocker figures.
