@@ -108,6 +108,25 @@ crossings: $(MERGED) $(MODEL)
 	    signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 --out build/crossings/$$corner | grep -v '^row'; \
 	done
 
+# largest device voltage of each mismatch sample at the binding crossing, in high gain
+# (stress_state 1) and mid gain (2), outside ci. signoff draws seeds 1 to 20 for --seed 0, so
+# every run draws the same samples. RATINGS_AT raises an input, for example
+# make ratings RATINGS_AT="--at pin_hg_dbm=-10 --at pin_mg_dbm=-3"
+RATINGS_SAMPLES := 20
+RATINGS_AT ?=
+.PHONY: ratings
+ratings: $(MERGED) $(MODEL)
+	@mkdir -p build/ratings; status=0; for state in 1 2; do \
+	    folder=build/ratings/state_$$state; \
+	    signoff sim benches/crossings.toml stress --corner sf_cold_bcs --samples $(RATINGS_SAMPLES) -j 2 \
+	        --at stress_state=$$state $(RATINGS_AT) --out $$folder > $$folder.log 2>&1; \
+	    for run in nominal $$(seq 1 $(RATINGS_SAMPLES)); do \
+	        if [ $$run = nominal ]; then pattern="*_stress_state_$$state.0"; else pattern="*_sample_$$run"; fi; \
+	        line=$$(grep -h 'available: largest' $$folder/spec/stress/$$pattern/post.log 2>/dev/null); \
+	        if [ -n "$$line" ]; then echo "$$run: $$line"; else echo "$$run: no figure, see $$folder.log"; status=1; fi; \
+	    done; \
+	done; exit $$status
+
 # noise figure and high-gain s21 at tt and ss_hot with the measured resistance of the g1 and
 # src paths in series with m1, against the merged netlist without it, outside ci
 RESIDUE_CORNERS := tt,ss_hot

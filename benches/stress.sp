@@ -5,14 +5,23 @@ peggain terminal voltages of the core's transistors at the rated input
 * rated inputs: in each state the highest whole dbm at which no vgs, vgd, vgb or vds of the core
 * passes 1.6 v at any corner or crossing. high and mid gain are set by m2 vds at the sf, 1.32 v,
 * -40 c crossing with bcs passives, which reaches 1.62 v at -10 dbm in high gain and 1.61 v at
-* -3 dbm in mid gain, and low gain by m1 vgb there, at 1.63 v at -1 dbm. the standby input is the
-* modem's own transmit leakage in tdd, +5 dbm available at 2.5 ghz.
+* -3 dbm in mid gain, and low gain by m1 vgb there, at 1.63 v at -1 dbm. high and mid gain hold
+* 1.6 v there in each of the 20 mismatch samples of make ratings too, high gain by 2.4 mv. the
+* standby input is the modem's own transmit leakage in tdd, +5 dbm available at 2.5 ghz.
 .param pin_hg_dbm=-11
 .param pin_mg_dbm=-4
 .param pin_lg_dbm=-2
 .param pin_sb_dbm=5
-.param hg_on=1 mg_on=0 en_on=1
-.param pin_dbm={en_on ? (hg_on ? (mg_on ? pin_mg_dbm : pin_hg_dbm) : pin_lg_dbm) : pin_sb_dbm}
+
+* one state a run, chosen by stress_state: 1 high gain, 2 mid gain, 3 low gain, 4 standby.
+* any other value runs no analysis, so a row without its state fails.
+.param stress_state=0
+.param hg_on={stress_state == 3 ? 0 : 1}
+.param mg_on={stress_state == 2 ? 1 : 0}
+.param en_on={stress_state == 4 ? 0 : 1}
+* written without spaces, because signoff takes a parameter set by --at as used only where it
+* stands in braces or in the first word after an equals sign
+.param pin_dbm={stress_state==1?pin_hg_dbm:(stress_state==2?pin_mg_dbm:(stress_state==3?pin_lg_dbm:pin_sb_dbm))}
 
 * the top is assembled here as in peggain.sp, because signoff maps a schematic probe such as
 * xcore.xcascode.nsw onto the extracted core only where the deck itself instantiates the core
@@ -42,48 +51,53 @@ vsource source 0 sin(0 {2*sqrt(2*50*1e-3*10^(pin_dbm/10))} 2.5g)
 rsource source rfin 50
 rload rfout 0 50
 
-.csparam pin_hg = {pin_hg_dbm}
-.csparam pin_mg = {pin_mg_dbm}
-.csparam pin_lg = {pin_lg_dbm}
-.csparam pin_sb = {pin_sb_dbm}
+* the solver's step follows the truncation error, about 7 ps in high gain, where gear's damping
+* reads the tanks 1% low. this 20 ghz tone on a capacitor of its own holds the step near 2 ps from
+* 190 ns on, so the recorded peaks agree with those of a fixed 2 ps step.
+vpace pace 0 sin(0 1 20g 190n)
+cpace pace 0 1p
+
+* klu solves the extracted core in half the time of sparse
+.option klu
+
+.csparam state = {stress_state}
+.csparam pin = {pin_dbm}
 
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
 
-echo "pin_hg_dbm pin_mg_dbm pin_lg_dbm pin_standby_dbm" > stress_pin.txt
-echo $&pin_hg $&pin_mg $&pin_lg $&pin_sb >> stress_pin.txt
+set mode = none
+if state = 1
+  set mode = hg
+end
+if state = 2
+  set mode = mg
+end
+if state = 3
+  set mode = lg
+end
+if state = 4
+  set mode = standby
+end
+strcmp unknown $mode none
+if $unknown = 0
+  echo "error: stress_state is $&state, which names no state"
+else
+  echo "stress_state pin_dbm" > stress_pin.txt
+  echo $&state $&pin >> stress_pin.txt
 
-* vdb and vsb are printed only. the pdk gives its 3.3 v devices the same 1.6 v vdb_max with a 3.0 v vds_max
-* and sets junction breakdown at 10 v, so 1.6 v is not a junction limit, and m2 passes it early with out near vdd.
+  * vdb and vsb are printed only. the pdk gives its 3.3 v devices the same 1.6 v vdb_max with a 3.0 v vds_max
+  * and sets junction breakdown at 10 v, so 1.6 v is not a junction limit, and m2 passes it early with out near vdd.
 
-* 200 ns of settling, because in low gain vsw and nsw recover from the turn-on step through rfeed
-* into creturn and ccouple (about 50 ns). the 2 ps step keeps a sampled peak within 0.02%.
-* standby starts from its own operating point with en low. the leakage there pumps d1 about 0.1 v
-* below vss, and nsw follows through ccouple and returns through rhold over about 1 us. the record
-* is kept short anyway, because only the switch peaks move (0.21 v at 200 ns, 0.12 v at 1.2 us).
-foreach mode hg mg lg standby
-  strcmp other_than_lg $mode lg
-  strcmp other_than_mg $mode mg
-  strcmp other_than_standby $mode standby
-  if $other_than_lg = 0
-    alterparam hg_on=0
-  else
-    alterparam hg_on=1
-  end
-  if $other_than_mg = 0
-    alterparam mg_on=1
-  else
-    alterparam mg_on=0
-  end
-  if $other_than_standby = 0
-    alterparam en_on=0
-  else
-    alterparam en_on=1
-  end
-  reset
-  tran 2p 208n 199.6n 2p
+  * 200 ns of settling, because in low gain vsw and nsw recover from the turn-on step through rfeed
+  * into creturn and ccouple (about 50 ns). standby starts from its own operating point with en low.
+  * the leakage there pumps d1 about 0.1 v below vss, and nsw follows through ccouple and returns
+  * through rhold over about 1 us. the record is kept short anyway, because only the switch peaks
+  * move (0.21 v at 200 ns, 0.12 v at 1.2 us).
+  * the post script refines each peak between the solver's steps
+  tran 100p 208n 199.6n
 
   * core nets
   let d1 = v(xcore.d1)

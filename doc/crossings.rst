@@ -206,6 +206,83 @@ Large signals
 
 The voltages are the largest VGS, VGD, VGB or VDS of any transistor of the core at each state's rated input (stress bench), against 1.6 V. The sf, 1.32 V, -40 C crossing with bcs passives binds every gain state. There, M2's VDS reaches 1.623 V at -10 dBm in high gain and 1.608 V at -3 dBm in mid gain, and M1's VGB 1.628 V at -1 dBm in low gain (stress bench at that crossing with the input raised, ``signoff sim benches/crossings.toml stress --corner sf_cold_bcs --at pin_mg_dbm=-3``), so each rating is one dB under those levels. The blocker levels take 1 dB of high-gain desensitisation with a -40 dBm wanted tone, against -20 dBm.
 
+Ratings over mismatch
+---------------------
+
+``make ratings`` runs the stress bench at the sf, 1.32 V, -40 C crossing with bcs passives, which binds high and mid gain, with 20 mismatch samples of the PDK's models in each of the two states at its rating. signoff draws the samples from seeds 1 to 20 in every run, so a second run draws the same ones. The figures below come from the extracted core and the extracted tuned load in a run of ``make ratings`` on 2026-12-25. Each is the largest VGS, VGD, VGB or VDS of any transistor of the core against 1.6 V, and in every sample of both states it is M2's VDS. The nominal row is the same crossing without mismatch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - High gain at -11 dBm (V)
+     - Mid gain at -4 dBm (V)
+   * - Nominal
+     - 1.5611
+     - 1.5656
+   * - 1
+     - 1.5516
+     - 1.5610
+   * - 2
+     - 1.5976
+     - 1.5909
+   * - 3
+     - 1.5747
+     - 1.5668
+   * - 4
+     - 1.5270
+     - 1.5555
+   * - 5
+     - 1.5636
+     - 1.5695
+   * - 6
+     - 1.5709
+     - 1.5597
+   * - 7
+     - 1.5670
+     - 1.5691
+   * - 8
+     - 1.5581
+     - 1.5619
+   * - 9
+     - 1.5733
+     - 1.5710
+   * - 10
+     - 1.5438
+     - 1.5540
+   * - 11
+     - 1.5268
+     - 1.5495
+   * - 12
+     - 1.5371
+     - 1.5516
+   * - 13
+     - 1.5601
+     - 1.5682
+   * - 14
+     - 1.5788
+     - 1.5763
+   * - 15
+     - 1.5597
+     - 1.5551
+   * - 16
+     - 1.5483
+     - 1.5561
+   * - 17
+     - 1.5512
+     - 1.5592
+   * - 18
+     - 1.5976
+     - 1.5843
+   * - 19
+     - 1.5631
+     - 1.5672
+   * - 20
+     - 1.5492
+     - 1.5715
+
+Every sample holds 1.6 V in both states, so the ratings stay at -11 dBm in high gain and -4 dBm in mid gain. In high gain the samples spread from 1.527 to 1.598 V (mean 1.560 V, sigma 19 mV), and the highest two, samples 2 and 18, keep 2.4 mV of margin. In mid gain they spread from 1.550 to 1.591 V (mean 1.565 V, sigma 11 mV). One dB higher the nominal run already exceeds 1.6 V, with M2's VDS at 1.623 V at -10 dBm in high gain and 1.608 V at -3 dBm in mid gain (stress bench at the crossing, ``signoff sim benches/crossings.toml stress --corner sf_cold_bcs --samples 0 --at stress_state=1,2 --at pin_hg_dbm=-10 --at pin_mg_dbm=-3``).
+
 Headroom
 --------
 

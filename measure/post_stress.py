@@ -79,6 +79,8 @@ PRINTED = ("vdb", "vsb")
 TERMINALS = ("drain", "gate", "source", "bulk")
 
 STATES = {"hg": "high gain", "mg": "mid gain", "lg": "low gain", "standby": "standby"}
+# stress_state of the deck
+CODES = {1: "hg", 2: "mg", 3: "lg", 4: "standby"}
 
 
 def settled_start(time, frequency, cycles):
@@ -88,17 +90,48 @@ def settled_start(time, frequency, cycles):
     return time[-1] - cycles / frequency
 
 
+def refined_peak(time, values):
+    # every local maximum of |values| is lifted to the vertex of the parabola through it and
+    # its two neighbours, since the solver's own steps fall anywhere on the crest
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    peak = float(np.max(np.abs(values)))
+    if values.size < 3:
+        return peak
+
+    sign = np.sign(values[1:-1])
+    left, middle, right = sign * values[:-2], sign * values[1:-1], sign * values[2:]
+    crest = (middle > 0) & (middle >= left) & (middle >= right)
+    if not crest.any():
+        return peak
+
+    before = (time[1:-1] - time[:-2])[crest]
+    after = (time[2:] - time[1:-1])[crest]
+    left, middle, right = left[crest], middle[crest], right[crest]
+    rise = (middle - left) / before
+    fall = (right - middle) / after
+    curvature = (fall - rise) / (before + after)
+    slope = (rise * after + fall * before) / (before + after)
+    bent = curvature < 0
+    vertex = middle.copy()
+    vertex[bent] = middle[bent] - slope[bent] ** 2 / (4 * curvature[bent])
+    return max(peak, float(vertex.max()))
+
+
 def peak_voltages(time, nets, start):
+    # repeated time points, which ngspice prints when two steps agree to its digits, are merged
+    time, keep = np.unique(np.asarray(time, dtype=float), return_index=True)
     inside = time >= start
-    voltages = {"vss": np.zeros(int(inside.sum()))}
-    voltages.update({name: np.asarray(values)[inside] for name, values in nets.items()})
+    time = time[inside]
+    voltages = {"vss": np.zeros(time.size)}
+    voltages.update({name: np.asarray(values)[keep][inside] for name, values in nets.items()})
 
     peaks = {}
     for device, names in DEVICES.items():
         terminals = dict(zip(TERMINALS, names))
         for quantity, (first, second) in QUANTITIES.items():
             difference = voltages[terminals[first]] - voltages[terminals[second]]
-            peaks[device, quantity] = float(np.max(np.abs(difference)))
+            peaks[device, quantity] = refined_peak(time, difference)
     return peaks
 
 
@@ -111,12 +144,22 @@ def mean_current(time, current, frequency, start, cycles):
     return float(resample_cycles(time, current, frequency, start, cycles).mean())
 
 
-def read_inputs():
+def read_state():
     path = report.input_file("stress_pin.txt")
-    columns = read_columns(path, [f"pin_{state}_dbm" for state in STATES])
-    if columns[0].size != 1:
-        raise MeasureError(f"expected one line of rated inputs, found {columns[0].size}", path)
-    return {state: float(values[0]) for state, values in zip(STATES, columns)}
+    codes, inputs = read_columns(path, ["stress_state", "pin_dbm"])
+    if codes.size != 1:
+        raise MeasureError(f"expected one line of state and input, found {codes.size}", path)
+    code = float(codes[0])
+    if code not in CODES:
+        known = ", ".join(f"{number} ({state})" for number, state in CODES.items())
+        raise MeasureError(f"stress_state {code:g} names no state, the states are {known}", path)
+    state = CODES[int(code)]
+
+    # a folder that also holds another state's record comes from a deck that ran more than one
+    for other in STATES:
+        if other != state and report.input_exists(f"stress_{other}.txt"):
+            raise MeasureError(f"stress_state {code:g} is {STATES[state]}, but stress_{other}.txt exists", path)
+    return state, float(inputs[0])
 
 
 def state_lines(state, pin_dbm, frequency):
@@ -146,11 +189,8 @@ def state_lines(state, pin_dbm, frequency):
 
 
 def build(frequency):
-    inputs = read_inputs()
-    lines = []
-    for state in STATES:
-        lines += state_lines(state, inputs[state], frequency)
-    return lines
+    state, pin_dbm = read_state()
+    return state_lines(state, pin_dbm, frequency)
 
 
 def main(argv=None):

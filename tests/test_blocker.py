@@ -1,6 +1,9 @@
+import math
+import re
+
 import numpy as np
 import pytest
-from helpers import figures, jittered_time, run_post, write_wrdata
+from helpers import CASES, ROOT, figures, jittered_time, run_ngspice, run_post, write_wrdata
 
 from measure.compression import level_at_drop
 
@@ -115,3 +118,49 @@ def test_surplus_level_file_fails(tmp_path):
 
     assert result.returncode != 0
     assert "lists 6 levels, but blocker_1g9_6.txt exists" in result.stderr
+
+
+def cubic_drop_db(level_dbm, gain=10.0, cubic=166.0):
+    # a wanted tone of amplitude a beside a blocker of amplitude b at the input of g x - k x^3
+    wanted = math.sqrt(2 * 50 * 1e-3 * 10 ** (-40 / 10))
+    blocker = math.sqrt(2 * 50 * 1e-3 * 10 ** (level_dbm / 10))
+    alone = gain - 0.75 * cubic * wanted**2
+    return 20 * math.log10(alone / (alone - 1.5 * cubic * blocker**2))
+
+
+def test_search_of_the_bench_brackets_the_crossing(tmp_path):
+    # the bench's own control block on a cubic amplifier, whose 1 dB point lies near -13.6 dBm
+    # at either blocker, below the first guess at 3.5 GHz and above it at 1.9 GHz
+    bench = (ROOT / "benches" / "blocker.sp").read_text()
+    control = re.search(r"(?ms)^\.control$.*?^\.endc$", bench)[0]
+    deck = tmp_path / "blocker_cubic.sp"
+    deck.write_text((CASES / "blocker_cubic.sp").read_text() + control + "\n.end\n")
+    run_ngspice(deck, tmp_path)
+    result = run_post("post_blocker", tmp_path)
+    values = figures(result)
+
+    levels = np.linspace(-16, -12, 4001)
+    crossing = levels[np.argmax([cubic_drop_db(level) >= 1 for level in levels])]
+    below = math.floor(crossing)
+    expected = below + (1 - cubic_drop_db(below)) / (cubic_drop_db(below + 1) - cubic_drop_db(below))
+    for blocker in ("1g9", "3g5"):
+        swept = [float(line) for line in (tmp_path / f"blocker_{blocker}_levels.txt").read_text().split()]
+        assert swept[0] == -40
+        assert swept == sorted(swept)
+        assert {below, below + 1} <= set(swept)
+        assert len(swept) <= 5
+        assert values[f"b1db_{blocker}_dbm"] == pytest.approx(expected, abs=0.01)
+
+
+def test_sweep_of_three_levels(tmp_path):
+    # the search leaves the lowest level and the two around the crossing
+    write_case(tmp_path, {
+        "1g9": (1.9e9, [-40, -16, -15], [0.003, 0.9, 1.3]),
+        "3g5": (3.5e9, [-40, -8, -7], [0.001, 0.8, 1.05]),
+    })
+    result = figures(run_post("post_blocker", tmp_path))
+
+    assert result == {
+        "b1db_1g9_dbm": pytest.approx(-15.75, abs=0.01),
+        "b1db_3g5_dbm": pytest.approx(-7.2, abs=0.01),
+    }

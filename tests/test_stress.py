@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 from helpers import figures, jittered_time, run_post, write_wrdata
 
-from measure.post_stress import COLUMNS, DEVICES, NETS, largest
+from measure.post_stress import CODES, COLUMNS, DEVICES, NETS, largest, refined_peak
 
 CARRIER = 2.5e9
 
@@ -102,8 +102,11 @@ STANDBY = {
 }
 
 
-def write_state(path, state, supply_ma, polarity=1.0, cycles=30):
-    time = jittered_time(cycles / CARRIER, step=2e-12)
+STATES = {"hg": (HIGH, 7.5, -10), "mg": (MID, 8.5, -7), "lg": (LOW, 12.25, -5), "standby": (STANDBY, 0.04, 5)}
+
+
+def write_state(path, state, supply_ma, polarity=1.0, cycles=30, step=2e-12):
+    time = jittered_time(cycles / CARRIER, step=step)
     phase = 2 * np.pi * CARRIER * time
     start_up = time < 3 / CARRIER
 
@@ -118,12 +121,18 @@ def write_state(path, state, supply_ma, polarity=1.0, cycles=30):
     write_wrdata(path, COLUMNS, time, *(nets[name] for name in COLUMNS[1:-1]), supply)
 
 
-def write_case(folder, high_polarity=1.0, cycles=30):
-    (folder / "stress_pin.txt").write_text("pin_hg_dbm pin_mg_dbm pin_lg_dbm pin_standby_dbm\n-10 -7 -5 5\n")
-    write_state(folder / "stress_hg.txt", HIGH, 7.5, high_polarity, cycles)
-    write_state(folder / "stress_mg.txt", MID, 8.5, 1.0, cycles)
-    write_state(folder / "stress_lg.txt", LOW, 12.25, 1.0, cycles)
-    write_state(folder / "stress_standby.txt", STANDBY, 0.04, 1.0, cycles)
+def write_case(folder, state="hg", polarity=1.0, cycles=30, step=2e-12):
+    code = next(number for number, name in CODES.items() if name == state)
+    nets, supply_ma, pin_dbm = STATES[state]
+    (folder / "stress_pin.txt").write_text(f"stress_state pin_dbm\n{code} {pin_dbm}\n")
+    write_state(folder / f"stress_{state}.txt", nets, supply_ma, polarity, cycles, step)
+
+
+def sampled_sine(amplitude, offset, points_per_cycle, cycles=3):
+    # the crest of every cycle falls halfway between two samples, the worst case for a sampled peak
+    period = 1 / CARRIER
+    time = (np.arange(cycles * points_per_cycle) + 0.5) * period / points_per_cycle
+    return time, offset + amplitude * np.cos(2 * np.pi * CARRIER * time)
 
 
 def test_every_terminal_is_recorded():
@@ -132,44 +141,89 @@ def test_every_terminal_is_recorded():
         assert set(terminals) <= recorded, device
 
 
+EXPECTED = {
+    "hg": {"vmax_hg_v": 1.5, "vdb_hg_v": 1.9, "idd_hg_ma": 7.5},
+    "mg": {"vmax_mg_v": 1.4, "vdb_mg_v": 1.7, "idd_mg_ma": 8.5},
+    "lg": {"vmax_lg_v": 1.5, "vdb_lg_v": 1.2, "idd_lg_ma": 12.25},
+    "standby": {"vmax_standby_v": 2.0, "vdb_standby_v": 2.0, "idd_standby_ma": 0.04},
+}
+
+
 @pytest.mark.parametrize("polarity", [1.0, -1.0])
 def test_known_peaks(polarity, tmp_path):
-    write_case(tmp_path, high_polarity=polarity)
+    write_case(tmp_path, "hg", polarity)
     result = run_post("post_stress", tmp_path)
-    values = figures(result)
 
-    # a flipped sign of every high-gain net must read the same
-    assert values == {
-        "vmax_hg_v": pytest.approx(1.5, abs=1e-3),
-        "vdb_hg_v": pytest.approx(1.9, abs=1e-3),
-        "idd_hg_ma": pytest.approx(7.5, abs=1e-3),
-        "vmax_mg_v": pytest.approx(1.4, abs=1e-3),
-        "vdb_mg_v": pytest.approx(1.7, abs=1e-3),
-        "idd_mg_ma": pytest.approx(8.5, abs=1e-3),
-        "vmax_lg_v": pytest.approx(1.5, abs=1e-3),
-        "vdb_lg_v": pytest.approx(1.2, abs=1e-3),
-        "idd_lg_ma": pytest.approx(12.25, abs=1e-3),
-        "vmax_standby_v": pytest.approx(2.0, abs=1e-3),
-        "vdb_standby_v": pytest.approx(2.0, abs=1e-3),
-        "idd_standby_ma": pytest.approx(0.04, abs=1e-3),
-    }
+    # a flipped sign of every net must read the same
+    assert figures(result) == {name: pytest.approx(value, abs=1e-3) for name, value in EXPECTED["hg"].items()}
     assert "high gain at -10 dBm available: largest vds 1.5000 V on m2" in result.stdout
     assert "high gain: largest junction voltage vdb 1.9000 V on m2" in result.stdout
+
+
+@pytest.mark.parametrize("state", list(STATES))
+def test_each_state_prints_its_own_figures(state, tmp_path):
+    write_case(tmp_path, state)
+    values = figures(run_post("post_stress", tmp_path))
+
+    assert values == {name: pytest.approx(value, abs=1e-3) for name, value in EXPECTED[state].items()}
+
+
+def test_mid_gain_notes(tmp_path):
+    write_case(tmp_path, "mg")
+    result = run_post("post_stress", tmp_path)
+
     assert "mid gain at -7 dBm available: largest vgs 1.4000 V on msw_mid" in result.stdout
     assert "mid gain: largest junction voltage vdb 1.7000 V on m2" in result.stdout
+
+
+def test_low_gain_notes(tmp_path):
+    write_case(tmp_path, "lg")
+    result = run_post("post_stress", tmp_path)
+
     assert "low gain at -5 dBm available: largest vgs 1.5000 V on msw_mid" in result.stdout
     assert "low gain msw_rest: vgs 1.4000" in result.stdout
 
 
 def test_standby_holds_largest(tmp_path):
-    write_case(tmp_path)
+    write_case(tmp_path, "standby")
     result = run_post("post_stress", tmp_path)
-    values = figures(result)
 
-    assert values["vmax_standby_v"] > max(values["vmax_hg_v"], values["vmax_lg_v"])
+    assert figures(result)["vmax_standby_v"] == pytest.approx(2.0, abs=1e-3)
     assert "standby at 5 dBm available: largest vgd 2.0000 V on mwake" in result.stdout
     assert "standby: largest junction voltage vdb 2.0000 V on mwake" in result.stdout
     assert "standby mshunt: vgs 1.2000, vgd 1.3000" in result.stdout
+
+
+@pytest.mark.parametrize("state", list(STATES))
+def test_coarse_steps_keep_peaks(state, tmp_path):
+    # about 30 steps a period, coarser than any record of the bench
+    write_case(tmp_path, state, step=20e-12)
+    values = figures(run_post("post_stress", tmp_path))
+
+    assert values == {name: pytest.approx(value, rel=1e-3) for name, value in EXPECTED[state].items()}
+
+
+@pytest.mark.parametrize("offset", [0.2, -0.2])
+def test_refined_peak_between_samples(offset):
+    time, values = sampled_sine(1.3, offset, 16)
+
+    # the samples alone read 1.7% low, so a refinement that does nothing fails
+    assert np.abs(values).max() < 0.985 * 1.5
+    assert refined_peak(time, values) == pytest.approx(1.5, rel=1e-3)
+
+
+def test_refined_peak_on_jittered_samples():
+    time = np.sort(jittered_time(5 / CARRIER, step=30e-12, seed=11))
+    values = -0.25 + 1.1 * np.sin(2 * np.pi * CARRIER * time + 0.4)
+
+    assert refined_peak(time, values) == pytest.approx(1.35, rel=1e-3)
+    assert refined_peak(time, -values) == pytest.approx(1.35, rel=1e-3)
+
+
+def test_refined_peak_keeps_flat_and_edge_values():
+    time = np.arange(8) * 1e-11
+    assert refined_peak(time, np.full(8, -0.7)) == pytest.approx(0.7)
+    assert refined_peak(time, np.linspace(0.1, 0.9, 8)) == pytest.approx(0.9)
 
 
 @pytest.mark.parametrize(
@@ -188,9 +242,40 @@ def test_largest_ignores_order(peaks):
     assert largest(peaks, ("vdb",)) == (2.0, "mcas", "vdb")
 
 
-@pytest.mark.parametrize("missing", ["stress_pin.txt", "stress_hg.txt", "stress_mg.txt", "stress_lg.txt", "stress_standby.txt"])
+@pytest.mark.parametrize("code", [0, 5, 1.5])
+def test_unknown_state_fails(code, tmp_path):
+    write_case(tmp_path, "hg")
+    (tmp_path / "stress_pin.txt").write_text(f"stress_state pin_dbm\n{code} -10\n")
+    result = run_post("post_stress", tmp_path)
+
+    assert result.returncode != 0
+    assert f"stress_state {code:g} names no state" in result.stderr
+    assert "=" not in result.stdout
+
+
+def test_record_of_another_state_fails(tmp_path):
+    write_case(tmp_path, "mg")
+    (tmp_path / "stress_mg.txt").rename(tmp_path / "stress_hg.txt")
+    result = run_post("post_stress", tmp_path)
+
+    assert result.returncode != 0
+    assert "stress_state 2 is mid gain, but stress_hg.txt exists" in result.stderr
+    assert "=" not in result.stdout
+
+
+def test_second_record_fails(tmp_path):
+    write_case(tmp_path, "lg")
+    write_state(tmp_path / "stress_standby.txt", STANDBY, 0.04)
+    result = run_post("post_stress", tmp_path)
+
+    assert result.returncode != 0
+    assert "stress_state 3 is low gain, but stress_standby.txt exists" in result.stderr
+    assert "=" not in result.stdout
+
+
+@pytest.mark.parametrize("missing", ["stress_pin.txt", "stress_standby.txt"])
 def test_missing_file_fails(missing, tmp_path):
-    write_case(tmp_path)
+    write_case(tmp_path, "standby")
     (tmp_path / missing).unlink()
     result = run_post("post_stress", tmp_path)
 
@@ -201,7 +286,7 @@ def test_missing_file_fails(missing, tmp_path):
 
 @pytest.mark.parametrize("column", ["wake_b", "gsw_rest", "isupply"])
 def test_missing_column_fails(column, tmp_path):
-    write_case(tmp_path)
+    write_case(tmp_path, "standby")
     path = tmp_path / "stress_standby.txt"
     kept = [index for index, name in enumerate(COLUMNS) if name != column]
     rows = [line.split() for line in path.read_text().splitlines()]
@@ -213,18 +298,27 @@ def test_missing_column_fails(column, tmp_path):
     assert "=" not in result.stdout
 
 
-def test_missing_standby_input_fails(tmp_path):
-    write_case(tmp_path)
-    (tmp_path / "stress_pin.txt").write_text("pin_hg_dbm pin_lg_dbm\n-10 -5\n")
+def test_missing_input_fails(tmp_path):
+    write_case(tmp_path, "standby")
+    (tmp_path / "stress_pin.txt").write_text("stress_state\n4\n")
     result = run_post("post_stress", tmp_path)
 
     assert result.returncode != 0
-    assert "stress_pin.txt, line 1: header reads 'pin_hg_dbm pin_lg_dbm'" in result.stderr
+    assert "stress_pin.txt, line 1: header reads 'stress_state'" in result.stderr
     assert "=" not in result.stdout
 
 
+def test_two_states_in_one_input_fail(tmp_path):
+    write_case(tmp_path, "hg")
+    (tmp_path / "stress_pin.txt").write_text("stress_state pin_dbm\n1 -10\n2 -7\n")
+    result = run_post("post_stress", tmp_path)
+
+    assert result.returncode != 0
+    assert "expected one line of state and input, found 2" in result.stderr
+
+
 def test_garbled_file_fails(tmp_path):
-    write_case(tmp_path)
+    write_case(tmp_path, "lg")
     lines = (tmp_path / "stress_lg.txt").read_text().splitlines()
     lines[4] = lines[4].replace("e-", "x-", 1)
     (tmp_path / "stress_lg.txt").write_text("\n".join(lines) + "\n")
@@ -236,7 +330,7 @@ def test_garbled_file_fails(tmp_path):
 
 
 def test_short_record_fails(tmp_path):
-    write_case(tmp_path, cycles=15)
+    write_case(tmp_path, "hg", cycles=15)
     result = run_post("post_stress", tmp_path)
 
     assert result.returncode != 0
