@@ -36,6 +36,9 @@ vsource source 0 sin(0 20m 2.5g)
 rsource source rfin 50
 rload rfout 0 50
 
+* klu solves the extracted core in about half the time of sparse
+.option klu
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -267,3 +267,412 @@ Model input without gate_feed
 -----------------------------
 
 The model stood for the core from g1 on, and its deck placed the kit's Cin from rfin straight onto the gate coil. The model's S11 then differed from the transistors' by 3 dB in high gain and 15 dB in low gain at tt. The core holds about 100 fF at gate_feed beside Cin, from the off standby shunt and its wiring, which moves the input resonance. The model now has a terminal feed for gate_feed, with a capacitance fitted from the admittance there less that of the kit's Cin alone, and its S11 lies within 0.4 dB of the transistors' in high and low gain at tt.
+
+Toggle records that end on arrival
+----------------------------------
+
+The settle and settle_mid benches place the core, the coils and the output network themselves, as the stress bench does, because signoff maps a probe of an inner net onto the extracted core only where the deck instantiates the core. The mode pin moves at 10 ns. The toggle record ends 305 ns after that, or 405 ns for the toggle to high gain, and the reference run in the destination state lasts 40 ns. The 5 ns beyond 300 cover the half-swing crossing, which lies 0.5 ns after the start of the edge. Both runs write the slow nodes beside the envelope (settle_nodes.txt and settle_final_nodes.txt), and the post scripts print a settling time only for a record that shows arrival:
+
+========================================================  ==============================================================
+Condition                                                 Rule
+========================================================  ==============================================================
+length of the record after the pin's half-swing crossing  at least 300 ns
+envelope from the settling time to the end of the record  within 0.5 dB of the final envelope of the reference run
+vsw, nsw, vcas, vb (the iref node) and vload at the end   within 2 mV of the same node at the end of the reference run
+========================================================  ==============================================================
+
+A node's level is its mean over the last 50 carrier cycles (20 ns) of a record, so the carrier ripple on nsw and vsw does not enter it. A record that fails a condition raises its MeasureError, so the row has no figure and fails. The probes are ``v(xcore.xcascode.vsw)``, ``v(xcore.xcascode.nsw)``, ``v(xcore.vcas)``, ``v(iref)`` and ``v(xoutput.vload)``, and the run logs of every corner show them resolved on the extracted core as ``xcore.xcascode_vsw``, ``xcore.xcascode_nsw``, ``xcore.vcas``, ``iref`` and ``xoutput.vload``.
+
+The lengths were chosen on runs of both benches at ss_cold with the edge at 20 ns, a record to 420 ns and a reference run of 150 ns (``signoff sim`` with ``--at toggle_at=20n --at record_stop=420n --at final_stop=150n``, extracted core). Read at 40 ns, which averages the nodes and the envelope from 20 to 40 ns, each reference run lay within 0.045 mV and 0.0002 dB of its own values at 150 ns, so 40 ns of reference run is enough. Over the ten cycles before 9.5 ns, each record's envelope lay within 0.0003 dB and its nodes within 0.07 mV of the reference run in its start state, so the state before the edge has settled by 10 ns. The toggle to high gain is the slow one. The whole switch turns off and nsw returns through rhold alone, and 300 ns after the edge nsw was still 1.65 mV from the reference run at ss_cold. A copy of the bench with the carrier off and 1 ns steps put nsw 1.58 to 1.80 mV off at that time over the five corners, highest at ff_cold. That record therefore runs 400 ns past the edge.
+
+Each settling time at its binding corner, with the bench before the change (edge at 100 ns, 1.05 us of record and a 150 ns reference run) and after it, from ``signoff sim signoff/peggain.toml BENCH --corner CORNER --samples 0`` on the extracted core:
+
+===========  ========  ==========  =========  ========================
+Row          Corner    Before, ns  After, ns  Largest node offset, mV
+===========  ========  ==========  =========  ========================
+to_lg        ss_cold   5.9841      5.9830     vcas +0.004
+to_hg        ss_hot    2.8673      2.8671     nsw +1.218
+hg_to_mid    ss_cold   3.3136      3.3133     nsw +0.008
+mid_to_hg    ss_cold   2.2623      2.2623     nsw +0.533
+mid_to_lg    ss_cold   5.8631      5.8624     nsw +0.019
+lg_to_mid    ss_cold   2.4012      2.4010     nsw +0.061
+===========  ========  ==========  =========  ========================
+
+Over the five corners the toggle to high gain ends with nsw 1.22 to 1.33 mV from the reference run (1.33 mV at tt and ff_cold), the toggle from mid to high gain with nsw 0.53 to 0.68 mV, and every other toggle with every node within 0.09 mV.
+
+Wake record kept at 1.1 us
+--------------------------
+
+The wake record could not be ended on arrival. 50 ns after en rises, nsw lies 640 mV below its awake level at ss_cold and returns through rhold into Ccouple, while wake_delay discharges through its 156 kohm into 1.2 pF. A copy of the wake with the carrier off and 1 ns steps brought each slow node within 2 mV of the awake state at these times after the edge:
+
+========  =========  =========  ================  ==================================
+Corner    nsw, ns    vsw, ns    wake_delay, ns    latest of vcas, vb and vload, ns
+========  =========  =========  ================  ==================================
+tt        1507       839        1215              131
+ss_hot    1712       902        1474              160
+ss_cold   2086       1308       1429              156
+ff_cold   1229       692        992               108
+fs_hot    1706       911        1473              160
+========  =========  =========  ================  ==================================
+
+A wake record that shows arrival would run about 2.1 us after the edge at ss_cold. At the 0.235 CPU-s per ns of the present record there, that is about 500 CPU-s, over the limit of 5 minutes for one run. The wake record therefore keeps its 1.1 us after the edge, with no arrival check, as before. Only its lead-in was shortened from 100 to 20 ns and its reference run from 150 to 60 ns. Before the edge the standby envelope at 19 ns equals that at 99 ns within 0.002 uV (52.197 uV at ss_cold), and the shorter reference run moves the final envelope by 0.0002 dB. From 200 ns after the edge to the end, the envelope stays within 0.008 dB of the reference run, so the recovery of nsw hardly moves the gain. The supply-current records, the run with the reference left on and the six idle runs are unchanged. They take about 10 s of the bench, and their figures are unchanged to every printed digit.
+
+==========================  ========  ===========  ===========
+Figure                      Corner    Before       After
+==========================  ========  ===========  ===========
+wake_ns                     ss_cold   149.788      149.787
+idd_standby_ua              ff_cold   0.55109      0.55109
+idd_standby_logic_ua        ff_cold   0.7845       0.7845
+==========================  ========  ===========  ===========
+
+CPU time
+--------
+
+Each run below was timed from its run folder in a ``signoff sim`` of one bench at one corner with ``-j 1``, and each total is the user and system time of that command under ``/usr/bin/time``, posts included. Two such commands ran side by side on the 8-core machine, which other jobs shared.
+
+========  ============  =============================  ==================  =================
+Corner    settle runs   settle_mid runs                Six toggles, CPU-s  standby run, s
+          (to_lg,       (hg_to_mid, mid_to_hg,                             (CPU-s)
+          to_hg), s     mid_to_lg, lg_to_mid), s
+========  ============  =============================  ==================  =================
+tt        47, 66        52, 50, 54, 54                 339                 188 (194)
+ss_hot    72, 75        59, 55, 57, 57                 389                 213 (219)
+ss_cold   60, 70        65, 70, 67, 65                 413                 286 (291)
+ff_cold   72, 106       58, 64, 68, 81                 464                 198 (206)
+fs_hot    49, 76        50, 46, 50, 66                 350                 217 (224)
+========  ============  =============================  ==================  =================
+
+Before the change, the same commands at ``-j 2`` took 939 CPU-s for settle_mid and 411 CPU-s for settle at ss_cold (1350 CPU-s for the six toggles), 465 CPU-s for settle at ss_hot, and 315 and 222 CPU-s for standby at ss_cold and ff_cold. The six toggles now take 339 to 464 CPU-s a corner, and the slowest corner is ff_cold, where the toggle to high gain is the longest run at 106 s. The standby bench still takes 194 to 291 CPU-s, since its wake record alone takes about 260 s at ss_cold.
+
+Toggle records over their CPU time at ff_cold
+---------------------------------------------
+
+The first cut put the edge at 20 ns and ran the reference run for 50 ns. The six toggles then took 481 CPU-s at ff_cold, against 407 at tt, 430 at ss_hot, 410 at ss_cold and 369 at fs_hot (the same commands as above). The lead-in went to 10 ns and the reference run to 40 ns, which the measurements above cover, and ff_cold came to 464 CPU-s. ss_cold took 410 and 413 CPU-s in the two cuts, although the second simulates 120 ns less, so a difference of a few percent lies within the spread that the shared machine gives.
+
+Stress states as runs of their own
+----------------------------------
+
+The stress bench ran its four states (high, mid and low gain and standby) in series in one ngspice at each corner, 208 ns each at a fixed 2 ps step, which cost about 580 CPU-seconds a corner in CI. Each stress row now sets the deck parameter stress_state with its ``at`` (1 high gain, 2 mid gain, 3 low gain, 4 standby), so signoff runs the four states as separate runs, side by side. The deck writes the state and its rated input to stress_pin.txt and the record to stress_STATE.txt (stress_hg.txt for high gain), and the post script prints the figures of that state alone. A code outside 1 to 4 makes the deck print an error and run no analysis, and the post script fails on an unknown code, on two lines of state, and on a record of another state in the run folder. Each state started from its own operating point after ``reset`` before, so the split alone moves no figure.
+
+Truncation-error steps damped the tanks
+---------------------------------------
+
+With the fixed step lifted (``tran 100p 208n 199.6n``), ngspice took steps of 6.9 ps (median) and up to 16 ps on truncation error, and a high-gain run at ff_cold cost about a quarter of the 2 ps run. M2's VDS then read 1.4658 V against 1.4795 V at 2 ps, and 1.4657 and 1.4690 V with the step held to 20 and 10 ps (stress bench, extracted core, ``signoff sim signoff/peggain.toml stress --corner ff_cold --at stress_state=1``). The sampling was not the cause, since the records held over 50 points a period. The fundamentals of out, d1 and g1 all read 1.2% low (1.0424 V at out against 1.0548 V), which is the numerical damping of Gear's method at about 57 steps a period, acting on the output tank and the input loop. The tran command takes one maximum step for the whole run, so the record cannot be given a finer one. A 20 GHz tone on a capacitor of its own (vpace, cpace), switched on at 190 ns, now holds the step near 1.8 ps over the last 18 ns, and truncation error sets the step over the first 190 ns. A 6 GHz tone gave 1.4745 V, a 10 GHz tone 1.4774 V and the 20 GHz tone 1.4795 V, and starting it at 180 ns in place of 190 ns moved the figure by 0.08 mV (ngspice with KLU on the high-gain deck that signoff wrote for ff_cold).
+
+The deck also selects KLU, which ran a state of the extracted core in 36 s against 70 s with the default Sparse solver (one high-gain run at ff_cold, ngspice on the deck that signoff wrote, 10 ps maximum step).
+
+The post script refines each peak between the solver's steps. Every local maximum of the magnitude of a terminal-voltage difference is lifted to the vertex of the parabola through it and its two neighbours. On the 2 ps records of the bench before the change it moved no figure by more than 0.01 mV. Its tests use a sine whose crests fall halfway between samples 16 to a period (the samples read 1.7% low) and require the known amplitude within 0.1%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Binding corner
+     - Fixed 2 ps, one run (V)
+     - Own run, paced step (V)
+     - Device
+   * - stress_hg
+     - ff_cold
+     - 1.4795
+     - 1.4795
+     - M2 VDS
+   * - stress_mg
+     - ff_cold
+     - 1.4521
+     - 1.4518
+     - Msw_mid VGS
+   * - stress_lg
+     - ss_cold
+     - 1.5329
+     - 1.5330
+     - M1 VGB
+   * - stress_standby
+     - ff_cold
+     - 1.4941
+     - 1.4941
+     - M2 VDS
+
+Both columns come from the extracted core with ``signoff sim signoff/peggain.toml stress --corner ff_cold,ss_cold --samples 0 -j 2``, the first on the bench before the change. The two corners took 1421 CPU-seconds before and 510 CPU-seconds after, on a shared machine.
+
+Blocker levels found by a search
+--------------------------------
+
+The blocker bench ran a fixed list of 11 levels at each of 1.9 and 3.5 GHz, each a 10.4 ns record at a fixed 2 ps step, about 229 CPU-seconds a corner in CI. The deck now searches for the 1 dB crossing in its control block. After the reference run without a blocker it runs -40 dBm, whose gain must equal the reference run's (the settling check), then a first guess (-15 dBm at 1.9 GHz, -7 dBm at 3.5 GHz, inside the spread of the corners and crossings). Each next level is the whole dBm under the crossing that the levels around it predict, found by interpolating the drop in dB on a log scale between the highest level under 1 dB and the lowest one over it. Where only one side is known, the drop is taken to rise as the blocker power to the 1.4, the middle of the slopes near 1 dB at fs_hot and ff_cold (1.1 to 2.0). The search ends when two levels 1 dB apart bracket the crossing, and the deck prints an error if eight levels have not done so. The wanted tone is measured in the deck by trapezoids over the record's last 10 ns, only to steer the search. The records are written in rising level at the end, from the plots that ngspice keeps, so the post script reads them as before and interpolates between the same two whole dBm as the fixed list did wherever that list had 1 dB steps.
+
+The step stays at 2 ps. The fixed list had 1 dB steps from -19 to -13 dBm at 1.9 GHz and from -9 to -3 dBm at 3.5 GHz, and every corner and crossing of the last runs lies inside them, so the figures agree with it to the rounding of the solver.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Binding corner
+     - Fixed list (dBm)
+     - Search (dBm)
+     - Levels run by the search
+   * - blocker_1g9
+     - fs_hot
+     - -15.917
+     - -15.917
+     - -40, -15, -16
+   * - blocker_3g5
+     - ff_cold
+     - -8.4765
+     - -8.4764
+     - -40, -7, -9, -8
+
+Both columns come from the extracted core with ``signoff sim signoff/peggain.toml blocker --corner fs_hot,ff_cold --samples 0 -j 2``, the first on the bench before the change. The run at fs_hot took 58 CPU-seconds (7 transients) and the one at ff_cold 72 CPU-seconds (8 transients), against about 241 each before on the same machine. KLU gains about 15% here, less than in the stress bench.
+
+Comparisons in the control language
+-----------------------------------
+
+The first search, tried on a cubic amplifier (tests/cases/blocker_cubic.sp), read a drop of 0.33 dB at -40 dBm and stepped up to +20 dBm at 3.5 GHz. ``let inside = time > settle_time`` had written the vector to a file named settle_time, because ``>`` and ``<`` redirect output and input in ngspice's control language, so the window of the in-deck measure held garbage. Every comparison in the blocker deck now uses the word operators (gt, lt, ge, le, eq, ne), and a test runs the deck's own control block on the cubic amplifier and checks the levels and the crossing.
+
+A rated input that --at could not reach
+---------------------------------------
+
+The first run of the stress bench with a raised input (``signoff sim benches/crossings.toml stress --corner sf_cold_bcs --at pin_hg_dbm=-10``) stopped with "the deck of bench stress never uses {pin_hg_dbm}". signoff looks for a parameter that a row or ``--at`` sets only in braces, in the first word after an equals sign and on element lines, and the spaces of the expression that picks the state's input left the four rated inputs outside all three. The bench before the change passed the check through its .csparam lines, which the split removed. The expression is now written without spaces.
+
+CPU time at the five corners
+----------------------------
+
+Stress and blocker were run together at the five corners (``signoff sim signoff/peggain.toml stress blocker --samples 0 -j 2``, extracted core) on a machine shared with other jobs, where the bench before the change had taken about 710 CPU-seconds of stress a corner against 580 in the last CI run. Each figure is the user and system time of one ngspice run, read from the process while it ran. The whole command took 1539 CPU-seconds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Stress hg / mg / lg / standby (s)
+     - Stress total (s)
+     - Blocker (s)
+     - Blocker levels at 1.9 / 3.5 GHz (dBm)
+   * - tt
+     - 51 / 70 / 86 / 48
+     - 255
+     - 49
+     - -40, -15, -14 / -40, -8, -7
+   * - ss_hot
+     - 42 / 66 / 74 / 62
+     - 244
+     - 46
+     - -40, -16, -15 / -40, -7, -6
+   * - ss_cold
+     - 47 / 75 / 86 / 46
+     - 255
+     - 53
+     - -40, -16, -15 / -40, -7, -6
+   * - ff_cold
+     - 51 / 74 / 75 / 52
+     - 252
+     - 66
+     - -40, -15, -14 / -40, -9, -8, -7
+   * - fs_hot
+     - 44 / 69 / 66 / 52
+     - 231
+     - 49
+     - -40, -16, -15 / -40, -7, -6
+
+Every corner keeps stress within 300 and blocker within 120 CPU-seconds, and the longest single run is 86 s (low gain at tt). The figures of every stress and blocker row agree with those of the bench before the change at the binding corners above.
+
+Ratings over mismatch
+---------------------
+
+Three mismatch samples at the sf, 1.32 V, -40 C crossing with bcs passives had put the largest device voltage at 1.551 to 1.598 V in high gain at -11 dBm and 1.561 to 1.591 V in mid gain at -4 dBm (they are samples 1 to 3 of the run below), which left open whether every sample holds 1.6 V. ``make ratings`` runs the stress bench there with 20 samples in each state (``signoff sim benches/crossings.toml stress --corner sf_cold_bcs --samples 20 --at stress_state=1``, and 2 for mid gain). signoff gives sample n the seed n for ``--seed 0``, so every run draws the same samples. With ``--at stress_state`` the four stress rows all run the one state, so the three rows of the other states report no value, and the target judges the samples by their own lines. The two states took 2803 CPU-seconds (42 runs).
+
+All 20 samples hold 1.6 V in both states, each on M2's VDS: 1.527 to 1.598 V in high gain (mean 1.560 V, sigma 19 mV) and 1.550 to 1.591 V in mid gain (mean 1.565 V, sigma 11 mV), against 1.561 and 1.566 V without mismatch (extracted core, Crossings page). The ratings stay at -11 and -4 dBm, so no stress row moved and the corners were not run again. One dB higher the run without mismatch already exceeds 1.6 V, at 1.623 V at -10 dBm in high gain and 1.608 V at -3 dBm in mid gain (``signoff sim benches/crossings.toml stress --corner sf_cold_bcs --samples 0 --at stress_state=1,2 --at pin_hg_dbm=-10 --at pin_mg_dbm=-3``). The high-gain margin is 2.4 mV at samples 2 and 18. 1.6 V lies 2.1 sigma above the high-gain mean, so if the spread is normal about 2% of parts exceed it at -11 dBm, which 20 samples cannot rule out. Mid gain keeps 9 mV, 3.2 sigma.
+
+Model bench in two parts
+------------------------
+
+The model bench fits the behavioural model at each corner from runs of the extracted core, then compares model and transistors in the IP's coils and match. It is split in two command benches. The bench model_card runs the small-signal and noise fit alone and compares the committed card of the corner with it (rows model_card and model_card_small_signal). The bench model runs the whole fit, with the compression of each state, and holds every other model row, including model_card_parameters over every parameter of the card. Figures below come from the extracted core and tuned load in ``signoff sim signoff/peggain.toml model --corner CORNER --samples 0`` (or ``model_card``), and CPU times are user plus system seconds of that command.
+
+CPU time of the model bench
+---------------------------
+
+Before the cuts the bench took 298 CPU-seconds at tt and 271 at ss_hot. Most of it was the P1dB comparison (186 s at tt), which ran three transistor cores and three models at each of 13 powers from -30 to 0 dBm, and the compression fit (72 s), which ran seven drives in each state. The powers above -6 dBm took 20 to 38 s each, although only low gain needs them. At ff_cold, the decks that hold several cores and run several analyses cost most, because every analysis solves the operating point again and each solution there takes failed gmin stepping and then source stepping.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Before (tanh model)
+     - Model bench after
+     - model_card bench
+   * - tt
+     - 298
+     - 89
+     - 11
+   * - ss_hot
+     - 271
+     - 81
+     - 10
+   * - ss_cold
+     - not measured
+     - 85
+     - 12
+   * - ff_cold
+     - not measured
+     - 131
+     - 25
+   * - fs_hot
+     - not measured
+     - 79
+     - 9
+
+The figures after are those of the cubic model in the final benches, each corner run alone with ``-j 1`` while other simulations shared the machine. The longest run is the model bench at ff_cold, at 131 s.
+
+Compression fit searched for its 1 dB point
+-------------------------------------------
+
+The compression fit needs only the smallest drive, as the reference gain, and the two drives around the 1 dB point, which are the points that the interpolation uses. Each state now runs one drive per ngspice run from the same grid (0.05, 0.4, 0.6, 0.8, 1.0, 1.3 and 1.7 times the state's drive scale), and steps down or up one drive at a time from its starting drive until the drop is bracketed. Over the five corners the 1 dB point lay between 0.8 and 1.3 times the scale in high gain, between 1.0 and 1.3 in mid gain and between 1.0 and 1.7 in low gain, so the search starts at 1.0 in high gain and at 1.3 in the other states, and takes three runs per state. The settling of 6 ns ahead of the 10 analysed cycles is unchanged. The fitted limits at ss_hot (tanh model) were unchanged to six digits except limit_hg, which moved from 9.300815 to 9.300840 mA, because the drive is now written by the fit and echoed by the deck. The fit took 67 s at ss_hot before and 33 s after.
+
+Transistor P1dB searched from the model's
+-----------------------------------------
+
+The comparison now runs one state a run, with one transistor core and the model in the same transient at one power of the same 13-level grid. The search for the model's 1 dB point starts at the available power of the core's 1 dB point in the compression fit, and the transistors' search starts at the model's first level past 1 dB, so the two mostly share their levels. A level is run once for both. Each P1dB is interpolated between its own two bracketing levels against its own reference at -30 dBm, exactly as the whole sweep did, and the tests check that the search returns the whole sweep's figure for a gain that falls steadily and for one that first rises. The 6 ns of settling ahead of the 20 analysed cycles is unchanged. The proof at the binding corner, ss_hot, with the tanh model of the time:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at ss_hot
+     - Whole sweep
+     - Search
+   * - Transistor input P1dB, high / mid / low gain (dBm)
+     - -11.766 / -9.678 / -6.696
+     - -11.768 / -9.681 / -6.712
+   * - Model input P1dB, high / mid / low gain (dBm)
+     - -11.305 / -9.069 / -5.791
+     - -11.313 / -9.083 / -5.822
+   * - P1dB error, high / mid / low gain (dB)
+     - 0.461 / 0.609 / 0.905
+     - 0.456 / 0.598 / 0.889
+   * - S21 error at 2.5 GHz, high / mid / low gain (dB)
+     - 0.0275 / 0.0606 / 0.0978
+     - 0.0275 / 0.0606 / 0.0978
+
+Every P1dB lies within 0.032 dB of the whole sweep's, and the S21 figures are unchanged. At tt the model's low-gain P1dB moved by 0.056 dB (from -5.435 to -5.491 dBm) and every other P1dB by 0.030 dB or less. The P1dB comparison took 164 s at ss_hot before and 36 s after.
+
+Model P1dB run without the transistors
+--------------------------------------
+
+The first version of the search ran the model alone over all 13 levels in a deck of its own, which costs 3 s, and ran the transistors only at their bracketing levels. The model's P1dB then moved by up to 0.10 dB (low gain at ss_hot, -5.791 to -5.888 dBm). In a deck with the transistors the time step follows their truncation error (median 4 ps after the settling), while the model alone runs at the 8 ps maximum. With the maximum step cut to 2, 1 and 0.5 ps the model's low-gain P1dB at ss_hot settles at -5.94 to -5.95 dBm, so the whole sweep's model figures carry about 0.15 dB of time-step error themselves. The model now shares each transient with the transistor core of its state, as it did in the whole sweep.
+
+Fixtures one state a run
+------------------------
+
+At ff_cold the bench took 186 CPU-seconds after the two searches, the only corner over 150. block_ac.sp solved the operating point of ten cores in one deck (22 s), block_noise.sp ran six noise analyses over six cores (34 s), and compare.sp one AC and six noise analyses over six transistor cores (40 s). Every analysis solves the operating point of every core in its deck again, and at ff_cold each solution took failed gmin stepping and then source stepping. Skipping gmin stepping (``.option gminsteps=0``) cut compare.sp to 7 s with identical S-parameters, but at ss_cold source stepping alone then failed in block_ac.sp and block_noise.sp, so it was not taken.
+
+The fixtures now run one state a run. block_feed.sp holds the feed fixture alone, block_ac.sp the two-port and the loaded input of one state, and block_noise.sp the matched and open cores of one state. The noise comparison moved from compare.sp to compare_noise.sp, with one transistor core and the model of one state, and compare.sp keeps the AC analysis of every circuit. At ff_cold the AC run of high gain with the feed fixture took 4.3 s, against 21 s for all three states. There block_feed.sp and block_ac.sp now take 9 s, block_noise.sp 10 s, compare.sp 7 s and compare_noise.sp 5 s, and the bench 131 s, of which 96 s are the transients of the two searches. The S-parameter and P1dB figures are unchanged, and the noise figures moved by less than 0.0001 dB. The fitted parameters moved by 0.1% or less, except the low-gain input noise density at ff_cold (see below), so the cards were written again.
+
+Small-signal bench for the committed card
+-----------------------------------------
+
+A fault reruns its row's bench at every corner, so the planted fault cex_undersized (Cex drawn and netlisted at 12 by 12 um) reran the whole model bench five times. The bench model_card runs block_feed.sp, block_ac.sp, block_noise.sp and model_noise.sp, holds the committed card's gm3 in the card it fits (no AC or noise analysis sees them), and compares the committed card with it in compare_card.sp, an AC run of both cards in the coils and match at 2.5 GHz. It prints card_error_db (row model_card, 0.05 dB) and card_parameter_change_pct over the small-signal and noise parameters (row model_card_small_signal, 1%). With cex_undersized applied and the core re-extracted (``make -B extracted``), model_card read 0.68 dB at tt and 0.54 dB at ff_cold, and model_card_small_signal 15.8% and 81.5%, so the fault fails on the small bench. The bench costs 9 to 25 CPU-seconds per corner.
+
+Cubic gm
+--------
+
+The current into out in each state is share·gm1·v - gm3·v³, where v is the voltage across cgs through the all-pass. Past the peak of the cubic, at \|v\| = sqrt(share·gm1 / (3·gm3)), the current is held at its peak value of 2/3·share·gm1·v_peak with the sign of v, so it never folds back under a large input. The derivative is zero on both sides of the peak. gm3 replaces limit in each state (gm3_hg, gm3_mg, gm3_lg, from (0:inf)).
+
+gm3 is fitted from the same compression runs of the core as the limit was. For v = V cos, the fundamental of the cubic is (share·gm1 - 0.75·gm3·V²)·V, so the gate amplitude V1 at the 1 dB drop gives gm3 = share·gm1·(1 - 10^(-1/20)) / (0.75·V1²). V1 is the emf at the core's 1 dB point times the gate gain behind the matched source, and it lies at 0.66 of the peak, where the cubic holds exactly. The implied intercept is A_IIP3² = 4·share·gm1 / (3·gm3) at the gate, 9.64 dB above the 1 dB point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter (A/V³)
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - fs_hot
+   * - gm3_hg
+     - 0.2334
+     - 0.1433
+     - 0.2050
+     - 0.3665
+     - 0.1765
+   * - gm3_mg
+     - 0.06872
+     - 0.05497
+     - 0.08465
+     - 0.07828
+     - 0.05919
+   * - gm3_lg
+     - 0.01706
+     - 0.01619
+     - 0.02627
+     - 0.02066
+     - 0.01525
+
+Both models put the 1 dB point of the fit fixture at the core's, but in the coils and match the cubic follows the transistors more closely. The P1dB errors fell at both corners where the two were run with the same bench:
+
+.. list-table::
+   :header-rows: 1
+
+   * - P1dB error, high / mid / low gain (dB)
+     - tanh, search
+     - cubic
+   * - tt
+     - 0.359 / 0.255 / 0.343
+     - 0.269 / 0.197 / 0.291
+   * - ss_hot
+     - 0.456 / 0.598 / 0.889
+     - 0.375 / 0.532 / 0.855
+
+The S21 and noise rows are unchanged, since neither sees gm3. The model's low-gain IIP3 at tt from two tones of -30 dBm in the coils and match (stretch row iip3_lg_model) is +4.15 dBm, against +3.58 dBm with the tanh and +3.70 dBm from the transistors (``signoff sim benches/crossings.toml two_tone --corner tt --samples 0``, which runs low gain only). The bench also prints the intercept that the cubic implies at the gate, referred to the available power behind the matched source (iip3_cubic_hg_dbm and so on). At tt it is -4.61, -1.39 and +2.66 dBm in high, mid and low gain. It lies 1.5 dB below the two-tone figure at rfin because the gate coil's loss sits between rfin and g1, and the model's low-gain P1dB at rfin lies 1.44 dB above the 1 dB point of the fit fixture for the same reason.
+
+Committed cards after the rename
+--------------------------------
+
+With limit renamed gm3 the committed cards no longer read, and the bench stops at the committed card after its fit. The cards were written by ``python3 -m measure.model_cards`` from the fitted cards of a first run at each corner, and the benches were run again with them.
+
+A near-zero noise density in the parameter row
+----------------------------------------------
+
+The low-gain input noise density at ff_cold is fitted at 2.7e-26 A²/Hz, against 1.1e-24 to 4.2e-24 A²/Hz in every other state and corner. A change of the path to the operating point, within the solver's tolerance, moved it by 1.4% twice (the gmin trial above, and again when block_ac.sp went to one state a run) while every other parameter moved by 0.1% or less. Each time model_card_parameters and model_card_small_signal failed at their 1% until the cards were written again. Any change of the fixtures' decks can do the same.
+
+KLU for the carrier transients
+------------------------------
+
+The toggle records still took up to 464 CPU-seconds for the six toggles at ff_cold and the standby bench 291 CPU-seconds at ss_cold, whose wake record alone was close to the limit of 5 minutes for one run. The stress bench had shown KLU to solve the extracted core in about half the time of the default Sparse solver, so settle, settle_mid, standby and p1db now select it too (``.option klu`` in the deck). KLU is not used where a deck runs ``.noise``, which it breaks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Sparse
+     - KLU
+   * - to_lg / to_hg (ns)
+     - ss_cold
+     - 5.983 / 2.4704
+     - 5.983 / 2.4704
+   * - hg_to_mid / mid_to_hg / mid_to_lg / lg_to_mid (ns)
+     - ff_cold
+     - 2.5171 / 1.9118 / 3.5502 / 2.4137
+     - 2.5171 / 1.9118 / 3.5499 / 2.4137
+   * - wake (ns)
+     - ss_cold
+     - 149.79
+     - 150.16
+   * - standby current, rails / logic levels (uA)
+     - ff_cold
+     - 0.55109 / 0.7845
+     - 0.55109 / 0.7845
+   * - low-gain input P1dB (dBm)
+     - ss_cold
+     - -6.8037
+     - -6.8037
+   * - settle and standby (CPU-s)
+     - ss_cold
+     - 449
+     - 245
+   * - settle_mid, standby and p1db (CPU-s)
+     - ff_cold
+     - 582
+     - 376
+   * - p1db (CPU-s)
+     - ss_cold
+     - 75
+     - 48
+
+Both columns come from ``signoff sim signoff/peggain.toml BENCH --corner CORNER --samples 0`` on the extracted core, the Sparse column on the benches before the change, two commands side by side. The wake moved by 0.37 ns, within the 1 ns that a cut may move a settling time, and every other figure by at most 0.0003 ns or the last printed digit.
