@@ -286,7 +286,7 @@ Every sample holds 1.6 V in both states, so the ratings stay at -11 dBm in high 
 Headroom
 --------
 
-``make headroom`` reads the drain-source voltage and the PSP saturation voltage (vdss) of M1 and M2 at the end of a 200 ns transient in high gain, from the schematic's device probes. The same drain voltages, read from node voltages on the extracted core (drain_voltages bench), agree with the schematic to the fifth digit at every corner and crossing, since the extraction adds only capacitance. The plan asks for vdss + 0.1 V. The row of ff, 1.32 V, 125 C comes from the two benches run at that crossing alone, in the run of the crossings above. The other rows come from an earlier ``make headroom`` run, before the mode pins' input stages and the drawn tuned load, neither of which is on the bias path of M1 or M2.
+``make headroom`` reads the drain-source voltage and the PSP saturation voltage (vdss) of M1 and M2 at the end of a 200 ns transient in high gain, from the schematic's device probes. The same drain voltages, read from node voltages on the extracted core (drain_voltages bench), agree with the schematic to the fifth digit at every corner and crossing, since the extraction adds only capacitance. Each device must keep vdss + 0.1 V of drain-source voltage. The row of ff, 1.32 V, 125 C comes from the two benches run at that crossing alone, in the run of the crossings above. The other rows come from an earlier ``make headroom`` run, before the mode pins' input stages and the drawn tuned load, neither of which is on the bias path of M1 or M2.
 
 .. list-table::
    :header-rows: 1

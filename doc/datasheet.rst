@@ -429,8 +429,8 @@ model/peggain_lna.va is a Verilog-A model of the core together with its source c
      - cf from out to in
      - cf
    * - Forward path
-     - limit · tanh(share · gm1 · v / limit) into out, where v is the voltage across cgs through the all-pass (1 - s·lag) / (1 + s·lag)
-     - gm1, share, lag, limit
+     - share · gm1 · v - gm3 · v³ into out, where v is the voltage across cgs through the all-pass (1 - s·lag) / (1 + s·lag), held at its peak of 2/3 · share · gm1 · v_peak beyond v_peak = sqrt(share · gm1 / (3 · gm3)), so that it never folds back
+     - gm1, share, lag, gm3
    * - Output
      - rout in parallel with cout from out to gnd
      - rout, cout
@@ -478,11 +478,11 @@ Every parameter but gm1, cfeed and drain_noise is fitted in each state and carri
      - 11.3 ps
      - 16.8 ps
      - 10.6 to 21.8 ps
-   * - limit
-     - 9.74 mA
-     - 10.0 mA
-     - 10.5 mA
-     - 8.91 to 10.8 mA
+   * - gm3
+     - 0.233 A/V³
+     - 0.0687 A/V³
+     - 0.0171 A/V³
+     - 0.143 to 0.367, 0.0550 to 0.0847, 0.0153 to 0.0263 A/V³
    * - rout
      - 5.68 kohm
      - 703 ohm
@@ -509,7 +509,7 @@ Every parameter but gm1, cfeed and drain_noise is fitted in each state and carri
      - 7.12e-22 A²/Hz
      - 3.53e-22 to 7.68e-22 A²/Hz
 
-The model bench (``python3 -m measure.model_bench``, the bench model of the sign-off) fits every parameter at each corner from runs of the extracted core with Ls, in each state. The two-port from g1 to out, each port at AC ground while the other is driven, gives the input branch from y11 + y12, cf from y12, the output from y22 + y12, and share and lag from (y21 - y12) over the gate voltage, so that the Miller part of cf is counted once. gm1 comes from the current through Ls less the current into g1 in high gain, and cfeed from the admittance at gate_feed with rfin at AC ground, less that of the kit's Cin alone. The noise densities come from ``.noise`` of the core with the tuned load on out, driven from a matched source (the conjugate of the loaded input, noiseless) and from an open one, against the model's own output noise per unit density in the same two fixtures. M1's drain noise and the input noise are fitted in high gain, the output and input noise of the other states with M1's drain noise held, by a least-squares fit that holds no density below zero. The limit puts the model's 1 dB point at the core's, from the loaded output at seven drives behind the matched source. The fit never sees the whole circuit.
+The model bench (``python3 -m measure.model_bench``, the bench model of the sign-off) fits every parameter at each corner from runs of the extracted core with Ls, in each state. The two-port from g1 to out, each port at AC ground while the other is driven, gives the input branch from y11 + y12, cf from y12, the output from y22 + y12, and share and lag from (y21 - y12) over the gate voltage, so that the Miller part of cf is counted once. gm1 comes from the current through Ls less the current into g1 in high gain, and cfeed from the admittance at gate_feed with rfin at AC ground, less that of the kit's Cin alone. The noise densities come from ``.noise`` of the core with the tuned load on out, driven from a matched source (the conjugate of the loaded input, noiseless) and from an open one, against the model's own output noise per unit density in the same two fixtures. M1's drain noise and the input noise are fitted in high gain, the output and input noise of the other states with M1's drain noise held, by a least-squares fit that holds no density below zero. gm3 puts the model's 1 dB point at the core's, from the loaded output driven behind the matched source: with V1 the gate amplitude at the core's 1 dB point, gm3 = share · gm1 · (1 - 10^(-1/20)) / (0.75 · V1²). The drive is searched on a fixed grid until the 1 dB drop is bracketed, three runs a state. The fit never sees the whole circuit.
 
 The bench then places the model and the transistors in the same Cin, gate coil, tuned load and L-match between 50 ohm ports and compares them in each state. The table gives the largest error over the five corners, from the model bench in the whole sign-off run of ``.ci/run`` (the run that the README names), on the extracted core and tuned load. Own rows hold S21 over the band, the noise figure and the P1dB of each state, and the committed cards.
 
@@ -578,9 +578,9 @@ The figure compares the S21 of the model and the transistors over the band at tt
 
 .. image:: images/model.png
 
-The committed cards model/peggain_lna_<corner>.spice hold the ``.model peggain peggain_lna`` card of each corner. ``make cards`` writes them from the model bench's folders of the last whole sign-off run, and each says so in its first line. At every corner the bench reads the committed card and compares it with the card it has just fitted: S21 at 2.5 GHz in each state within 0.05 dB (row model_card) and every parameter within 1% (row model_card_parameters). A change to the core therefore fails the sign-off until the cards are written again. The planted fault cex_undersized, Cex drawn at 12 by 12 um, moves the committed card's S21 away from the fitted one by 0.54 to 0.86 dB over the corners and is caught by model_card (fault check of the whole sign-off run). In a run of the faulted core at tt outside CI, the refitted model still followed the transistors within 0.12 dB.
+The committed cards model/peggain_lna_<corner>.spice hold the ``.model peggain peggain_lna`` card of each corner. ``make cards`` writes them from the model bench's folders of the last whole sign-off run, and each says so in its first line. At every corner the model bench reads the committed card and compares every parameter with the card it has just fitted, within 1% (row model_card_parameters). A second, small bench (model_card, ``python3 -m measure.model_bench card``) repeats the small-signal and noise fit alone and compares the committed card with it: S21 at 2.5 GHz in each state within 0.05 dB (row model_card) and every small-signal and noise parameter within 1% (row model_card_small_signal). A change to the core therefore fails the sign-off until the cards are written again. The planted fault cex_undersized, Cex drawn at 12 by 12 um, is caught by model_card on the small bench, which runs no transient (0.68 dB at tt and 0.54 dB at ff_cold in runs of the faulted core outside CI, and the fault check of the whole sign-off run).
 
-The model holds at and near 2.5 GHz, since every part is fitted there. Its limit is fitted in the IP's own load, so with a load of another impedance at rfout the model's compression will not follow the transistors'. Its third-order intercept follows from the same limit and lies 9 dB above its P1dB. The model has no standby state, draws no supply current, has no bias or mode-switch transient, and ngspice makes its noise sources silent in a transient. Its low-gain IIP3 at tt is +3.58 dBm (stretch row iip3_lg_model), against +4.1 dBm from a two-tone run of the transistors before the tuned load was drawn.
+The model holds at and near 2.5 GHz, since every part is fitted there. Its gm3 is fitted in the IP's own load, so with a load of another impedance at rfout the model's compression will not follow the transistors'. Its third-order intercept follows from the same cubic and lies 9.6 dB above its 1 dB point, where A_IIP3² = 4 · share · gm1 / (3 · gm3) at the gate. Referred to the available power behind the matched source at the gate, that is -4.61, -1.39 and +2.66 dBm in high, mid and low gain at tt (figures iip3_cubic_hg_dbm and so on of the model bench). The model has no standby state, draws no supply current, has no bias or mode-switch transient, and ngspice makes its noise sources silent in a transient. Its low-gain IIP3 at rfin at tt, from two tones of -30 dBm 10 MHz apart in the coils and match, is +4.15 dBm (stretch row iip3_lg_model), 1.5 dB above the intercept at the gate because of the gate coil's loss, against +3.70 dBm from a two-tone run of the transistors (``signoff sim benches/crossings.toml two_tone --corner tt``, outside CI, low gain only).
 
 Integration
 -----------
@@ -805,6 +805,10 @@ Absolute maximum ratings
 
 The limit is 1.6 V of VGS, VGD, VGB or VDS on any transistor of the core, which is the safe-operating limit that the PDK's MOS parameter library gives the sg13_lv devices. Each gain state's rating is the highest whole dBm at which every corner and every crossing of the ranges stays within it. The corner figures come from the stress bench on the extracted core in the whole sign-off run (benches/stress.sp: a 2.5 GHz tone at the rated input, 1 nH and 0.2 ohm of supply wiring, peaks over 20 settled periods), whose rows stress_hg, stress_mg, stress_lg and stress_standby hold every corner at 1.6 V or less. The crossing figures come from ``make crossings``, and the figures one dB higher from the same bench at the binding crossing with the input raised (``signoff sim benches/crossings.toml stress --corner sf_cold_bcs --at pin_mg_dbm=-3``), both outside CI and recorded on the Crossings page. In low gain the steered current leaves M1's gate swing as in high gain, and M1's gate rises highest where the slow NMOS or the cold corner holds g1 high. The standby rating is the transmit leakage that a TDD modem puts on rfin. In standby the largest voltage is M2's VDS, with out near vdd, and M1's gate stays under 0.89 V of VGS.
 
+Each rating is the peak envelope power of the available input, because the stress bench drives a single tone and its peak voltages set the device voltages. A modulated input must keep its envelope peaks within the rating, so its average power must stay below the rating by its crest factor. An OFDM signal with a crest factor of 10 dB may reach an average of -21 dBm in high gain, -14 dBm in mid gain, -12 dBm in low gain and -5 dBm in standby.
+
+The ratings hold over mismatch at the binding crossing. ``make ratings`` (outside CI) runs the stress bench at sf, 1.32 V, -40 C with bcs passives with 20 fixed mismatch samples in high gain at -11 dBm and in mid gain at -4 dBm. Every sample holds 1.6 V, and in every sample the largest voltage is M2's VDS: 1.527 to 1.598 V in high gain (mean 1.560 V, standard deviation 19 mV) and 1.550 to 1.591 V in mid gain (mean 1.565 V, 11 mV), on the extracted core (Crossings page). The high-gain rating keeps 2.4 mV at its worst sample and lies 2.1 standard deviations above the mean. If the spread is normal, about 2% of parts pass 1.6 V at -11 dBm at that crossing, which 20 samples cannot rule out.
+
 VDB and VSB are printed beside the rows but do not set a rating. The output sits near vdd, so M2's VDB reaches 2.34 V in high gain at ff_cold at -11 dBm and 2.00 V at tt, and the bypass of rb, whose well sits at vdd, reaches 2.07 V of VDB in standby at ff_cold. The PDK gives its 3.3 V devices the same 1.6 V VDB limit while their VDS limit is 3.0 V, and its junction breakdown parameters are 10 V, so 1.6 V of VDB is not a junction limit. Taken as one, it would bind M2 near -20 dBm in high gain at ff_cold.
 
 Supply current under drive
@@ -877,4 +881,4 @@ The iref pin sinks the 100 uA reference into Mref through the replica cascode. W
 Open items
 ----------
 
-Every row of the specification and every own row is met on the extracted core and tuned load at every corner, and both sign-off configurations end SIGNOFF PASS. The pending list of the sign-off holds one row: the last whole CI run, on 2026-12-25, took 55 minutes 47 seconds on 8 cores against the specification's aim of 30 minutes, most of it in the stress bench, which runs its four states in one simulation at each corner, and the model bench, which fits and compares three states in 6 to 11 minutes at each corner. The plan's budget of gm2 ro2 of 40 was not reached (19 at tt and 16 to 21 at ss_hot and ff_cold, from the schematic's device probes at the operating point), and the wiring on g1 is 68.0 fF against the plan's 25 fF, of which about 20 fF is the poly of M1's gate and about 17 fF lies between the landings and src. Neither moves a row of the specification out of its limits. The behavioural model has no standby state and draws no supply current, and its compression is fitted in the IP's own load. The strap between the blocks is in the xschem testbench but not in the simulated netlists of the sign-off.
+Every row of the specification and every own row is met on the extracted core and tuned load at every corner, and both sign-off configurations end SIGNOFF PASS. CI_TIME_SENTENCE The plan's budget of gm2 ro2 of 40 was not reached (19 at tt and 16 to 21 at ss_hot and ff_cold, from the schematic's device probes at the operating point), and the wiring on g1 is 68.0 fF against the plan's 25 fF, of which about 20 fF is the poly of M1's gate and about 17 fF lies between the landings and src. Neither moves a row of the specification out of its limits. The behavioural model has no standby state and draws no supply current, and its compression is fitted in the IP's own load. The strap between the blocks is in the xschem testbench but not in the simulated netlists of the sign-off.

@@ -261,7 +261,7 @@ The landed core and model were measured at the limits (overdrive, blockers, the 
    * - N4
      - A cubic fitted on the short-circuit current cannot meet a row on the model's P1dB.
      - serious
-     - Held. A smooth limit (tanh) on the current into out is fitted in each state from the core's loaded output, driven behind the conjugate of its loaded input, and the phase comes from a first-order all-pass built with ddt.
+     - Held. A smooth limit (tanh) on the current into out is fitted in each state from the core's loaded output, driven behind the conjugate of its loaded input, and the phase comes from a first-order all-pass built with ddt. The tanh was later replaced by the cubic gm that the specification names, fitted from the same runs (I2).
      - Rows model_p1db_hg, model_p1db_mg and model_p1db_lg: at most 0.46, 0.61 and 0.90 dB (all at ss_hot) against 1 dB.
    * - N5
      - Rows on VGS, VGD and VDS alone would pass while M2's VDB exceeds 1.6 V from about -20 dBm at ff_cold.
@@ -376,7 +376,7 @@ The plan's model and views sections were changed: the model got a feed terminal 
    * - J4
      - The model's IIP3 follows from its limit and lies 9 dB above its P1dB, so the stretch row on the model's IIP3 repeats the P1dB fit.
      - minor
-     - None. The locked row asks for the model's IIP3, and a tanh is the smooth limit that the plan asks for. The datasheet states the relation and gives the transistors' IIP3 beside the model's.
+     - None. The locked row asks for the model's IIP3, and a tanh is the smooth limit that the plan asks for. The datasheet states the relation and gives the transistors' IIP3 beside the model's. With the cubic of I2 the intercept lies 9.6 dB above the 1 dB point.
      - Row iip3_lg_model: +3.58 dBm at tt, against +4.1 dBm from a two-tone run of the transistors outside CI.
    * - J5
      - The committed-card row compared S21 only, so a card with the limits of two states swapped would pass.
@@ -395,3 +395,58 @@ The plan's model and views sections were changed: the model got a feed terminal 
      - Datasheet, Behavioural model.
 
 The reviewer found sound: the all-pass's group delay over the band (flat within 0.6 ps), the feed capacitance against Cin, the drive range of the P1dB sweep, the 6 ns of settling before the analysed cycles, the reach of the mode check in .op, .ac and .noise, the noise structure at the deck's own source impedance, and the strap's resistance.
+
+Review of the whole IP, and of the plan for CI time and the cubic model
+-----------------------------------------------------------------------
+
+The whole IP was measured on the landed main from a fresh clone, with the project's benches, their run folders and decks of its own outside the project (I labels). The changed plan (a CPU budget for CI, the cubic gm, the core shrunk) was then given with the specification alone to a fresh reviewer, who worked failing cases through it (K labels). K2 belongs to the shrinking of the core, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Label
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Run or test
+   * - I1
+     - CI would not finish on a machine of 2 cores: a fresh-clone run took 55 to 69 minutes on 8 cores and near 300 CPU-minutes, and pinned to 2 cores it was stopped at CI's limit of 120 minutes with the whole circuit's spec check at 145 of its 173 runs.
+     - serious
+     - Held. A budget of 9,000 CPU-seconds for the whole run and 1,200 for ``make typical``. Toggle records end on a proven arrival, stress runs one state a run with a paced step, the blocker and the model's compression and P1dB search their crossing, the model's fixtures run one state a run, the planted model fault acts on a small-signal bench, and the carrier transients use KLU. Each cut was proven at its binding corner against the bench before it (Design notes). The wake record cannot end on arrival, so the standby bench stays over its share of the budget.
+     - CI_ROW
+   * - I2
+     - The model's nonlinearity was limit · tanh(x / limit), while the specification names a cubic gm.
+     - serious
+     - Held. share · gm1 · v - gm3 · v³ into out in each state, held at its peak beyond v_peak = sqrt(share · gm1 / (3 · gm3)), with gm3 fitted from the core's 1 dB point behind the matched source.
+     - Rows model_p1db_hg, _mg, _lg: P1DB_ROW. Row iip3_lg_model (stretch): IIP3_ROW. tests/test_model_fit.py compiles the model and checks the cubic, its held peak and the fit against a known answer.
+   * - I3
+     - Csupply's channel resistance is in no simulated figure, because the kit's PSP model is quasi-static.
+     - minor
+     - Held. ``make residue`` inserts Rsq L² / (12 A) of every MOS capacitor (0.72 ohm for Csupply, with the sheet resistance of ss at 125 C at every corner) beside the g1 and src paths, in a copy of both merged netlists.
+     - ``make residue`` on commit 883c694, outside CI: high-gain S21 falls by 0.28 to 0.32 dB and the noise figure rises by at most 0.06 dB at tt, ss_hot, ss_cold and fs_hot, and every step moves by under 0.02 dB (datasheet, Resistance that extraction does not see). tests/test_residue_netlist.py.
+   * - I4
+     - The ratings were single tones, and the datasheet did not say which power they are.
+     - minor
+     - Held. The datasheet states each rating as peak envelope power and gives the average that a crest factor of 10 dB allows (-21 dBm in high gain).
+     - Datasheet, Absolute maximum ratings.
+   * - I5
+     - At the binding crossing three mismatch seeds put M2's VDS at up to 1.598 V in high gain at -11 dBm, so about one part in ten might pass 1.6 V.
+     - serious
+     - Held. ``make ratings`` runs stress with 20 fixed mismatch samples in high and mid gain at sf, 1.32 V, -40 C with bcs passives. Every sample holds 1.6 V, so the ratings stay at -11 and -4 dBm. The high-gain margin is 2.4 mV, 2.1 standard deviations, which the datasheet states.
+     - ``make ratings``, outside CI: 1.527 to 1.598 V in high gain and 1.550 to 1.591 V in mid gain (Crossings page).
+   * - K1
+     - The carrier transients already run at the step that the truncation error sets, so a larger maximum step cannot bring the toggles within their budget.
+     - serious
+     - Held. The step and the tolerances of the carrier transients were left as they were. The lever is the record, which ends 300 ns after the edge (400 ns to high gain) once every slow node lies within 2 mV of the reference run in the destination state, and KLU. A record that cannot show arrival fails its row.
+     - Rows settle_to_lg, settle_to_hg and the four settle_mid rows: TOGGLE_ROW. tests/test_arrival.py.
+   * - K2
+     - The area goal rested on a saving that the bounding box does not contain, since Cin, Cvb and the vcas decap stand in one column over the core's whole height.
+     - serious
+     - Open. It belongs to the shrinking of the core, which is not built yet.
+     - None yet.
+   * - K3
+     - The residue run missed the corners where the steps bind and could not give Csupply its resistance.
+     - minor
+     - Held. The residue run covers mid_gain and the corners ss_cold and fs_hot beside tt and ss_hot, and a variable of the sign-off configuration points the tuned load at its copy.
+     - ``make residue``: the high-to-mid step at ss_cold reads 3.12 dB without and 3.13 dB with the resistances, and the gain step 7.02 and 7.04 dB.

@@ -109,7 +109,8 @@ layout/peggain_core.py and layout/tuned_load.py draw the blocks with the PDK's P
 | `make test` | the test command that CI calls: the pytest suite, the xschem testbench and the model's example deck, the rule and path scripts, then `signoff run` on every configuration in signoff/ (which builds the GDS, the extraction and the model first), then the tables of results and the pending list |
 | `make crossings` | runs the short benches at the crossings of the supply, temperature and process ranges, outside CI |
 | `make headroom` | the operating point of M1 and M2 at every corner and crossing, outside CI |
-| `make residue` | runs sparams and noise at tt and ss_hot with the measured resistance of the g1 and src paths in series with M1, beside the same runs without it, outside CI |
+| `make residue` | runs sparams, noise and mid_gain at tt, ss_hot, ss_cold and fs_hot with the measured resistance of the g1 and src paths in series with M1 and the hand figure of each MOS capacitor's channel in series with it, beside the same runs without them, outside CI |
+| `make ratings` | runs the stress bench with 20 fixed mismatch samples in high and in mid gain at the binding crossing (sf, 1.32 V, -40 C, bcs passives) and prints each sample's largest device voltage, outside CI |
 | `make plots` | renders the layout pictures and the datasheet's plots from the last whole sign-off run |
 
 The last whole CI run (`.ci/run` in a fresh clone with an empty HOME, on 2026-12-25) took 55 minutes 47 seconds on 8 cores, against the aim of 30 minutes, which stays on the pending list.

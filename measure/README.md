@@ -25,9 +25,9 @@ The measure package turns the output files of the peggain testbenches into sign-
 | model_bench card | card_error_db, card_parameter_change_pct | S21 at 2.5 GHz of the committed card less that of the card fitted from the small-signal and noise runs alone, largest over the states, and the largest relative change of a small-signal or noise parameter |
 | model_bench | iip3_lg_dbm | low-gain IIP3 of the model from two tones of -30 dBm at 2.495 and 2.505 GHz, at tt only |
 | post_two_tone | iip3_lg_dbm | the same from the two-tone transistor run of benches/two_tone.sp, outside CI |
-| post_stress | vmax_hg_v, vmax_lg_v | largest peak of \|VGS\|, \|VGD\|, \|VGB\| or \|VDS\| of any transistor of the core over the last 20 carrier periods, at the mode's rated input |
-| post_stress | vdb_hg_v, vdb_lg_v | largest peak of \|VDB\| or \|VSB\| over the same periods, printed and not judged |
-| post_stress | idd_hg_ma, idd_lg_ma | mean supply current over the same periods, reference included |
+| post_stress | vmax_hg_v, vmax_mg_v, vmax_lg_v, vmax_standby_v | largest peak of \|VGS\|, \|VGD\|, \|VGB\| or \|VDS\| of any transistor of the core over the last 20 carrier periods, at the state's rated input; a run prints the figures of its own state alone |
+| post_stress | vdb_*_v | largest peak of \|VDB\| or \|VSB\| over the same periods, printed and not judged |
+| post_stress | idd_*_ma | mean supply current over the same periods, reference included |
 | post_blocker | b1db_1g9_dbm, b1db_3g5_dbm | available blocker power at 1.9 or 3.5 GHz at which the high-gain gain of a -40 dBm wanted tone at 2.5 GHz is 1 dB below its gain without blocker |
 | post_reference | v_iref_v | voltage of the iref pin with the 100 uA reference and a 1.08 V supply, outside CI |
 | post_reference | recovery_ns | time from the middle of the reference's 10 ns return edge until the output envelope stays within 0.5 dB of its final value, outside CI |
@@ -44,8 +44,8 @@ The measure package turns the output files of the peggain testbenches into sign-
 | spread.txt | `echo` in the supply and temperature loop | header `supply_volts celsius s21_db`, nine lines |
 | settle.txt | `wrdata settle.txt v(rfout) v(hg)` | header `time v(rfout) v(hg)`, a single mode toggle |
 | settle_final.txt | `wrdata settle_final.txt v(rfout)` | header `time v(rfout)`, a run held in the destination mode |
-| stress_pin.txt | `echo` of the deck's parameters | header `pin_hg_dbm pin_lg_dbm`, one line with the rated inputs in dBm |
-| stress_hg.txt, stress_lg.txt | `wrdata` after each mode's run | header `time d1 g1 src out vcas nsw gsw vsw vb dref isupply`, node voltages of the core and the current drawn from the supply, 20 carrier periods or more |
+| stress_pin.txt | `echo` of the deck's parameters | header `stress_state pin_dbm`, one line with the state's code (1 high gain, 2 mid gain, 3 low gain, 4 standby) and its rated input in dBm |
+| stress_hg.txt, stress_mg.txt, stress_lg.txt or stress_standby.txt | `wrdata` after the state's run, one file a run | header `time`, the core's nets (d1, g1, src, out, vcas and the rest of the deck's list) and `isupply`, node voltages of the core and the current drawn from the supply, 20 carrier periods or more |
 | blocker_none.txt | `wrdata blocker_none.txt v(rfout)` | header `time v(rfout)`, the wanted tone alone |
 | blocker_1g9_levels.txt, blocker_3g5_levels.txt | `echo` in the level loop | one available blocker power in dBm a line, rising |
 | blocker_1g9_0.txt, blocker_3g5_0.txt, ... | `wrdata blocker_1g9_N.txt v(rfout)` | header `time v(rfout)`, one file for each line of the matching levels file |
@@ -66,7 +66,7 @@ For settling, the envelope is the fundamental of every whole carrier period from
 
 The model bench is a command rather than a post script. It copies the sign-off header and the extracted core into its run folder, runs the decks of benches/model/ with ngspice, fits the model's parameters with model_fit and writes them to model_card.spice, then runs the comparison. In each state the two-port of the core with Ls from g1 to out gives the input branch (y11 + y12), the feedback capacitance (y12), the output (y22 + y12), and the share and lag of the forward path ((y21 - y12) over the gate voltage); gm1 comes from the current through Ls less the current into g1 in high gain, and cfeed from the admittance at gate_feed less that of Cin alone. The noise densities solve a two by two system: the transistors' output noise with a matched and with an open source, against the model's output noise per unit density of each source in the same fixtures, by non-negative least squares. gm3 is set from the drive at which the core's loaded output, driven behind the matched source, has fallen 1 dB, interpolated on a log scale of drive: with V1 the gate amplitude there, gm3 = share·gm1·(1 - 10^(-1/20)) / (0.75·V1²). The compression runs and the P1dB comparison search a fixed grid of levels one run at a time, stepping from a starting level until the 1 dB drop is bracketed. `python3 -m measure.model_bench card` (bench model_card) runs the small-signal and noise fit alone and compares the committed card with it. Two-tone amplitudes are found by a least-squares fit of a cosine and a sine at each tone and product over the last 200 ns, which holds whole cycles of all four. model_cards copies the fitted card of each corner from a sign-off run into model/.
 
-For the terminal voltages, the node voltages of the last 20 carrier periods are read as sampled, since the stress deck holds the time step to 2 ps (200 points a period). Each transistor's peaks are taken from its drain, gate, source and bulk nets as drawn in the schematic, with vss at 0 V, and the magnitude is used, so an NMOS and a PMOS are judged alike. The two mirror units share every net and are read as one device (mref), and the dummy fingers, which sit wholly on vss, are left out. The mean supply current is the mean of the resampled current over the same whole periods.
+For the terminal voltages, the node voltages of the last 20 carrier periods are read as sampled, and each local maximum of a terminal-voltage difference is lifted to the vertex of the parabola through it and its two neighbours, because the stress deck lets truncation error set the step over the settling and holds it near 1.8 ps only over the record. Each transistor's peaks are taken from its drain, gate, source and bulk nets as drawn in the schematic, with vss at 0 V, and the magnitude is used, so an NMOS and a PMOS are judged alike. The two mirror units share every net and are read as one device (mref), and the dummy fingers, which sit wholly on vss, are left out. The mean supply current is the mean of the resampled current over the same whole periods.
 
 The blocker figures use the same single-bin DFT at 2.5 GHz over the last 25 periods (10 ns). These hold 19 periods of the 1.9 GHz blocker and 35 of the 3.5 GHz one, so neither blocker nor any of their products leaks into the wanted bin. The gain drop is the wanted output power of the run without blocker less that at each level, and the 1 dB point is interpolated linearly between the two levels that bracket it. The lowest level of each sweep is far below compression, and its note shows how far the wanted gain moves from the reference run, which checks that the tank and the bias have settled.
 
