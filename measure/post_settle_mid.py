@@ -5,7 +5,8 @@ import numpy as np
 from measure import report
 from measure.errors import MeasureError
 from measure.report import attributed_to, figure, note
-from measure.settling import MIN_SWING_V, check_arrival, final_envelope, read_nodes, settled_after_edge
+from measure.post_settle import arrival_note
+from measure.settling import MIN_SWING_V, final_envelope, settled_after_edge
 from measure.wrdata import read_columns
 
 FREQUENCY = 2.5e9
@@ -48,19 +49,12 @@ def build():
         settled, t_toggle = settled_after_edge(time, rfout, pins[pin], final, FREQUENCY)
 
     # arrival, read after the figure so that a broken envelope record is reported first
-    nodes_path = report.input_file("settle_nodes.txt")
-    node_time, nodes = read_nodes(nodes_path)
-    final_nodes_path = report.input_file("settle_final_nodes.txt")
-    final_node_time, final_nodes = read_nodes(final_nodes_path)
-    with attributed_to(nodes_path):
-        worst, offset = check_arrival(
-            node_time, t_toggle, nodes, final_node_time, final_nodes, FREQUENCY, envelope_end=time[-1]
-        )
+    arrival = arrival_note(t_toggle, time[-1], FREQUENCY)
 
     return [
         figure(f"{before}_to_{after}_ns", settled * 1e9),
         note(f"{pin} toggled at {t_toggle * 1e9:.3f} ns, final envelope {final * 1e3:.4g} mV"),
-        note(f"record ends {(time[-1] - t_toggle) * 1e9:.0f} ns after the toggle, {worst} {offset * 1e3:+.3f} mV from the reference run"),
+        arrival,
     ]
 
 
