@@ -522,12 +522,12 @@ The bench then places the model and the transistors in the same Cin, gate coil, 
      - Low gain
      - Row
    * - S21 at 2.5 GHz
-     - 0.043 dB (fs_hot)
+     - 0.044 dB (fs_hot)
      - 0.089 dB (ff_cold)
      - 0.14 dB (ff_cold)
      - model_hg, model_mg, model_lg, 0.5 dB
    * - S21 over 2.3 to 2.7 GHz
-     - 0.079 dB (fs_hot)
+     - 0.081 dB (fs_hot)
      - 0.096 dB (ff_cold)
      - 0.31 dB (ff_cold)
      - model_s21_band_hg, _mg, _lg, 0.5 dB
@@ -542,9 +542,9 @@ The bench then places the model and the transistors in the same Cin, gate coil, 
      - 0.17 dB (ff_cold)
      - printed
    * - Input P1dB
-     - 0.46 dB (ss_hot)
-     - 0.61 dB (ss_hot)
-     - 0.90 dB (ss_hot)
+     - 0.38 dB (fs_hot)
+     - 0.53 dB (ss_hot)
+     - 0.85 dB (ss_hot)
      - model_p1db_hg, _mg, _lg, 1 dB
    * - S21 phase at 2.5 GHz
      - 0.96° (fs_hot)
@@ -881,4 +881,4 @@ The iref pin sinks the 100 uA reference into Mref through the replica cascode. W
 Open items
 ----------
 
-Every row of the specification and every own row is met on the extracted core and tuned load at every corner, and both sign-off configurations end SIGNOFF PASS. CI_TIME_SENTENCE The plan's budget of gm2 ro2 of 40 was not reached (19 at tt and 16 to 21 at ss_hot and ff_cold, from the schematic's device probes at the operating point), and the wiring on g1 is 68.0 fF against the plan's 25 fF, of which about 20 fF is the poly of M1's gate and about 17 fF lies between the landings and src. Neither moves a row of the specification out of its limits. The behavioural model has no standby state and draws no supply current, and its compression is fitted in the IP's own load. The strap between the blocks is in the xschem testbench but not in the simulated netlists of the sign-off.
+Every row of the specification and every own row is met on the extracted core and tuned load at every corner, and both sign-off configurations end SIGNOFF PASS. The pending list of the sign-off is empty. The last whole CI run, on 2026-12-25, took 15 minutes 32 seconds on 8 cores and 5,297 CPU-seconds, within the specification's aim of 30 minutes. The plan's budget of gm2 ro2 of 40 was not reached (19 at tt and 16 to 21 at ss_hot and ff_cold, from the schematic's device probes at the operating point), and the wiring on g1 is 68.0 fF against the plan's 25 fF, of which about 20 fF is the poly of M1's gate and about 17 fF lies between the landings and src. Neither moves a row of the specification out of its limits. The behavioural model has no standby state and draws no supply current, and its compression is fitted in the IP's own load. The strap between the blocks is in the xschem testbench but not in the simulated netlists of the sign-off.

@@ -676,3 +676,62 @@ The toggle records still took up to 464 CPU-seconds for the six toggles at ff_co
      - 48
 
 Both columns come from ``signoff sim signoff/peggain.toml BENCH --corner CORNER --samples 0`` on the extracted core, the Sparse column on the benches before the change, two commands side by side. The wake moved by 0.37 ns, within the 1 ns that a cut may move a settling time, and every other figure by at most 0.0003 ns or the last printed digit.
+
+CPU time of the whole run
+-------------------------
+
+After the cuts a fresh-clone run of ``.ci/run`` took 15 minutes 32 seconds on 8 cores and 5,297 CPU-seconds, against 55 minutes 47 seconds before, and ``make typical`` run again in that clone took 781 CPU-seconds. The table gives the seconds of each bench at each corner in the whole circuit's spec check of that run, from the first and last file times of each run folder, added over the bench's runs. Each run is one ngspice thread, so these are close to its CPU time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - fs_hot
+   * - settle and settle_mid (six toggles)
+     - 214
+     - 216
+     - 213
+     - 213
+     - 213
+   * - standby
+     - 123
+     - 117
+     - 122
+     - 121
+     - 123
+   * - stress (four runs)
+     - 232
+     - 215
+     - 240
+     - 237
+     - 215
+   * - model and model_card
+     - 78
+     - 76
+     - 77
+     - 130
+     - 73
+   * - blocker
+     - 46
+     - 43
+     - 44
+     - 52
+     - 44
+   * - p1db
+     - 42
+     - 41
+     - 46
+     - 47
+     - 42
+   * - every bench
+     - 768
+     - 753
+     - 765
+     - 854
+     - 734
+
+The 20 mismatch samples of sparams and power took 117 seconds in all, and the four planted faults 39 seconds of the run's time. The standby bench stays near its share of 120 seconds only through KLU, since its wake record keeps 1.1 us (Wake record kept at 1.1 us).

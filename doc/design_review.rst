@@ -414,12 +414,12 @@ The whole IP was measured on the landed main from a fresh clone, with the projec
      - CI would not finish on a machine of 2 cores: a fresh-clone run took 55 to 69 minutes on 8 cores and near 300 CPU-minutes, and pinned to 2 cores it was stopped at CI's limit of 120 minutes with the whole circuit's spec check at 145 of its 173 runs.
      - serious
      - Held. A budget of 9,000 CPU-seconds for the whole run and 1,200 for ``make typical``. Toggle records end on a proven arrival, stress runs one state a run with a paced step, the blocker and the model's compression and P1dB search their crossing, the model's fixtures run one state a run, the planted model fault acts on a small-signal bench, and the carrier transients use KLU. Each cut was proven at its binding corner against the bench before it (Design notes). The wake record cannot end on arrival, so the standby bench stays over its share of the budget.
-     - CI_ROW
+     - The last fresh-clone run of ``.ci/run`` on 2026-12-25: 15 minutes 32 seconds on 8 cores and 5,297 CPU-seconds, SIGNOFF PASS on both configurations; ``make typical`` 781 CPU-seconds when run again in that clone. By the times of its run folders, each corner took 734 to 854 seconds of single-thread runs: the six toggles 211 to 216, standby 117 to 123, stress 215 to 240, the model bench 68 to 112 and blocker 43 to 52 (Design notes).
    * - I2
      - The model's nonlinearity was limit · tanh(x / limit), while the specification names a cubic gm.
      - serious
      - Held. share · gm1 · v - gm3 · v³ into out in each state, held at its peak beyond v_peak = sqrt(share · gm1 / (3 · gm3)), with gm3 fitted from the core's 1 dB point behind the matched source.
-     - Rows model_p1db_hg, _mg, _lg: P1DB_ROW. Row iip3_lg_model (stretch): IIP3_ROW. tests/test_model_fit.py compiles the model and checks the cubic, its held peak and the fit against a known answer.
+     - Rows model_p1db_hg, _mg, _lg: at most 0.38, 0.53 and 0.85 dB (fs_hot, ss_hot, ss_hot) in that run. Row iip3_lg_model (stretch): +4.15 dBm at tt, against +3.70 dBm from a two-tone run of the transistors outside CI. tests/test_model_fit.py compiles the model and checks the cubic, its held peak and the fit against a known answer.
    * - I3
      - Csupply's channel resistance is in no simulated figure, because the kit's PSP model is quasi-static.
      - minor
@@ -439,7 +439,7 @@ The whole IP was measured on the landed main from a fresh clone, with the projec
      - The carrier transients already run at the step that the truncation error sets, so a larger maximum step cannot bring the toggles within their budget.
      - serious
      - Held. The step and the tolerances of the carrier transients were left as they were. The lever is the record, which ends 300 ns after the edge (400 ns to high gain) once every slow node lies within 2 mV of the reference run in the destination state, and KLU. A record that cannot show arrival fails its row.
-     - Rows settle_to_lg, settle_to_hg and the four settle_mid rows: TOGGLE_ROW. tests/test_arrival.py.
+     - Rows settle_to_lg, settle_to_hg and the four settle_mid rows: at most 5.98 ns (ss_cold) in that run, each within 0.001 ns of the 1.05 us records at its binding corner. tests/test_arrival.py.
    * - K2
      - The area goal rested on a saving that the bounding box does not contain, since Cin, Cvb and the vcas decap stand in one column over the core's whole height.
      - serious

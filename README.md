@@ -19,14 +19,14 @@ Two blocks are drawn: peggain_core holds everything but the coils and the tuned 
 
 On a machine that has the tools listed under Tools, two commands cover the work, in this order. Each sets itself up: it installs the Python packages of requirements.txt, draws both blocks, extracts them and compiles the model before it simulates.
 
-1. `make typical` runs every bench of the sign-off at the typical corner, without mismatch, in about 11 minutes on 8 cores from a fresh clone, and ends by printing the table of results (build/typical/spec/table.md).
-2. `make test` runs what CI runs: the pytest suite, the xschem testbench and the model's example deck, the rule and path scripts on the GDS, and `signoff run` on both configurations at every corner and mismatch sample, in about 45 minutes on 8 cores. It ends by printing each configuration's table of results and the pending list, which reads "none" when it is empty. Only a SIGNOFF PASS line from `signoff` is a sign-off.
+1. `make typical` runs every bench of the sign-off at the typical corner, without mismatch, in about 4 minutes on 8 cores from a fresh clone, and ends by printing the table of results (build/typical/spec/table.md).
+2. `make test` runs what CI runs: the pytest suite, the xschem testbench and the model's example deck, the rule and path scripts on the GDS, and `signoff run` on both configurations at every corner and mismatch sample, in about 12 minutes on 8 cores. It ends by printing each configuration's table of results and the pending list, which reads "none" when it is empty. Only a SIGNOFF PASS line from `signoff` is a sign-off.
 
 A clone that stands alone shows signoff's lock check as not applicable, with the words "there is no ../shared/lock". That check compares signoff/peggain.limits.toml with the locked copy of the limits kept beside the project, which CI has and a plain clone does not.
 
 ## Results
 
-Every figure below comes from the whole sign-off run of `.ci/run` in a fresh clone with an empty HOME on 2026-12-24, which took 68 minutes 58 seconds on 8 cores (`make typical` 13 min 34 s, `make test` 55 min 24 s). Two later fresh-clone runs on 2026-12-25, the first after two comments of the model changed and the last after the testbench's runner got its coil check, ended SIGNOFF PASS on both configurations with the same figures in this table. The last took 55 minutes 47 seconds (`make typical` about 11 minutes and `make test` about 45, read off the times of its files). It covers the five corners of the locked limits and 20 mismatch samples at tt. The core and the tuned load are simulated as extracted from their layouts (one instance per transistor with Magic's capacitance), and the coils as schematics. signoff's table labels these rows "met on the schematic", although its netlists folder holds both blocks as the project's extracted netlists. The model rows compare the behavioural model with the same extracted blocks. The worst corner is named. Only a SIGNOFF PASS from `signoff` is a sign-off, and both configurations, the whole circuit's and the drawn blocks', end SIGNOFF PASS. The pending list (signoff/pending) holds one row: CI takes longer than its aim of 30 minutes. The datasheet is doc/datasheet.rst.
+Every figure below comes from one whole run of `.ci/run` in a fresh clone with an empty HOME on 2026-12-25, which took 15 minutes 32 seconds on 8 cores and 5,297 CPU-seconds (user and system, children included, by `/usr/bin/time`). `make typical` took about 3 minutes 40 seconds of it, and the same command run again in that clone took 781 CPU-seconds. The run covers the five corners of the locked limits and 20 mismatch samples at tt. The core and the tuned load are simulated as extracted from their layouts (one instance per transistor with Magic's capacitance), and the coils as schematics. signoff's table labels these rows "met on the schematic", although its netlists folder holds both blocks as the project's extracted netlists. The model rows compare the behavioural model with the same extracted blocks. The worst corner is named. Only a SIGNOFF PASS from `signoff` is a sign-off, and both configurations, the whole circuit's and the drawn blocks', end SIGNOFF PASS. The pending list (signoff/pending) is empty. The datasheet is doc/datasheet.rst.
 
 | figure | limit | tt | worst | worst corner |
 |---|---|---|---|---|
@@ -59,15 +59,15 @@ Every figure below comes from the whole sign-off run of `.ci/run` in a fresh clo
 | capacitance into vload at 100 MHz | 26 to 34 pF (own row of the tuned load) | 29.2 pF | 27.9 to 30.1 pF | ss_hot / ff_cold |
 | area of the IP, both drawn blocks | 60,000 um² max (own goal) | 56,882 um² | | |
 | series resistance from the coil landing to the device, g1 / src / out to rfout | 3 / 0.5 / 0.5 ohm max (own measure) | 2.11 / 0.38 / 0.16 ohm | | layout/paths.py |
-| model S21 less transistor S21 at 2.5 GHz, high / low gain | 0.5 dB max | 0.009 / 0.11 dB | 0.043 / 0.14 dB | fs_hot / ff_cold |
+| model S21 less transistor S21 at 2.5 GHz, high / low gain | 0.5 dB max | 0.009 / 0.11 dB | 0.044 / 0.14 dB | fs_hot / ff_cold |
 | model S21 less transistor S21 at 2.5 GHz, mid gain | 0.5 dB max (own row) | 0.064 dB | 0.089 dB | ff_cold |
-| model S21 less transistor S21, largest over 2.3 to 2.7 GHz, high / mid / low gain | 0.5 dB max (own rows) | 0.038 / 0.064 / 0.17 dB | 0.079 / 0.096 / 0.31 dB | fs_hot / ff_cold / ff_cold |
+| model S21 less transistor S21, largest over 2.3 to 2.7 GHz, high / mid / low gain | 0.5 dB max (own rows) | 0.038 / 0.064 / 0.17 dB | 0.081 / 0.096 / 0.31 dB | fs_hot / ff_cold / ff_cold |
 | model noise figure less transistor noise figure at 2.5 GHz, high / mid / low gain | 0.3 dB max (own rows) | 0.001 / 0.037 / 0.074 dB | 0.035 / 0.063 / 0.093 dB | fs_hot / ff_cold / ff_cold |
-| model input P1dB less transistor input P1dB, high / mid / low gain | 1 dB max (own rows) | 0.36 / 0.28 / 0.37 dB | 0.46 / 0.61 / 0.90 dB | ss_hot |
-| committed model card less the card fitted in the run, S21 at 2.5 GHz / any parameter | 0.05 dB / 1% max (own rows) | 0 dB / 0.00004% | 0 dB / 0.00005% | ff_cold |
-| low-gain IIP3 of the model, two tones 10 MHz apart | -10 dBm min (stretch, tt) | +3.6 dBm | | |
+| model input P1dB less transistor input P1dB, high / mid / low gain | 1 dB max (own rows) | 0.27 / 0.20 / 0.29 dB | 0.38 / 0.53 / 0.85 dB | fs_hot / ss_hot / ss_hot |
+| committed model card less the card fitted in the run, S21 at 2.5 GHz / any parameter / any small-signal or noise parameter of the small bench | 0.05 dB / 1% / 1% max (own rows) | 0 dB / 0.00003% / 0.00003% | 0 dB / 0.00004% / 0.00004% | ss_cold |
+| low-gain IIP3 of the model, two tones 10 MHz apart | -10 dBm min (stretch, tt) | +4.15 dBm | | |
 
-Every figure of the model rows comes from the model, refitted at each corner, against the transistors in the same coils and match. The model, its committed cards, the xschem symbols and testbench of the two blocks and the model's example deck are described in the datasheet under Behavioural model and Integration. A two-tone run of the transistors at tt, outside CI (`signoff sim benches/crossings.toml two_tone --corner tt`), gave a low-gain IIP3 of +4.1 dBm before the tuned load was drawn. The states, logic levels, standby, rated inputs, blocker levels, supply current in each state and under drive, and the reference pin are stated in the datasheet. The path resistance of g1 and src inserted in series with M1 (`make residue`, outside CI) moved the noise figure by 0.04 dB and high-gain S21 by 0.16 dB at tt before the tuned load was drawn. The crossings of the supply, temperature and process ranges, with every state, the ratings and standby, and the headroom of M1 and M2 are recorded on the Crossings page under doc/.
+Every figure of the model rows comes from the model, refitted at each corner, against the transistors in the same coils and match. The model, its committed cards, the xschem symbols and testbench of the two blocks and the model's example deck are described in the datasheet under Behavioural model and Integration. The model's current into out is a cubic in each state, held at its peak. A two-tone run of the transistors at tt, outside CI (`signoff sim benches/crossings.toml two_tone --corner tt`), gave a low-gain IIP3 of +3.70 dBm. The states, logic levels, standby, rated inputs, blocker levels, supply current in each state and under drive, and the reference pin are stated in the datasheet. The path resistance of g1 and src in series with M1 and the channel resistance of Csupply, which capacitance-only extraction and the kit's MOS model leave out (`make residue`, outside CI), lower high-gain S21 by 0.28 to 0.32 dB and raise the noise figure by at most 0.06 dB at tt, ss_hot, ss_cold and fs_hot, and move no step by more than 0.02 dB. The ratings are peak envelope powers, and they hold in all 20 mismatch samples of `make ratings` at their binding crossing. The crossings of the supply, temperature and process ranges, with every state, the ratings and standby, and the headroom of M1 and M2 are recorded on the Crossings page under doc/.
 
 ## Layout
 
@@ -113,7 +113,7 @@ layout/peggain_core.py and layout/tuned_load.py draw the blocks with the PDK's P
 | `make ratings` | runs the stress bench with 20 fixed mismatch samples in high and in mid gain at the binding crossing (sf, 1.32 V, -40 C, bcs passives) and prints each sample's largest device voltage, outside CI |
 | `make plots` | renders the layout pictures and the datasheet's plots from the last whole sign-off run |
 
-The last whole CI run (`.ci/run` in a fresh clone with an empty HOME, on 2026-12-25) took 55 minutes 47 seconds on 8 cores, against the aim of 30 minutes, which stays on the pending list.
+The last whole CI run (`.ci/run` in a fresh clone with an empty HOME, on 2026-12-25) took 15 minutes 32 seconds on 8 cores and 5,297 CPU-seconds, within the aim of 30 minutes and the budget of 9,000 CPU-seconds, so that it would also finish on a machine of 2 cores within CI's limit of 120 minutes.
 
 ## Tools
 
