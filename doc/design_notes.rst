@@ -675,7 +675,7 @@ The toggle records still took up to 464 CPU-seconds for the six toggles at ff_co
      - 75
      - 48
 
-Both columns come from ``signoff sim signoff/peggain.toml BENCH --corner CORNER --samples 0`` on the extracted core, the Sparse column on the benches before the change, two commands side by side. The wake moved by 0.37 ns, within the 1 ns that a cut may move a settling time, and every other figure by at most 0.0003 ns or the last printed digit.
+Both columns come from ``signoff sim signoff/peggain.toml BENCH --corner CORNER --samples 0`` on the extracted core, the Sparse column on the benches before the change, two commands side by side. The wake moved by 0.37 ns, within the 1 ns that a cut may move a settling time, and every other figure by at most 0.0003 ns or the last printed digit. With KLU a wake record long enough to show arrival (about 2.1 us after the edge at ss_cold) would take about 250 CPU-seconds, still twice the standby bench's share, so the wake keeps its 1.1 us record.
 
 CPU time of the whole run
 -------------------------
