@@ -20,13 +20,13 @@ Two blocks are drawn: peggain_core holds everything but the coils and the tuned 
 On a machine that has the tools listed under Tools, two commands cover the work, in this order. Each sets itself up: it installs the Python packages of requirements.txt, draws both blocks, extracts them and compiles the model before it simulates.
 
 1. `make typical` runs every bench of the sign-off at the typical corner, without mismatch, in about 4 minutes on 8 cores from a fresh clone, and ends by printing the table of results (build/typical/spec/table.md).
-2. `make test` runs what CI runs: the pytest suite, the xschem testbench and the model's example deck, the rule and path scripts on the GDS, and `signoff run` on both configurations at every corner and mismatch sample, in about 12 minutes on 8 cores. It ends by printing each configuration's table of results and the pending list, which reads "none" when it is empty. Only a SIGNOFF PASS line from `signoff` is a sign-off.
+2. `make test` runs what CI runs: the pytest suite, the xschem testbench and the model's example deck, the rule and path scripts on the GDS, and `signoff run` on both configurations at every corner and mismatch sample, in about 11 minutes on 8 cores. It ends by printing each configuration's table of results and the pending list, which reads "none" when it is empty. Only a SIGNOFF PASS line from `signoff` is a sign-off.
 
 A clone that stands alone shows signoff's lock check as not applicable, with the words "there is no ../shared/lock". That check compares signoff/peggain.limits.toml with the locked copy of the limits kept beside the project, which CI has and a plain clone does not.
 
 ## Results
 
-Every figure below comes from one whole run of `.ci/run` in a fresh clone with an empty HOME on 2026-12-25, which took 15 minutes 32 seconds on 8 cores and 5,297 CPU-seconds (user and system, children included, by `/usr/bin/time`). `make typical` took about 3 minutes 40 seconds of it, and the same command run again in that clone took 781 CPU-seconds. The run covers the five corners of the locked limits and 20 mismatch samples at tt. The core and the tuned load are simulated as extracted from their layouts (one instance per transistor with Magic's capacitance), and the coils as schematics. signoff's table labels these rows "met on the schematic", although its netlists folder holds both blocks as the project's extracted netlists. The model rows compare the behavioural model with the same extracted blocks. The worst corner is named. Only a SIGNOFF PASS from `signoff` is a sign-off, and both configurations, the whole circuit's and the drawn blocks', end SIGNOFF PASS. The pending list (signoff/pending) is empty. The datasheet is doc/datasheet.rst.
+Every figure below comes from one whole run of `.ci/run` on commit cde7079 in a fresh clone with an empty HOME on 2026-12-25, which took 13 minutes 46 seconds on 8 cores and 4,717 CPU-seconds (user and system, children included, by `/usr/bin/time`). `make typical` took 3 minutes 14 seconds of it. In a clone of the commit before, the same command run again took 781 CPU-seconds. The run covers the five corners of the locked limits and 20 mismatch samples at tt. The core and the tuned load are simulated as extracted from their layouts (one instance per transistor with Magic's capacitance), and the coils as schematics. signoff's table labels these rows "met on the schematic", although its netlists folder holds both blocks as the project's extracted netlists. The model rows compare the behavioural model with the same extracted blocks. The worst corner is named. Only a SIGNOFF PASS from `signoff` is a sign-off, and both configurations, the whole circuit's and the drawn blocks', end SIGNOFF PASS. The pending list (signoff/pending) is empty. The datasheet is doc/datasheet.rst.
 
 | figure | limit | tt | worst | worst corner |
 |---|---|---|---|---|
@@ -113,7 +113,7 @@ layout/peggain_core.py and layout/tuned_load.py draw the blocks with the PDK's P
 | `make ratings` | runs the stress bench with 20 fixed mismatch samples in high and in mid gain at the binding crossing (sf, 1.32 V, -40 C, bcs passives) and prints each sample's largest device voltage, outside CI |
 | `make plots` | renders the layout pictures and the datasheet's plots from the last whole sign-off run |
 
-The last whole CI run (`.ci/run` in a fresh clone with an empty HOME, on 2026-12-25) took 15 minutes 32 seconds on 8 cores and 5,297 CPU-seconds, within the aim of 30 minutes and the budget of 9,000 CPU-seconds, so that it would also finish on a machine of 2 cores within CI's limit of 120 minutes.
+The last whole CI run (`.ci/run` in a fresh clone with an empty HOME, on 2026-12-25) took 13 minutes 46 seconds on 8 cores and 4,717 CPU-seconds, within the aim of 30 minutes and the budget of 9,000 CPU-seconds, so that it would also finish on a machine of 2 cores within CI's limit of 120 minutes.
 
 ## Tools
 
