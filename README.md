@@ -113,7 +113,7 @@ layout/peggain_core.py and layout/tuned_load.py draw the blocks with the PDK's P
 | `make ratings` | runs the stress bench with 20 fixed mismatch samples in high and in mid gain at the binding crossing (sf, 1.32 V, -40 C, bcs passives) and prints each sample's largest device voltage, outside CI |
 | `make plots` | renders the layout pictures and the datasheet's plots from the last whole sign-off run |
 
-The last whole CI run (`.ci/run` in a fresh clone with an empty HOME, on 2026-12-25) took 13 minutes 46 seconds on 8 cores and 4,717 CPU-seconds, within the aim of 30 minutes and the budget of 9,000 CPU-seconds, so that it would also finish on a machine of 2 cores within CI's limit of 120 minutes.
+The last whole CI run (`.ci/run` in a fresh clone with an empty HOME, on 2026-12-25) took 13 minutes 46 seconds on 8 cores and 4,717 CPU-seconds, within the aim of 30 minutes and the budget of 9,000 CPU-seconds. The same commit in a fresh clone with `.ci/run` pinned to 2 cores (`taskset -c 0,1`) passed in 39 minutes 51 seconds and 4,453 CPU-seconds, within CI's limit of 120 minutes on a machine of 2 cores.
 
 ## Tools
 
