@@ -96,6 +96,23 @@ def simulate(folder, deck, outputs):
             raise MeasureError(f"ngspice wrote no {name}; see {log}", DECKS / deck)
 
 
+def state_run(folder, deck, settings_file, settings, renames):
+    """one run of deck with settings_file holding the .param line settings, each output renamed
+    so that the next run of the same deck cannot overwrite it."""
+    (folder / settings_file).write_text(f".param {settings}\n")
+    simulate(folder, deck, list(renames))
+    for name, target in renames.items():
+        (folder / name).rename(folder / target)
+
+
+STATE_LEVELS = {"hg": (1, 0), "mg": (1, 1), "lg": (0, 0)}
+
+
+def state_levels(state):
+    hg_on, mg_on = STATE_LEVELS[state]
+    return f"hg_on={hg_on} mg_on={mg_on}"
+
+
 def phasors(path, names):
     _frequency, *columns = read_columns(path, ["frequency", *(f"{name}_{part}" for name in names for part in ("re", "im"))])
     values = {}
@@ -148,10 +165,7 @@ def small_signal_fit(folder):
 def small_signal_runs(folder):
     simulate(folder, "block_feed.sp", ["block_feed.txt"])
     for state in STATES:
-        hg_on, mg_on = STATE_LEVELS[state]
-        (folder / "ac_state.spice").write_text(f".param hg_on={hg_on} mg_on={mg_on}\n")
-        simulate(folder, "block_ac.sp", ["block_ac.txt"])
-        (folder / "block_ac.txt").rename(folder / f"block_ac_{state}.txt")
+        state_run(folder, "block_ac.sp", "ac_state.spice", state_levels(state), {"block_ac.txt": f"block_ac_{state}.txt"})
 
 
 def write_sources(folder, sources):
@@ -159,7 +173,6 @@ def write_sources(folder, sources):
     (folder / "matched_sources.spice").write_text("\n".join(lines) + "\n")
 
 
-STATE_LEVELS = {"hg": (1, 0), "mg": (1, 1), "lg": (0, 0)}
 # emf near the 1 db point at tt with the matched source, in volts
 DRIVE_SCALES = {"hg": 0.1, "mg": 0.13, "lg": 0.18}
 # emf amplitudes from small signal to past the 1 db point at every corner, as multiples of the
@@ -179,18 +192,18 @@ def echoed_value(path, expected, name):
     return float(values[0])
 
 
-def compression_point(folder, state, source, index):
-    hg_on, mg_on = STATE_LEVELS[state]
+def source_settings(source):
     resistance, inductance = source
+    return f"r_source={resistance:.6e} l_source={inductance:.6e}"
+
+
+def compression_point(folder, state, source, index):
     drive = DRIVE_FACTORS[index] * DRIVE_SCALES[state]
-    (folder / "compression_state.spice").write_text(
-        f".param hg_on={hg_on} mg_on={mg_on} r_source={resistance:.6e} l_source={inductance:.6e} drive={drive:.9e}\n"
-    )
-    simulate(folder, "block_compression.sp", ["block_compression.txt", "block_compression_drive.txt"])
     path = folder / f"block_compression_{state}_{index}.txt"
     drive_path = folder / f"block_compression_{state}_{index}_drive.txt"
-    (folder / "block_compression.txt").rename(path)
-    (folder / "block_compression_drive.txt").rename(drive_path)
+    settings = f"{state_levels(state)} {source_settings(source)} drive={drive:.9e}"
+    renames = {"block_compression.txt": path.name, "block_compression_drive.txt": drive_path.name}
+    state_run(folder, "block_compression.sp", "compression_state.spice", settings, renames)
 
     drive = echoed_value(drive_path, drive, "drive")
     time, voltage = read_columns(path, ["time", "v(rfout)"])
@@ -250,12 +263,8 @@ def noise_fit(folder):
 
 
 def core_noise_run(folder, state, source):
-    hg_on, mg_on = STATE_LEVELS[state]
-    resistance, inductance = source
-    (folder / "noise_state.spice").write_text(f".param hg_on={hg_on} mg_on={mg_on} r_source={resistance:.6e} l_source={inductance:.6e}\n")
-    simulate(folder, "block_noise.sp", [f"noise_{kind}.txt" for kind in SOURCES])
-    for kind in SOURCES:
-        (folder / f"noise_{kind}.txt").rename(folder / f"noise_{state}_{kind}.txt")
+    renames = {f"noise_{kind}.txt": f"noise_{state}_{kind}.txt" for kind in SOURCES}
+    state_run(folder, "block_noise.sp", "noise_state.spice", f"{state_levels(state)} {source_settings(source)}", renames)
 
 
 def fit(folder, held=None):
@@ -332,11 +341,8 @@ def sparameter_figures(folder):
 
 
 def compare_noise_run(folder, state):
-    hg_on, mg_on = STATE_LEVELS[state]
-    (folder / "compare_noise_state.spice").write_text(f".param hg_on={hg_on} mg_on={mg_on} mode={MODES[state]}\n")
-    simulate(folder, "compare_noise.sp", [f"noise_{kind}.txt" for kind in KINDS])
-    for kind in KINDS:
-        (folder / f"noise_{kind}.txt").rename(folder / f"noise_{kind}_{state}.txt")
+    renames = {f"noise_{kind}.txt": f"noise_{kind}_{state}.txt" for kind in KINDS}
+    state_run(folder, "compare_noise.sp", "compare_noise_state.spice", f"{state_levels(state)} mode={MODES[state]}", renames)
 
 
 def noise_figure_curve(path):
@@ -361,14 +367,12 @@ P1DB_LEVELS_DBM = (-30, -24, -20, -18, -16, -14, -12, -10, -8, -6, -4, -2, 0)
 
 
 def p1db_outputs(folder, state, index):
-    hg_on, mg_on = STATE_LEVELS[state]
     pin_dbm = P1DB_LEVELS_DBM[index]
-    (folder / "compare_p1db_level.spice").write_text(f".param hg_on={hg_on} mg_on={mg_on} mode={MODES[state]} pin_dbm={pin_dbm}\n")
-    simulate(folder, "compare_p1db.sp", ["compare_p1db.txt", "compare_p1db_power.txt"])
     path = folder / f"compare_p1db_{state}_{index}.txt"
     power_path = folder / f"compare_p1db_{state}_{index}_power.txt"
-    (folder / "compare_p1db.txt").rename(path)
-    (folder / "compare_p1db_power.txt").rename(power_path)
+    settings = f"{state_levels(state)} mode={MODES[state]} pin_dbm={pin_dbm}"
+    renames = {"compare_p1db.txt": path.name, "compare_p1db_power.txt": power_path.name}
+    state_run(folder, "compare_p1db.sp", "compare_p1db_level.spice", settings, renames)
 
     echoed_value(power_path, pin_dbm, "power")
     time, *columns = read_columns(path, ["time", *(f"v({kind}_rfout)" for kind in KINDS)])
