@@ -735,3 +735,8 @@ After the cuts a fresh-clone run of ``.ci/run`` took 15 minutes 32 seconds on 8 
      - 734
 
 The 20 mismatch samples of sparams and power took 117 seconds in all, and the four planted faults 39 seconds of the run's time. The standby bench stays near its share of 120 seconds only through KLU, since its wake record keeps 1.1 us (Wake record kept at 1.1 us).
+
+Dummies read as MOS capacitors
+------------------------------
+
+The first version of the residue script took every MOS instance whose drain, source and bulk share one net for a capacitor, and stopped on the core's merged netlist with "no channel sheet resistance for sg13_lv_nmos". Those instances were the shorted dummy fingers beside M1, whose gate sits on vss with the rest. A capacitor is now an instance whose gate lies on another net than its drain, source and bulk, and the script takes the number of MOS capacitors that each netlist must hold (0 for the core, 1 for the tuned load), so a dummy read as a capacitor, or a capacitor missed, stops the run.
