@@ -680,7 +680,7 @@ Both columns come from ``signoff sim signoff/peggain.toml BENCH --corner CORNER 
 CPU time of the whole run
 -------------------------
 
-After the cuts a fresh-clone run of ``.ci/run`` took 15 minutes 32 seconds on 8 cores and 5,297 CPU-seconds, against 55 minutes 47 seconds before (a second one, after a change of the settle post scripts that moved no figure, took 13 minutes 46 seconds and 4,717 CPU-seconds, and the same commit pinned to 2 cores 39 minutes 51 seconds and 4,453 CPU-seconds), and ``make typical`` run again in that clone took 781 CPU-seconds. The table gives the seconds of each bench at each corner in the whole circuit's spec check of that run, from the first and last file times of each run folder, added over the bench's runs. Each run is one ngspice thread, so these are close to its CPU time.
+After the cuts a fresh-clone run of ``.ci/run`` took 15 minutes 32 seconds on 8 cores and 5,297 CPU-seconds, against 55 minutes 47 seconds before (the last, after changes of the post scripts and the model bench that moved no figure, took 14 minutes 37 seconds and 4,981 CPU-seconds, and the same commit pinned to 2 cores 42 minutes 43 seconds and 4,809 CPU-seconds), and ``make typical`` run again in that clone took 781 CPU-seconds. The table gives the seconds of each bench at each corner in the whole circuit's spec check of that run, from the first and last file times of each run folder, added over the bench's runs. Each run is one ngspice thread, so these are close to its CPU time.
 
 .. list-table::
    :header-rows: 1
