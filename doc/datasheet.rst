@@ -51,7 +51,7 @@ Ports
      - 1.08 to 1.32 V
    * - vss
      - ground
-     - substrate and return
+     - substrate and return; the grounds of the source at rfin and of the load at rfout return to vss at the IP (Integration)
 
 These are the ports of the IP with its coils. An integrator places the two drawn blocks and wires the coils and the strap to their landing pads, which are listed with their positions under Integration.
 
@@ -335,7 +335,7 @@ Every figure comes from the whole sign-off run of ``.ci/run`` on 2026-12-24 that
      - 0.78 (ff_cold)
      - uA
      - 1 max at tt, 10 max (own rows)
-   * - Wake time, en rising to within 0.5 dB of the final output
+   * - Wake time from the settled standby state, en and the reference rising on one edge, to within 0.5 dB of the final output
      - 88.0 (ff_cold)
      - 114
      - 150 (ss_cold)
@@ -404,7 +404,7 @@ With en low, an NMOS holds the iref node, and through rb M1's gate, at vss, a PM
 
 The modem must turn the reference off with en. A reference left on flows into the pull-down on the iref node, which then sits at 34 mV at tt and at most 52 mV at ss_hot while M1's gate stays at vss (standby bench), so the reference current is the only cost.
 
-On waking, rb is bypassed by a PMOS until enb, delayed through 156 kohm into 1.2 pF, crosses an inverter's threshold about 100 ns later. The reference then charges the mirror's capacitor and M1's gate together instead of through rb, whose time constant is about 140 ns. The bypass is off in operation, and it stays on in standby, where it carries no DC. The output comes within 0.5 dB of its final value in 88 to 150 ns after en rises with a 1 ns edge (standby bench, with a -30 dBm carrier and the reference switched with en).
+On waking, rb is bypassed by a PMOS until enb, delayed through 156 kohm into 1.2 pF, crosses an inverter's threshold about 100 ns later. The reference then charges the mirror's capacitor and M1's gate together instead of through rb, whose time constant is about 140 ns. The bypass is off in operation, and it stays on in standby, where it carries no DC. The output comes within 0.5 dB of its final value in 88 to 150 ns after en rises with a 1 ns edge (standby bench, with a -30 dBm carrier and the reference switched with en, waking from its operating point with en low, which is the settled standby state). After a standby too short for the delayed enb to turn the bypass on, g1 recharges through rb, and the wake takes longer than 150 ns. The wake time holds with the reference reaching 100 uA on the same edge as en. A reference that arrives later recharges g1 through rb, and the wake then takes longer than 150 ns.
 
 .. image:: images/standby.png
 
@@ -688,7 +688,7 @@ The figures were simulated with the tuned load placed above the core, its bottom
 Supply, states and ratings
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-vdd of both blocks must be fed from one supply with at most 1 nH and 0.2 ohm of wiring (Operating conditions). The 100 uA reference into iref must be turned off with en (Bias reference). The mode pins select the states of the States table at the logic levels given under Logic levels, 0.7 vdd and 0.3 vdd, and must never float. The available input power at rfin must stay within -11 dBm in high gain, -4 dBm in mid gain, -2 dBm in low gain and +5 dBm in standby (Absolute maximum ratings), and blockers out of the band within the levels given under Blockers.
+vdd of both blocks must be fed from one supply with at most 1 nH and 0.2 ohm of wiring (Operating conditions). The grounds of the source at rfin and of the load at rfout return to vss at the IP. Inductance shared between vss and those grounds puts the output current into the input loop, which lowers Rollett K below 1 and raises S11 above the specification's limit. The 100 uA reference into iref must be turned off with en (Bias reference). The wake time holds with the reference reaching 100 uA on the same edge as en. A reference that arrives later recharges g1 through rb, and the wake then takes longer than 150 ns. The mode pins select the states of the States table at the logic levels given under Logic levels, 0.7 vdd and 0.3 vdd, and must never float. The available input power at rfin must stay within -11 dBm in high gain, -4 dBm in mid gain, -2 dBm in low gain and +5 dBm in standby (Absolute maximum ratings), and blockers out of the band within the levels given under Blockers.
 
 Symbols and testbench
 ~~~~~~~~~~~~~~~~~~~~~
@@ -876,7 +876,7 @@ At the crossings of the ranges the 1.9 GHz level falls to -16.1 dBm (ff, 1.08 V,
 Bias reference
 ~~~~~~~~~~~~~~
 
-The iref pin sinks the 100 uA reference into Mref through the replica cascode. With a 1.08 V supply the pin sits at 0.838 V at ss_cold, 0.753 V at tt and 0.715 V at ff_cold, so the reference source must work with 0.24 V across it at ss_cold. If the reference drops out and returns with a 10 ns edge while en stays high, the high-gain output comes within 0.5 dB of its final value in 541 ns at ss_cold, 486 ns at tt and 378 ns at ff_cold, because g1 then recharges through rb into Cin and M1's gate with a time constant of about 130 ns. The rb bypass acts only when en rises, which is why the reference should be switched with en. These figures come from the reference bench on the extracted core and tuned load (``signoff sim signoff/peggain.toml reference --corner ss_cold,tt,ff_cold --at vdd=1.08``), a run outside CI after the tuned load was drawn.
+The iref pin sinks the 100 uA reference into Mref through the replica cascode. With a 1.08 V supply the pin sits at 0.838 V at ss_cold, 0.753 V at tt and 0.715 V at ff_cold, so the reference source must work with 0.24 V across it at ss_cold. If the reference drops out and returns with a 10 ns edge while en stays high, the high-gain output comes within 0.5 dB of its final value in 541 ns at ss_cold, 486 ns at tt and 378 ns at ff_cold, because g1 then recharges through rb into Cin and M1's gate with a time constant of about 130 ns. The rb bypass acts only on waking from standby, which is why the reference must reach 100 uA on the same edge as en (Standby). These figures come from the reference bench on the extracted core and tuned load (``signoff sim signoff/peggain.toml reference --corner ss_cold,tt,ff_cold --at vdd=1.08``), a run outside CI after the tuned load was drawn.
 
 Open items
 ----------

@@ -435,6 +435,11 @@ The whole IP was measured on the landed main from a fresh clone, with the projec
      - serious
      - Held. ``make ratings`` runs stress with 20 fixed mismatch samples in high and mid gain at sf, 1.32 V, -40 C with bcs passives. Every sample holds 1.6 V, so the ratings stay at -11 and -4 dBm. The high-gain margin is 2.4 mV, 2.1 standard deviations, which the datasheet states.
      - ``make ratings``, outside CI: 1.527 to 1.598 V in high gain and 1.550 to 1.591 V in mid gain (Crossings page).
+   * - I6
+     - The documents gave the 150 ns wake unconditionally, and no ground return for the ports.
+     - minor
+     - Held. The wake holds after a long standby with the reference on en's edge; the ports' grounds return to vss.
+     - README, datasheet.
    * - K1
      - The carrier transients already run at the step that the truncation error sets, so a larger maximum step cannot bring the toggles within their budget.
      - serious

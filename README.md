@@ -1,6 +1,6 @@
 # peggain
 
-peggain is a low-noise amplifier for the 2.3 to 2.7 GHz receive path of a fixed-wireless TDD modem, built in IHP SG13G2 with the 1.2 V sg13_lv devices. An inductively degenerated common-source device (M1) drives an NMOS cascode (M2) into a tuned load, and an L-match brings the output to 50 ohm. Static CMOS pins select high, mid or low gain (hg, mg) and standby (en). In the lower gain states a PMOS switch in triode, AC-coupled from the cascode source and split into a mid segment and the rest, takes part of the signal current while the cascode stays on. The input device and the input match do not see the state change, so every state shares one input match. In standby the IP draws leakage only and shunts its input, and it wakes within 150 ns. The amplifier works from 1.08 to 1.32 V and from -40 to 125 C.
+peggain is a low-noise amplifier for the 2.3 to 2.7 GHz receive path of a fixed-wireless TDD modem, built in IHP SG13G2 with the 1.2 V sg13_lv devices. An inductively degenerated common-source device (M1) drives an NMOS cascode (M2) into a tuned load, and an L-match brings the output to 50 ohm. Static CMOS pins select high, mid or low gain (hg, mg) and standby (en). In the lower gain states a PMOS switch in triode, AC-coupled from the cascode source and split into a mid segment and the rest, takes part of the signal current while the cascode stays on. The input device and the input match do not see the state change, so every state shares one input match. In standby the IP draws leakage only and shunts its input, and it wakes within 150 ns after a long standby. The amplifier works from 1.08 to 1.32 V and from -40 to 125 C.
 
 ```
  peggain_core (drawn)                                                tuned_load (drawn)
@@ -52,7 +52,7 @@ Every figure below comes from one whole run of `.ci/run` on commit 4c1389f in a 
 | high-gain S21 / gain step with the pins at VIH 0.7 vdd and VIL 0.3 vdd | 11 dB min / 6 to 12 dB (own rows) | 15.2 / 8.7 dB | 12.86 / 7.02 dB | ss_hot / ss_cold |
 | supply current in standby, pins at the rails | 1 uA max at tt, 10 uA max (own rows) | 0.20 uA | 0.55 uA | ff_cold |
 | supply current in standby, pins at the logic levels | 1 uA max at tt, 10 uA max (own rows) | 0.24 uA | 0.78 uA | ff_cold |
-| wake time, en rising to within 0.5 dB | 1000 ns max, aim 300 ns (own rows) | 114 ns | 150 ns | ss_cold |
+| wake time from the settled standby state, en and the reference rising on one edge, to within 0.5 dB | 1000 ns max, aim 300 ns (own rows) | 114 ns | 150 ns | ss_cold |
 | largest VGS, VGD, VGB or VDS at the rated input, high gain (-11 dBm) / mid gain (-4 dBm) / low gain (-2 dBm) / standby (+5 dBm) | 1.6 V max (own rows) | 1.28 / 1.37 / 1.46 / 1.37 V | 1.479 / 1.452 / 1.533 / 1.494 V | ff_cold / ff_cold / ss_cold / ff_cold |
 | blocker for 1 dB of high-gain desensitisation, 1.9 / 3.5 GHz | -20 dBm min (own rows) | -14.7 / -7.1 dBm | -15.9 / -8.5 dBm | fs_hot / ff_cold |
 | capacitance into g1 at 2.5 GHz, high / low gain | own rows of the core | 521 / 478 fF | 490 to 562 / 438 to 525 fF | within 360 to 570 / 375 to 575 fF |
@@ -92,7 +92,7 @@ layout/peggain_core.py and layout/tuned_load.py draw the blocks with the PDK's P
 | en | input | enable, CMOS input: low selects standby |
 | iref | input | 100 uA bias reference, sunk into the IP, to be turned off with en |
 | vdd | supply | 1.08 to 1.32 V, through at most 1 nH and 0.2 ohm of supply wiring |
-| vss | ground | substrate and return |
+| vss | ground | substrate and return. The grounds of the source at rfin and of the load at rfout return to vss at the IP. Inductance shared between vss and those grounds puts the output current into the input loop, which lowers Rollett K below 1 and raises S11 above the specification's limit. |
 
 ## Commands
 
