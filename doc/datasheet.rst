@@ -404,7 +404,7 @@ With en low, an NMOS holds the iref node, and through rb M1's gate, at vss, a PM
 
 The modem must turn the reference off with en. A reference left on flows into the pull-down on the iref node, which then sits at 34 mV at tt and at most 52 mV at ss_hot while M1's gate stays at vss (standby bench), so the reference current is the only cost.
 
-On waking, rb is bypassed by a PMOS until enb, delayed through 156 kohm into 1.2 pF, crosses an inverter's threshold about 100 ns later. The reference then charges the mirror's capacitor and M1's gate together instead of through rb, whose time constant is about 140 ns. The bypass is off in operation, and it stays on in standby, where it carries no DC. The output comes within 0.5 dB of its final value in 88 to 150 ns after en rises with a 1 ns edge (standby bench, with a -30 dBm carrier and the reference switched with en, waking from its operating point with en low, which is the settled standby state). After a standby too short for the delayed enb to turn the bypass on, g1 recharges through rb, and the wake takes longer than 150 ns. The wake time holds with the reference reaching 100 uA on the same edge as en. A reference that arrives later recharges g1 through rb, and the wake then takes longer than 150 ns.
+On waking, rb is bypassed by a PMOS until enb, delayed through 156 kohm into 1.2 pF, crosses an inverter's threshold about 100 ns later. The reference then charges the mirror's capacitor and M1's gate together instead of through rb, whose time constant is about 140 ns. The bypass is off in operation, and it stays on in standby, where it carries no DC. The output comes within 0.5 dB of its final value in 88 to 150 ns after en rises with a 1 ns edge (standby bench, with a -30 dBm carrier, from the settled standby state of its operating point with en low). After a standby too short for the delayed enb to turn the bypass on, g1 recharges through rb, and the wake takes longer than 150 ns. The wake time holds with the reference reaching 100 uA on the same edge as en. A reference that arrives later recharges g1 through rb, and the wake then takes longer than 150 ns.
 
 .. image:: images/standby.png
 

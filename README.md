@@ -113,7 +113,7 @@ layout/peggain_core.py and layout/tuned_load.py draw the blocks with the PDK's P
 | `make ratings` | runs the stress bench with 20 fixed mismatch samples in high and in mid gain at the binding crossing (sf, 1.32 V, -40 C, bcs passives) and prints each sample's largest device voltage, outside CI |
 | `make plots` | renders the layout pictures and the datasheet's plots from the last whole sign-off run |
 
-The whole CI run of commit 4c1389f (`.ci/run` in a fresh clone with an empty HOME, on 2026-12-25) took 14 minutes 37 seconds on 8 cores and 4,981 CPU-seconds, within the aim of 30 minutes and the budget of 9,000 CPU-seconds. The same commit in a fresh clone with `.ci/run` pinned to 2 cores (`taskset -c 0,1`) passed in 42 minutes 43 seconds and 4,809 CPU-seconds, within CI's limit of 120 minutes on a machine of 2 cores. A later fresh-clone run, of commit 69b5669, which changed only documents, ended SIGNOFF PASS on both configurations (spec 58 of 58, faults 4 of 4) in 25 minutes 50 seconds and 8,822 CPU-seconds on a slower machine of 8 cores, where the standby bench took 181 to 207 seconds a corner against 117 to 123. It was not run pinned to 2 cores; its CPU time is 74 minutes on each of 2 cores.
+The whole CI run of commit 4c1389f (`.ci/run` in a fresh clone with an empty HOME, on 2026-12-25) took 14 minutes 37 seconds on 8 cores and 4,981 CPU-seconds, within the aim of 30 minutes and the budget of 9,000 CPU-seconds. The same commit in a fresh clone with `.ci/run` pinned to 2 cores (`taskset -c 0,1`) passed in 42 minutes 43 seconds and 4,809 CPU-seconds, within CI's limit of 120 minutes on a machine of 2 cores. A later fresh-clone run, of commit 69b5669, which changed only documents, ended SIGNOFF PASS on both configurations (spec 58 of 58, faults 4 of 4) in 25 minutes 50 seconds and 8,822 CPU-seconds on a slower machine of 8 cores, where the standby bench took 181 to 207 seconds a corner against 117 to 123. It was not run pinned to 2 cores; its CPU time, shared by 2 cores, comes to 74 minutes each.
 
 ## Tools
 
