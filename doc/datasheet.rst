@@ -881,4 +881,4 @@ The iref pin sinks the 100 uA reference into Mref through the replica cascode. W
 Open items
 ----------
 
-Every row of the specification and every own row is met on the extracted core and tuned load at every corner, and both sign-off configurations end SIGNOFF PASS. The pending list of the sign-off is empty. The whole CI run of commit 4c1389f, on 2026-12-25, took 14 minutes 37 seconds on 8 cores and 4,981 CPU-seconds, and a run of commit 69b5669, which changed only documents, 25 minutes 50 seconds and 8,822 CPU-seconds on a slower machine, both within the specification's aim of 30 minutes. The plan's budget of gm2 ro2 of 40 was not reached (19 at tt and 16 to 21 at ss_hot and ff_cold, from the schematic's device probes at the operating point), and the wiring on g1 is 68.0 fF against the plan's 25 fF, of which about 20 fF is the poly of M1's gate and about 17 fF lies between the landings and src. Neither moves a row of the specification out of its limits. The behavioural model has no standby state and draws no supply current, and its compression is fitted in the IP's own load. The strap between the blocks is in the xschem testbench but not in the simulated netlists of the sign-off.
+Every row of the specification and every own row is met on the extracted core and tuned load at every corner, and both sign-off configurations end SIGNOFF PASS. The whole CI run of commit 4c1389f, on 2026-12-25, took 14 minutes 37 seconds on 8 cores and 4,981 CPU-seconds. The same benches in a fresh-clone run of commit 769e09c, which changed only documents, took 31 minutes 14 seconds and 10,728 CPU-seconds on a slower machine, over the specification's aim of 30 minutes, and that aim stands open in the pending list of the sign-off. The plan's budget of gm2 ro2 of 40 was not reached (19 at tt and 16 to 21 at ss_hot and ff_cold, from the schematic's device probes at the operating point), and the wiring on g1 is 68.0 fF against the plan's 25 fF, of which about 20 fF is the poly of M1's gate and about 17 fF lies between the landings and src. Neither moves a row of the specification out of its limits. The behavioural model has no standby state and draws no supply current, and its compression is fitted in the IP's own load. The strap between the blocks is in the xschem testbench but not in the simulated netlists of the sign-off.

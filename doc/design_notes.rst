@@ -736,6 +736,11 @@ After the cuts a fresh-clone run of ``.ci/run`` took 15 minutes 32 seconds on 8 
 
 The 20 mismatch samples of sparams and power took 117 seconds in all, and the four planted faults 39 seconds of the run's time. The standby bench stays near its share of 120 seconds only through KLU, since its wake record keeps 1.1 us (Wake record kept at 1.1 us).
 
+CPU time on a slower machine
+----------------------------
+
+A fresh-clone run of ``.ci/run`` of commit 769e09c, which changed only documents since the run of 4c1389f, took 31 minutes 14 seconds on 8 cores and 10,728 CPU-seconds, over the aim of 30 minutes and the budget of 9,000 CPU-seconds, with rc 0 and SIGNOFF PASS. Cause: the machine. By the file times of its run folders every bench ran about twice as long as in the table above (standby 240 to 258 s a corner, blocker 85 to 105 s), and a run of commit 69b5669 on the same machine an hour earlier took 8,822 CPU-seconds. The budget was set on a machine about twice as fast, so it holds no margin for the slower machines of the workplace. Fix: none yet; ci_time is back in the pending list until the benches fit the budget on this machine.
+
 Dummies read as MOS capacitors
 ------------------------------
 

@@ -413,8 +413,8 @@ The whole IP was measured on the landed main from a fresh clone, with the projec
    * - I1
      - CI would not finish on a machine of 2 cores: a fresh-clone run took 55 to 69 minutes on 8 cores and near 300 CPU-minutes, and pinned to 2 cores it was stopped at CI's limit of 120 minutes with the whole circuit's spec check at 145 of its 173 runs.
      - serious
-     - Held. A budget of 9,000 CPU-seconds for the whole run and 1,200 for ``make typical``. Toggle records end on a proven arrival, stress runs one state a run with a paced step, the blocker and the model's compression and P1dB search their crossing, the model's fixtures run one state a run, the planted model fault acts on a small-signal bench, and the carrier transients use KLU. Each cut was proven at its binding corner against the bench before it (Design notes). The wake record cannot end on arrival and keeps its 1.1 us, so the standby bench comes to its share of the budget only through KLU.
-     - The fresh-clone run of ``.ci/run`` of commit 4c1389f on 2026-12-25: 14 minutes 37 seconds on 8 cores and 4,981 CPU-seconds, SIGNOFF PASS on both configurations. Pinned to 2 cores (``taskset -c 0,1``), a fresh-clone run of the same commit passed in 42 minutes 43 seconds and 4,809 CPU-seconds. A run of commit 69b5669, which changed only documents, took 25 minutes 50 seconds and 8,822 CPU-seconds on a slower machine, SIGNOFF PASS on both configurations. In an earlier fresh-clone run (15 minutes 32 seconds, 5,297 CPU-seconds, the same figures), ``make typical`` took 781 CPU-seconds when run again, and by the times of its run folders each corner took 734 to 854 seconds of single-thread runs: the six toggles 211 to 216, standby 117 to 123, stress 215 to 240, the model bench 68 to 112 and blocker 43 to 52 (Design notes).
+     - Held on the machine where the budget was set, open on a slower one (ci_time in the pending list). A budget of 9,000 CPU-seconds for the whole run and 1,200 for ``make typical``. Toggle records end on a proven arrival, stress runs one state a run with a paced step, the blocker and the model's compression and P1dB search their crossing, the model's fixtures run one state a run, the planted model fault acts on a small-signal bench, and the carrier transients use KLU. Each cut was proven at its binding corner against the bench before it (Design notes). The wake record cannot end on arrival and keeps its 1.1 us, so the standby bench comes to its share of the budget only through KLU.
+     - The fresh-clone run of ``.ci/run`` of commit 4c1389f on 2026-12-25: 14 minutes 37 seconds on 8 cores and 4,981 CPU-seconds, SIGNOFF PASS on both configurations. Pinned to 2 cores (``taskset -c 0,1``), a fresh-clone run of the same commit passed in 42 minutes 43 seconds and 4,809 CPU-seconds. On a slower machine, fresh-clone runs of commits 69b5669 and 769e09c, which changed only documents, passed in 25 minutes 50 seconds and 8,822 CPU-seconds, then 31 minutes 14 seconds and 10,728 CPU-seconds, over the budget; ci_time is pending again. In an earlier fresh-clone run (15 minutes 32 seconds, 5,297 CPU-seconds, the same figures), ``make typical`` took 781 CPU-seconds when run again, and by the times of its run folders each corner took 734 to 854 seconds of single-thread runs: the six toggles 211 to 216, standby 117 to 123, stress 215 to 240, the model bench 68 to 112 and blocker 43 to 52 (Design notes).
    * - I2
      - The model's nonlinearity was limit · tanh(x / limit), while the specification names a cubic gm.
      - serious

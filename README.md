@@ -26,7 +26,7 @@ A clone that stands alone shows signoff's lock check as not applicable, with the
 
 ## Results
 
-Every figure below comes from one whole run of `.ci/run` on commit 4c1389f in a fresh clone with an empty HOME on 2026-12-25, which took 14 minutes 37 seconds on 8 cores and 4,981 CPU-seconds (user and system, children included, by `/usr/bin/time`). `make typical` took 3 minutes 18 seconds of it. In an earlier fresh clone, which gave the same figures, the same command run again took 781 CPU-seconds. The run covers the five corners of the locked limits and 20 mismatch samples at tt. The core and the tuned load are simulated as extracted from their layouts (one instance per transistor with Magic's capacitance), and the coils as schematics. signoff's table labels these rows "met on the schematic", although its netlists folder holds both blocks as the project's extracted netlists. The model rows compare the behavioural model with the same extracted blocks. The worst corner is named. Only a SIGNOFF PASS from `signoff` is a sign-off, and both configurations, the whole circuit's and the drawn blocks', end SIGNOFF PASS. The pending list (signoff/pending) is empty. The datasheet is doc/datasheet.rst.
+Every figure below comes from one whole run of `.ci/run` on commit 4c1389f in a fresh clone with an empty HOME on 2026-12-25, which took 14 minutes 37 seconds on 8 cores and 4,981 CPU-seconds (user and system, children included, by `/usr/bin/time`). `make typical` took 3 minutes 18 seconds of it. In an earlier fresh clone, which gave the same figures, the same command run again took 781 CPU-seconds. The run covers the five corners of the locked limits and 20 mismatch samples at tt. The core and the tuned load are simulated as extracted from their layouts (one instance per transistor with Magic's capacitance), and the coils as schematics. signoff's table labels these rows "met on the schematic", although its netlists folder holds both blocks as the project's extracted netlists. The model rows compare the behavioural model with the same extracted blocks. The worst corner is named. Only a SIGNOFF PASS from `signoff` is a sign-off, and both configurations, the whole circuit's and the drawn blocks', end SIGNOFF PASS. The pending list (signoff/pending) holds one row, ci_time: on a slower machine the last fresh-clone run missed the aim of 30 minutes and the CPU budget (Commands). The datasheet is doc/datasheet.rst.
 
 | figure | limit | tt | worst | worst corner |
 |---|---|---|---|---|
@@ -113,7 +113,7 @@ layout/peggain_core.py and layout/tuned_load.py draw the blocks with the PDK's P
 | `make ratings` | runs the stress bench with 20 fixed mismatch samples in high and in mid gain at the binding crossing (sf, 1.32 V, -40 C, bcs passives) and prints each sample's largest device voltage, outside CI |
 | `make plots` | renders the layout pictures and the datasheet's plots from the last whole sign-off run |
 
-The whole CI run of commit 4c1389f (`.ci/run` in a fresh clone with an empty HOME, on 2026-12-25) took 14 minutes 37 seconds on 8 cores and 4,981 CPU-seconds, within the aim of 30 minutes and the budget of 9,000 CPU-seconds. The same commit in a fresh clone with `.ci/run` pinned to 2 cores (`taskset -c 0,1`) passed in 42 minutes 43 seconds and 4,809 CPU-seconds, within CI's limit of 120 minutes on a machine of 2 cores. A later fresh-clone run, of commit 69b5669, which changed only documents, ended SIGNOFF PASS on both configurations (spec 58 of 58, faults 4 of 4) in 25 minutes 50 seconds and 8,822 CPU-seconds on a slower machine of 8 cores, where the standby bench took 181 to 207 seconds a corner against 117 to 123. It was not run pinned to 2 cores; its CPU time, shared by 2 cores, comes to 74 minutes each.
+The whole CI run of commit 4c1389f (`.ci/run` in a fresh clone with an empty HOME, on 2026-12-25) took 14 minutes 37 seconds on 8 cores and 4,981 CPU-seconds, within the aim of 30 minutes and the budget of 9,000 CPU-seconds. The same commit in a fresh clone with `.ci/run` pinned to 2 cores (`taskset -c 0,1`) passed in 42 minutes 43 seconds and 4,809 CPU-seconds, within CI's limit of 120 minutes on a machine of 2 cores. Fresh-clone runs of commits 69b5669 and 769e09c, which changed only documents, ended SIGNOFF PASS on both configurations (spec 58 of 58, faults 4 of 4) on a slower machine of 8 cores, where every bench took 1.5 to 2.1 times as long: 25 minutes 50 seconds and 8,822 CPU-seconds, then 31 minutes 14 seconds and 10,728 CPU-seconds. The second misses the aim of 30 minutes and the budget of 9,000 CPU-seconds, which stay open in the pending list (ci_time). Neither was run pinned to 2 cores.
 
 ## Tools
 
